@@ -2,9 +2,12 @@
 """Post-script of benches/levels.sp: the 15 settled code levels and the full-scale span (review F1).
 
 Code k[n] is presented in period 4+n, sampled in phi1 of period 5+n and transferred in phi2 of period 5+n, so
-the level after code k[n]'s transfer is OUT in the middle of phi1 of period 6+n. Each code's level is the mean
-over its averaging span (py/stair.py --spans: 2 periods, two DWA pointer positions; see py/stair.py for why not
-a whole rotation yet).
+the level after code k[n]'s transfer is OUT in the middle of phi1 of period 6+n. Each code is held
+SETTLE + SAMPLES periods (py/stair.py); its last three levels y1, y2, y3 follow the recursion
+y[n] = p y[n-1] + (1 - p) v, so its settled level is v = y3 - (y3 - y2)^2 / ((y3 - y2) - (y2 - y1)) with
+p = (y3 - y2) / (y2 - y1). Where y3 - y2 is below 2 uV the code has settled by itself and v = y3. A p outside
+0..0.8 is no charge transfer and fails the script. Prints level_K_v, p_max, span_v (code 14 minus code 0) and
+span_err_mv (span minus 2 V).
 """
 import os
 import sys
@@ -17,22 +20,33 @@ from stair import spans  # noqa: E402
 from wrdata import read_run, run_post  # noqa: E402
 
 T = 1 / 2.8224e6
-SETTLE = 7
-AVERAGE = 2
+SETTLE = 1
+SAMPLES = 3
+SETTLED_V = 2e-6
 FIRST = 6          # period whose phi1 shows the level after code k[0]
 
 
 def main():
     d = read_run("levels.dat")
     t, out = d["time"], d["v(out)"]
-    levels = {}
-    for k, first, count in spans(SETTLE, AVERAGE):
+    levels, pmax = {}, 0.0
+    for k, first, count in spans(SETTLE, SAMPLES):
         times = [(FIRST + n + 0.25) * T for n in range(first, first + count)]
         if times[-1] > t[-1]:
-            raise ValueError(f"the run ends before code {k}'s span ({times[-1]:g} s)")
-        levels[k] = float(np.mean(np.interp(times, t, out)))
+            raise ValueError(f"the run ends before code {k}'s samples ({times[-1]:g} s)")
+        y1, y2, y3 = np.interp(times[-3:], t, out)
+        if abs(y3 - y2) < SETTLED_V:
+            levels[k] = float(y3)
+            continue
+        p = (y3 - y2) / (y2 - y1)
+        if not 0 < p < 0.8:
+            raise ValueError(f"code {k}: levels {y1:.6f}, {y2:.6f}, {y3:.6f} V do not follow a charge transfer "
+                             f"(p = {p:.3f})")
+        pmax = max(pmax, p)
+        levels[k] = float(y3 - (y3 - y2) ** 2 / ((y3 - y2) - (y2 - y1)))
     for k, v in levels.items():
         print(f"level_{k}_v = {v:.6f}")
+    print(f"p_max = {pmax:.4f}")
     span = levels[14] - levels[0]
     print(f"span_v = {span:.6f}")
     print(f"span_err_mv = {(span - 2.0) * 1e3:.4f}")

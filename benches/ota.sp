@@ -2,8 +2,8 @@
 *
 * rv_bias takes 10 uA pushed into IBIAS (IB VDD IBIAS 10u).
 * Load models (the stage's, from the lead's brief): the op-amp is in capacitive feedback, INP = VCMI, X = INN.
-*   phi2: OUT-X 3.18 pF (CH 1.06 + 14 units 2.12), X-gnd 0.15 pF, OUT-gnd 0.6 pF, RC filter 40k + 8 pF
-*   phi1: OUT-X 1.06 pF (CH),                     X-gnd 0.05 pF, OUT-gnd 0.1 pF, RC filter 40k + 8 pF
+*   phi2: OUT-X 3.18 pF (CH 1.06 + 14 units 2.12), X-gnd 0.15 pF, OUT-gnd 0.6 pF, RC filter 40k + 7 pF
+*   phi1: OUT-X 1.06 pF (CH),                     X-gnd 0.05 pF, OUT-gnd 0.1 pF, RC filter 40k + 7 pF
 * The op-amp's own input capacitance is in the netlist. DC: a noiseless 1 GH inductor OUT-X (F3).
 *
 * Loop gain: Tian's (Middlebrook double-injection) method, the loop broken at the op-amp's output pin
@@ -54,7 +54,7 @@ CF2V b2v x2v 3.18p
 CX2V x2v 0 0.15p
 CO2V b2v 0 0.6p
 RF2V b2v f2v 40k
-CR2V f2v 0 8p
+CR2V f2v 0 7p
 L2V b2v x2v 1G
 * ---------- phi2, current injection ----------
 XO2I vdd 0 vcm x2i a2i bn2i bnc2i bp2i bpc2i rv_ota
@@ -64,7 +64,7 @@ CF2I b2i x2i 3.18p
 CX2I x2i 0 0.15p
 CO2I b2i 0 0.6p
 RF2I b2i f2i 40k
-CR2I f2i 0 8p
+CR2I f2i 0 7p
 L2I b2i x2i 1G
 * ---------- phi1, voltage injection ----------
 XO1V vdd 0 vcm x1v a1v bn1v bnc1v bp1v bpc1v rv_ota
@@ -74,7 +74,7 @@ CF1V b1v x1v 1.06p
 CX1V x1v 0 0.05p
 CO1V b1v 0 0.1p
 RF1V b1v f1v 40k
-CR1V f1v 0 8p
+CR1V f1v 0 7p
 L1V b1v x1v 1G
 * ---------- phi1, current injection ----------
 XO1I vdd 0 vcm x1i a1i bn1i bnc1i bp1i bpc1i rv_ota
@@ -84,7 +84,7 @@ CF1I b1i x1i 1.06p
 CX1I x1i 0 0.05p
 CO1I b1i 0 0.1p
 RF1I b1i f1i 40k
-CR1I f1i 0 8p
+CR1I f1i 0 7p
 L1I b1i x1i 1G
 
 * ---------- DC open-loop gain at OUT = 0.76, 1.65, 2.54 V ----------
@@ -103,7 +103,7 @@ CGB gnb 0 1
 CFGB gob 0 3.18p
 COGB gob 0 0.6p
 RFGB gob fgb 40k
-CRGB fgb 0 8p
+CRGB fgb 0 7p
 VGC gc 0 DC {vcmi} AC 1
 XGC vdd 0 gc gnc goc vbnn vbncn vbpn vbpcn rv_ota
 LGC goc gfc 1G
@@ -118,7 +118,7 @@ VUS us os PWL(0 0 100n 0 101n -2 700n -2 701n 0)
 CXS xs 0 0.15p
 COS os 0 0.6p
 RFS os fs 40k
-CRS fs 0 8p
+CRS fs 0 7p
 LS os xs 1G
 
 * ---------- noise: phi2 copy, op-amp alone (bias through the noiseless buffers) ----------
@@ -128,7 +128,7 @@ CFN on xn 3.18p
 CXN xn 0 0.15p
 CON on 0 0.6p
 RFN on fn 40k noisy=0
-CRN fn 0 8p
+CRN fn 0 7p
 LN on xn 1G
 
 .control

@@ -1,6 +1,6 @@
 * rcf: the output RC filter's pole (design-review F10: 400 to 630 kHz over the corners) and its resistor's
 * noise density against 4kTR (tool-notes: the kit's rppd is an r3_cmc model; check that it makes noise).
-* pole_khz is the block's own; pole_loaded_khz has AOUT loaded by 1 pF as in the other benches. The filter's own C is taken at its nominal 8 pF for R,
+* pole_khz is the block's own; pole_loaded_khz has AOUT loaded by 1 pF as in the other benches. The filter's own C is taken at its nominal 7 pF for R,
 * so at the slow and fast corners the ratio also carries the MIM corner (+-10 %).
 VIN IN 0 DC 1.65 AC 1
 XRCF IN AOUT 0 rv_rcf
@@ -21,9 +21,9 @@ setplot noise1
 * frequency[20] is 1 kHz on this grid
 let vn_nv = onoise_spectrum[20]*1e9
 echo "vn_1khz_nv = $&vn_nv"
-* R from the pole (C = 8 pF + the 1 pF load), for 4kTR in benches/rcf_post.py
+* R from the pole (C = 7 pF + the 1 pF load), for 4kTR in benches/rcf_post.py
 setplot ac1
-let r_ohm = 1/(2*pi*f3db*9p)
+let r_ohm = 1/(2*pi*f3db*8p)
 echo "r_est_ohm = $&r_ohm"
 .endc
 .end

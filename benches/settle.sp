@@ -7,10 +7,12 @@
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="$ROOT/build/cases/settle.dsrc")
 .include $ROOT/benches/stage.inc
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e12 klu
+.save v(out) v(xdut.p2e)
 .tran 2n {t_stim_end}
 .control
 set num_threads=1
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

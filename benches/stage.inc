@@ -7,10 +7,11 @@
 * stage's own operating point does not converge at the cold corners) and the reset sets every state (review F6)
 VDD VDD 0 PWL(0 0 50n {vdd})
 VDDD VDDD 0 PWL(0 0 50n {vddd})
-* bench references (architecture.md): ideal sources
-VRP VREFP 0 2.65
-VRN VREFN 0 0.65
-VCM VCMI 0 1.1
+* bench references: ideal sources that come up with VDD (review R1: at 2.65 V while VDD was still 0 they drove
+* 8.9 mA into VDD through the stage at t = 0)
+VRP VREFP 0 PWL(0 0 50n 2.65)
+VRN VREFN 0 PWL(0 0 50n 0.65)
+VCM VCMI 0 PWL(0 0 50n 1.1)
 * 10 uA bias current from the bench, taken from VDD so that it counts in the supply current
 IB VDD IBIAS 10u
 .include $ROOT/benches/dwa.inc
@@ -19,7 +20,10 @@ XDWA CLK RST C3 C2 C1 C0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 rv_dwa_ms
 XDUT VDD VDDD 0 IBIAS VCMI VREFP VREFN CLK RST D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 OUT AOUT ramvox
 * AOUT is a 40 kOhm source: the benches load it with 1 pF (architecture.md)
 CLOAD AOUT 0 1p
-* Each deck sets its own node shunt (rshunt) and gmin: nodes that only capacitors reach while every switch is open
-* (B, the buses and unit plates in the gaps) need a shunt; gmin 1e-10 S and 10 GOhm shunts ease the Newton steps at
-* the phase edges (docs/failures.md) but leak about 1 nA into X and B, which drifts a held OUT by 0.45 mV/us: the
-* settle bench, which holds P2 for 2 us, keeps 1 TOhm and the default gmin (docs/failures.md).
+* Simulator control of every stage transient (review R1, doc/failures.md): trap with KLU, a .save of only the
+* vectors the post-script reads, `set xtrtol=7` (ngspice cuts trtol to 1 when XSPICE models are present), and the
+* time-step grid of py/tgrid.py after each clock edge (the including deck adds it: build/cases/tgrid.inc for the
+* regular clock, the settle stimulus carries its own). Each deck sets its node shunt (rshunt) and gmin: nodes that
+* only capacitors reach while every switch is open (B, the buses and unit plates in the gaps) need a shunt; gmin
+* 1e-10 S and 10 GOhm shunts leak about 1 nA into X and B, which drifts a held OUT by 0.45 mV/us: the settle bench,
+* which holds P2 for 2 us, keeps 1 TOhm and the default gmin.

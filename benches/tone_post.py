@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Post-script of benches/tone.sp: a sine fitted to AOUT over one cycle of the 17.64 kHz -1 dBFS tone.
 
-Codes 40..199 (one cycle, 160 periods) reach OUT two periods after they are presented (period 4+n), so the
-window is periods 46..205. AOUT is resampled on a uniform grid (16 points a period) and fitted with
+Codes 12..171 (one cycle, 160 periods) reach OUT two periods after they are presented (period 4+n), so the
+window is periods 18..177: by code 12 the reset's offset has decayed through the DCT pole (p^12 = 2e-6) and the
+RC pole (about one period). AOUT is resampled on a uniform grid (16 points a period) and fitted with
 a sin + b cos + c at f0 = fs/160. Prints tone_amp_v, tone_dc_v, amp_err_pct (against 0.8913 V times the ideal
-chain's gain: modulator STF, DCT pole p = 1/3, zero-order hold, RC pole at the nominal 40 kOhm and 8 pF + 1 pF
+chain's gain: modulator STF, DCT pole p = 1/3, zero-order hold, RC pole at the nominal 40 kOhm and 7 pF + 1 pF
 load) and resid_db (rms residual over rms fitted sine).
 """
 import math
@@ -21,7 +22,7 @@ from wrdata import read_run, run_post  # noqa: E402
 FS = 2.8224e6
 T = 1 / FS
 F0 = FS / 160
-FIRST, COUNT = 46, 160
+FIRST, COUNT = 18, 160
 P = 1 / 3
 
 
@@ -29,7 +30,7 @@ def ideal_gain(f):
     w = 2 * math.pi * f / FS
     dct = abs((1 - P) / (1 - P * np.exp(-1j * w)))
     hold = abs(np.sinc(f / FS))
-    rc = 1 / abs(1 + 1j * 2 * math.pi * f * 40e3 * 9e-12)
+    rc = 1 / abs(1 + 1j * 2 * math.pi * f * 40e3 * 8e-12)
     return abs(stf(f)) * dct * hold * rc
 
 

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """stair: the code stream of the levels bench: each static code 0..14 in turn, held SETTLE periods and then
-AVERAGE periods over which the bench averages the settled level.
+SAMPLES periods whose levels the bench reads.
 
-The architecture asks for the mean over one whole DWA rotation (14 / gcd(k, 14) periods, 130 in all). With
-identical units (the transistor benches draw no mismatch yet) every rotation gives the same level, and the
-whole rotation would cost 130 of the stage's slowest periods at every corner; until the mismatch runs exist
-the bench averages --average periods (default 2: two pointer positions). `rotation(k)` stays for that step.
+A held code's level after each transfer follows the direct charge transfer's recursion
+y[n] = p y[n-1] + (1 - p) v (p = CH / (CH + Cin) = 1/3 at nominal); three consecutive levels give its end value
+v = y3 - (y3 - y2)^2 / ((y3 - y2) - (y2 - y1)) (benches/levels_post.py), so a code need not wait for the
+recursion to settle by itself. With identical units (the transistor benches draw no mismatch yet) every DWA
+pointer position gives the same level; the architecture's mean over one whole rotation
+(14 / gcd(k, 14) periods, `rotation(k)`) comes with the mismatch runs.
 
-    python3 py/stair.py OUT.codes [--settle N]      write the stream (first line names this generator)
-    python3 py/stair.py --spans [--settle N]        print each code's first and last averaged period index
+    python3 py/stair.py OUT.codes [--settle N] [--samples M]   write the stream (first line names this generator)
+    python3 py/stair.py --spans [--settle N] [--samples M]     print each code's first sampled index and count
 """
 import argparse
 import math
@@ -23,43 +25,40 @@ def rotation(k):
     return 1 if k % UNITS == 0 else UNITS // math.gcd(k, UNITS)
 
 
-def spans(settle, average=None):
-    """(code, first averaged code index, number of averaged periods) for each code, in stream order.
-    average=None averages one whole rotation of each code."""
+def spans(settle, samples):
+    """(code, index of its first sampled code period, number of sampled periods), in stream order."""
     out, n = [], 0
     for k in CODES:
-        count = rotation(k) if average is None else average
-        out.append((k, n + settle, count))
-        n += settle + count
+        out.append((k, n + settle, samples))
+        n += settle + samples
     return out
 
 
-def stream(settle, average=None):
-    return [k for k, _, count in spans(settle, average) for _ in range(settle + count)]
+def stream(settle, samples):
+    return [k for k, _, count in spans(settle, samples) for _ in range(settle + count)]
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the levels bench's code stream")
     ap.add_argument("out", nargs="?", help="output code file")
-    ap.add_argument("--settle", type=int, default=7, help="periods to settle after each code step")
-    ap.add_argument("--average", type=int, default=2, help="periods averaged per code (0: one whole rotation)")
-    ap.add_argument("--spans", action="store_true", help="print the averaging spans")
+    ap.add_argument("--settle", type=int, default=1, help="periods after each code step before the samples")
+    ap.add_argument("--samples", type=int, default=3, help="sampled periods per code (at least 3)")
+    ap.add_argument("--spans", action="store_true", help="print the sampled spans")
     a = ap.parse_args(argv)
-    if a.settle < 1 or a.average < 0:
-        print("stair: error: --settle must be >= 1 and --average >= 0", file=sys.stderr)
+    if a.settle < 0 or a.samples < 3:
+        print("stair: error: --settle must be >= 0 and --samples >= 3", file=sys.stderr)
         return 1
-    average = a.average or None
     if a.spans:
-        for k, first, count in spans(a.settle, average):
+        for k, first, count in spans(a.settle, a.samples):
             print(k, first, count)
         return 0
     if not a.out:
         print("stair: error: give OUT.codes or --spans", file=sys.stderr)
         return 1
     with open(a.out, "w") as fh:
-        fh.write(f"# made by py/stair.py --settle {a.settle} --average {a.average}: codes 0..14, each {a.settle} "
-                 f"periods to settle and {a.average or 'one DWA rotation of'} periods to average\n")
-        fh.write("\n".join(str(k) for k in stream(a.settle, average)) + "\n")
+        fh.write(f"# made by py/stair.py --settle {a.settle} --samples {a.samples}: codes 0..14, each held "
+                 f"{a.settle + a.samples} periods, the last {a.samples} sampled\n")
+        fh.write("\n".join(str(k) for k in stream(a.settle, a.samples)) + "\n")
     return 0
 
 

@@ -52,11 +52,12 @@ XMI1 DB D VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMI2 DB D VDDD VDDD sg13_hv_pmos w=3u l=0.4u ng=1 m=1
 * latching level shifter (review F2): the data reaches the cross-coupled pair only while LE (= P2D or RSTH) is
 * high; otherwise the pair holds it. Pull-down stacks: 1.08 V on the data gate at ss_cold (Vth 0.70 V) must
-* overpower the PMOS side of the pair: 4 um each, 0.6 um (they see VDD)
-XMN1 NL D N1 VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
-XME1 N1 LE VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
-XMN2 DL DB N2 VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
-XME2 N2 LE VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
+* overpower the PMOS side of the pair: 4 um each, 0.6 um (they see VDD). One enable device is the tail of both
+* (only one of D, DB is high): the tail node NT always hangs on NL or DL through the data device that is on, so it
+* never floats while the latch holds (review R1: separate stack nodes were pushed to -0.3 V)
+XMN1 NL D NT VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
+XMN2 DL DB NT VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
+XME NT LE VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
 * the pair: weak PMOS (W/L = 0.5) so the stacks win by about 10x at ss_cold; minimum NMOS keepers hold the low side
 XMP1 NL DL VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 m=1
 XMP2 DL NL VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 m=1
@@ -90,16 +91,21 @@ XMPC N2 C VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 .subckt rv_array VDD VDDD VSS VREFP VREFN VCMI X OUT BUSP BUSN P1 P1B P1E P1EB P2 P2B P2E P2EB RSTH
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13
 * ---- shared phase logic ----
-* P12 = P1 or P2: the units' switches may conduct only inside a phase. Output drives 28 gate inputs: 4x
-XNP P1 P2 P12B VDD VSS rv_array_nor2
-XIP P12B P12 VDD VSS rv_array_inv wn=4u wp=8u
+* P12 = P1 or P2: the units' switches may conduct only inside a phase. The NOR2 drives one inverter; P12 and
+* P12B each drive 14 gate inputs (~0.15 pF): 4x inverters (review R1: a 1x NOR2 into 0.3 pF was too slow)
+XNP P1 P2 P12N VDD VSS rv_array_nor2
+XIP P12N P12 VDD VSS rv_array_inv wn=4u wp=8u
+XIPB P12 P12B VDD VSS rv_array_inv wn=4u wp=8u
 * P2D = P2 and (P2 delayed 2.5 ns): four slow inverters (L = 2 um) give the delay; the NAND lets P2D fall with P2
 XD1 P2 P2R1 VDD VSS rv_array_dly
 XD2 P2R1 P2R2 VDD VSS rv_array_dly
 XD3 P2R2 P2R3 VDD VSS rv_array_dly
 XD4 P2R3 P2R4 VDD VSS rv_array_dly
-XND P2 P2R4 P2DB VDD VSS rv_array_nand2
-XID P2DB P2D VDD VSS rv_array_inv wn=4u wp=8u
+XND P2 P2R4 P2DN VDD VSS rv_array_nand2
+* P2D and P2DB each drive 14 gates from a 4x inverter (review R1: the NAND2 alone let the OAI21s kick P2DB
+* 0.57 V above VDD)
+XID P2DN P2D VDD VSS rv_array_inv wn=4u wp=8u
+XIDB P2D P2DB VDD VSS rv_array_inv wn=4u wp=8u
 * LE = P2D or RSTH opens the unit latches. It drives 28 enable gates (4 um each): 4x
 XNL P2D RSTH LEB VDD VSS rv_array_nor2
 XIL LEB LE VDD VSS rv_array_inv wn=4u wp=8u

@@ -101,33 +101,61 @@ def test_hold_windows_from_waves():
     assert w[0][1] == pytest.approx(163e-9, abs=0.1e-9)
 
 
-# ---- levels: a waveform that holds each code's ideal level in the right periods
-def test_levels_known(tmp_path):
-    spans = stair.spans(levels_post.SETTLE, levels_post.AVERAGE)
-    n_end = levels_post.FIRST + spans[-1][1] + 2
+# ---- levels: OUT follows the charge-transfer recursion y[n] = p y[n-1] + (1 - p) v from 1.1 V
+def levels_wave(p=1 / 3):
+    codes = stair.stream(levels_post.SETTLE, levels_post.SAMPLES)
+    n_end = levels_post.FIRST + len(codes) + 1
     t = np.linspace(0, n_end * T, n_end * 40 + 1)
     out = np.full_like(t, 1.1)
-    for k, first, count in spans:
-        lev = 1.65 + (k - 7) / 7 * 0.999         # span 1.998 V
-        a = (levels_post.FIRST + first) * T
-        out[(t >= a) & (t < a + count * T)] = lev
+    y = 1.1
+    for n, k in enumerate(codes):
+        y = p * y + (1 - p) * (1.65 + (k - 7) / 7 * 0.999)        # span 1.998 V
+        a = (levels_post.FIRST + n) * T
+        out[t >= a] = y
+    return t, out
+
+
+def test_levels_known(tmp_path):
+    t, out = levels_wave()
     write_wrdata(tmp_path / "levels.dat", {"time": t, "v(out)": out})
     r = run_post("levels_post.py", tmp_path)
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
     assert f["level_0_v"] == pytest.approx(0.651, abs=1e-6)
+    assert f["level_14_v"] == pytest.approx(2.649, abs=1e-6)
+    assert f["p_max"] == pytest.approx(1 / 3, abs=1e-3)
     assert f["span_err_mv"] == pytest.approx(-2.0, abs=1e-3)
 
 
-def test_stair_rotation():
+def test_levels_no_transfer(tmp_path):
+    t, out = levels_wave()
+    a = (levels_post.FIRST + 5) * T
+    out[(t >= a) & (t < a + T)] += 0.05        # a level that jumps against the recursion
+    write_wrdata(tmp_path / "levels.dat", {"time": t, "v(out)": out})
+    r = run_post("levels_post.py", tmp_path)
+    assert r.returncode != 0
+    assert "charge transfer" in r.stderr
+
+
+def test_levels_short_run(tmp_path):
+    t, out = levels_wave()
+    keep = t < 30 * T
+    write_wrdata(tmp_path / "levels.dat", {"time": t[keep], "v(out)": out[keep]})
+    r = run_post("levels_post.py", tmp_path)
+    assert r.returncode != 0
+    assert "ends before" in r.stderr
+
+
+def test_stair_stream():
     assert [stair.rotation(k) for k in (0, 1, 2, 7, 14)] == [1, 14, 7, 2, 1]
-    assert len(stair.stream(7)) == 15 * 7 + 130
-    assert len(stair.stream(7, 2)) == 15 * 9
+    assert len(stair.stream(1, 3)) == 15 * 4
+    assert stair.spans(1, 3)[1] == (1, 5, 3)
+    assert stair.main(["--samples", "2", "--spans"]) == 1
 
 
 # ---- tone: a sine of known amplitude plus a step-like residual
 def test_tone_fit():
-    t = (46 + np.arange(160 * 16) / 16) * T
+    t = (tone_post.FIRST + np.arange(160 * 16) / 16) * T
     v = 1.65 + 0.5 * np.sin(2 * math.pi * tone_post.F0 * t + 0.3)
     (a, b, c), resid = tone_post.fit(t, v)
     assert math.hypot(a, b) == pytest.approx(0.5, rel=1e-9)

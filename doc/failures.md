@@ -108,16 +108,40 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
 - **Fix:** the settle deck keeps 1 TOhm shunts and the default gmin (69 to 101 ns at the four corners with them);
   the other stage decks, whose figures a constant leak only offsets, keep the easier settings.
 
-## Open: some stage transients still stop at IBIAS
-- **What failed:** in the clean-clone `make test` of 2026-12-22 (commit 6907843), the transients of hold (ff_cold,
-  VDDD 1.32 V), levels (ff_cold, ss_cold) and startup (ff_cold) stopped, and later levels at tt (36.9 us of 50,
-  `signoff sim signoff/ramvox.toml levels --corner tt`), with "timestep too small ... trouble with
-  node ibias"; their rows are unmeasured there and listed in `signoff/pending`.
-- **Tried:** the IBIAS decoupling capacitor, 1 ns bench logic edges, itl4 = 100, gmin 1e-10 with 10 GOhm shunts,
-  pivrel 1e-2, trap and gear at reltol 1e-3 and 1e-4. Each change moved the stop to another time or corner, and
-  single runs with any of them passed where the previous setting had stopped: the failure follows the time-step
-  path, so no one of these is a fix.
-- **Cause:** not found. IBIAS is a high-impedance node fed by the bench's ideal current source; the stop always
-  names it, always at a phase edge, with IBIAS itself still at its operating value in the saved waveform.
-- **Next:** look at the Newton iterations at IBIAS (ngspice `option noopiter`/`debug` output around the stop), and
-  try a bench current source with a finite output resistance and a series resistor inside rv_bias's input.
+## Stage transients stopped with "timestep too small" (review R1)
+- **What failed:** the tone, levels, startup and hold transients stopped at some corners with "timestep too
+  small ... trouble with node ibias" (clean-clone `make test` of commit 204cf64, 2026-12-22). IBIAS is only the
+  first node in matrix order that fails the convergence test; the stops came 6 to 12 ns after a clock edge.
+- **Runs (startup bench, 24 periods, scratch decks under build/exp, 2026-12-22):** trap at ff_cold ran through
+  once (old rv_array) and stopped in seven other settings (new rv_array, `set xtrtol=3`, the maximum step at
+  1 ns or 0.5 ns with trap or gear, the default gmin), each at another time: a tolerance changes only where the
+  stop falls. A copy with every XSPICE part replaced by PWL sources (the DWA's selects written from
+  `py/dwa_ref.py`) stopped as well (tt, 9.03 T), so the logic co-simulation is not the cause. Saving every node
+  up to the stop showed the clock generator's phase-2 late edge (D2B, L2I, then the P2 buffers) crossing 1.5 V
+  in one 0.75 ns step and then the next step failing: trap took steps of 0.5 to 1.2 ns across the edges of the
+  phases, and Newton could not converge from there at any step size. A maximum step of 0.2 ns ran through
+  (746 s at ff_cold, 736 s at tt, 31 s a period) and so did chgtol = 1e-15 (697 s at ff_cold).
+- **Fix (benches):** a time-step grid: a PWL source on its own node with a corner every 1 ns in the 25 ns after
+  each clock edge (`py/tgrid.py`; the settle stimulus carries its own). ngspice lands on each corner and then
+  starts small, so the steps stay at 0.1 to 0.5 ns while the phases switch and are free between them. With trap,
+  KLU, `set xtrtol=7` and a `.save` of only the vectors the post-script reads, the startup bench ran through at tt
+  in 202.5 s (8.4 s a period) and at ff_cold in 209.5 s, settled to the same level as the 0.2 ns runs
+  (2.2380/2.2381 V tt, 2.2445/2.2444 V ff_cold) and in the same 8 periods.
+- **A slip on the way:** the first grid's corners fell within femtoseconds of the clock source's own corners (the
+  same times printed to nine digits) and every deck stopped at the first clock edge; the grid now starts 0.5 ns
+  after each edge and its one repeated period is shifted by 0.25 ns.
+- **Fix (circuit, review R1):** the unit latch's two stack nodes, pushed to -0.3 V while floating, are now one tail
+  node that always hangs on NL or DL; P2DB and P12B each get their own 4x inverter (P2DB was kicked 0.57 V above
+  VDD through the OAI21 gates with only the NAND2 to hold it; P12B came from a 1x NOR2 into 0.3 pF).
+- **Fix (benches, review R1):** the references ramp up with VDD (at 2.65 V while VDD was 0 they drove 8.9 mA into
+  VDD); the startup bench's reset is a PWL ramp with VDDD (no B-source step without a breakpoint), and its clock
+  starts after the ramp, so rv_dwa sees RST high at its first edge at every corner.
+
+## The RC filter's pole fell below 400 kHz with its load (review R4)
+- **What failed:** the row `rc_pole` judged the filter alone (407 kHz at ss_hot); with the 1 pF that every bench
+  puts on AOUT the pole was 365.8 kHz at ss_hot, under the 400 kHz of review F10.
+- **Cause:** the 8 pF capacitor was sized for the unloaded pole.
+- **Fix:** C = 7 pF (68.25 um square), so that the filter with the 1 pF load sits at 502 kHz at tt, 411 kHz at
+  ss_hot, 424 kHz at ss_cold and 617 kHz at ff_cold (`signoff sim signoff/ramvox.toml rcf --corner C`,
+  2026-12-22); the row now reads `rcf.pole_loaded_khz`, and tone_post's ideal chain and the op-amp bench's load
+  model use 7 pF.
