@@ -18,7 +18,7 @@ IB VDD IBIAS 10u
 XDWA CLK RST C3 C2 C1 C0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 rv_dwa_ms
 .include $ROOT/spice/ramvox.sp
 XDUT VDD VDDD 0 IBIAS VCMI VREFP VREFN CLK RST D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 OUT AOUT ramvox
-* AOUT is a 40 kOhm source: the benches load it with 1 pF (architecture.md)
+* AOUT is a 40 kOhm source: the benches load it with 1 pF (doc/design.md)
 CLOAD AOUT 0 1p
 * Simulator control of every stage transient (review R1, doc/failures.md): trap with KLU, a .save of only the
 * vectors the post-script reads, `set xtrtol=7` (ngspice cuts trtol to 1 when XSPICE models are present), and the

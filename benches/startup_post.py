@@ -3,7 +3,9 @@
 
 OUT is sampled at the middle of each phi1 after RST release (4 periods). Prints settled_periods (periods
 after release until OUT stays within 1 mV of its last sample), reset_out_err_mv (OUT minus VCMI just before
-release) and vgate_max_v (the largest voltage on either bootstrapped gate over the whole run).
+release) and vgate_max_v (the largest voltage on either bootstrapped gate over the whole run). A final level more
+than 50 mV from code 11's (1.65 + 4/7 V) is a stage that does not convert, and fails the script (review R5: a
+flat OUT counted as settled at once).
 """
 import os
 import sys
@@ -16,6 +18,8 @@ from wrdata import read_run, run_post  # noqa: E402
 T = 1 / 2.8224e6
 RESET = 4
 VCMI = 1.1
+LEVEL_11 = 1.65 + 4 / 7
+LEVEL_TOL = 0.05
 
 
 def main():
@@ -26,6 +30,8 @@ def main():
         raise ValueError(f"the run ends after {t[-1]:g} s, too short")
     samples = np.array([np.interp((n + 0.25) * T, t, out) for n in range(RESET, n_end)])
     final = samples[-1]
+    if abs(final - LEVEL_11) > LEVEL_TOL:
+        raise ValueError(f"OUT ends at {final:.4f} V, not near code 11's level {LEVEL_11:.4f} V: the stage does not convert")
     off = np.abs(samples - final) > 1e-3
     if off[-2]:
         raise ValueError("OUT has not settled within 1 mV by the end of the run")

@@ -102,9 +102,12 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
      - Row ``rc_pole`` (see F10).
    * - R5 measurement scripts pass on NaN, flat or missing data
      - M
-     - Partly: the levels post-script fails when a code's levels do not follow a charge transfer or the run
-       ends early (known-answer tests in ``tests/test_posts.py``); the other scripts are not reworked yet.
-     - Pending (``R5``).
+     - Partly: a NaN or infinite value in any file read through ``py/wrdata.py`` fails the post-script; the
+       startup script fails a stage whose OUT does not end near code 11's level (a flat OUT passed as
+       settled); the levels script fails levels that do not follow a charge transfer and a run that ends
+       early. Known-answer tests for the idd and rc scripts are added; those of the clock, phase-margin and
+       stress scripts and both orders of each worst-of are not written yet.
+     - ``tests/test_posts.py`` (levels, startup, idd, rc, NaN); the rest pending (``R5``).
    * - R6 the isolated p-well of rv_bsw is not in the schematic
      - B
      - Not done yet (comes with the layout).
@@ -128,8 +131,9 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
      - This file.
    * - R11 the project leaned on files beside it
      - L
-     - The README states the rows and their limits; no project file sends the reader outside the project.
-     - README, ``doc/``.
+     - The README states the rows and their limits; ``doc/design.md`` describes the design; no project file
+       sends the reader outside the project.
+     - README, ``doc/design.md``.
    * - R12 rv_bias's VBN branch feeds nothing
      - M
      - Not done yet: it goes with R3's new bias of the second stage's load.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""noise_bench: the noise row's command bench (figure noise.vn_uv; architecture.md, "Budgets"; review F3, F11).
+"""noise_bench: the noise row's command bench (figure noise.vn_uv; doc/design.md, "Noise budget"; review F3, F11).
 
 Run by signoff once per corner from the project root, with SIGNOFF_CORNER, SIGNOFF_TEMP, SIGNOFF_VDD,
 SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set:

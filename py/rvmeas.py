@@ -134,7 +134,7 @@ class SampledNoise(NamedTuple):
 
 
 def sampled_noise_terms(cin, cb, ch, cc, temp_k, osr, v2_ch_allfreq=None):
-    """The sampled noise terms of architecture.md ("Budgets").
+    """The sampled noise terms of doc/design.md ("Noise budget").
 
     cin: total input capacitance (14 Cu), cb: parasitic on plate B, ch: holding capacitor,
     cc: op-amp Miller capacitor (used only when v2_ch_allfreq is None: v2 = 1.6 kT/Cc),

@@ -3,7 +3,7 @@
     data = read_wrdata(path)         # {name: numpy array}, the scale (time/frequency) first
 The header line names every column. A complex vector (AC, noise with complex data) appears as two
 adjacent columns with the same name (real, imaginary) and is returned as one complex array.
-A missing, empty or unparsable file raises WrdataError (a ValueError).
+A missing, empty or unparsable file, or a NaN or infinite value, raises WrdataError (a ValueError).
 As a command, `python3 py/wrdata.py FILE` lists the vectors and their lengths.
 """
 import os
@@ -44,6 +44,10 @@ def read_wrdata(path):
     if not rows:
         raise WrdataError(f"{path}: header but no data")
     a = np.array(rows)
+    bad = ~np.isfinite(a)
+    if bad.any():
+        r, c = np.argwhere(bad)[0]
+        raise WrdataError(f"{path}:{r + 2}: {names[c]} is not a finite number")
     out = {}
     j = 0
     while j < len(names):

@@ -13,7 +13,7 @@
 // at 4T falls half a period before the next rising edge (no recovery/removal race), and it maps onto
 // plain D flip-flops in sg13g2_stdcell.
 //
-// Timing in the stage (architecture.md, F2): clk rises at the start of phi2; sel changes a clock-to-Q
+// Timing in the stage (doc/design.md, F2): clk rises at the start of phi2; sel changes a clock-to-Q
 // after that edge and is caught by each unit's latch, open only while P2E is high.
 module rv_dwa (
     input  logic        clk,

@@ -1,4 +1,4 @@
-* ramvox: the reconstruction stage (architecture.md, "Signal path"). Decks .include this file; signoff
+* ramvox: the reconstruction stage (doc/design.md, "Signal path"). Decks .include this file; signoff
 * supplies the leaf blocks (rv_bias, rv_ota, rv_clkgen with rv_ls, rv_bsw, rv_array, rv_rcf).
 * Bench references: VREFP = 2.65 V, VREFN = 0.65 V, VCMI = 1.1 V; IBIAS takes 10 uA from the bench.
 * OUT is the op-amp's output (brought out for benches); AOUT is the RC filter's output (a 40 kOhm source).
@@ -17,7 +17,7 @@ XBSP VDD VSS B BUSP P2 P2B rv_bsw
 * BS_N: BUSN to OUT, its gate follows BUSN (BUSN starts at VREFN <= OUT)
 XBSN VDD VSS BUSN B P2 P2B rv_bsw
 XRCF B AOUT VSS rv_rcf
-* estimated wire loads until the core is drawn (architecture.md): 50 fF on X, 100 fF on each bus
+* estimated wire loads until the core is drawn (doc/design.md): 50 fF on X, 100 fF on each bus
 CWX X VSS 50f
 CWBP BUSP VSS 100f
 CWBN BUSN VSS 100f

@@ -1,5 +1,5 @@
 * rv_array: the 14-unit direct-charge-transfer capacitor array with its switches and unit logic
-* (architecture.md, "Signal path" and "Operation, one period"; design review F1, F2, F6; second review case 2).
+* (doc/design.md, "Signal path" and "One period"; design review F1, F2, F6; second review case 2).
 *
 * Plates: every unit's top plate (MIM) is the common plate B; its bottom plate (Metal5) is a[i] (node A in the
 * unit). phi1: S_CM holds B at VCMI, S_P/S_N drive the buses to VREFP/VREFN and each unit's plate follows its
@@ -9,7 +9,7 @@
 * and over-drive the bootstrapped gate) and opens the data latch (review F2: the data bit may change only then).
 * RSTH opens the latch too, so the units start from the DWA's cleared state (review F6).
 *
-* Estimated wire loads (architecture.md, "Blocks and ports") stand here until the core is drawn: 100 fF on B,
+* Estimated wire loads (doc/design.md, "Blocks and ports") stand here until the core is drawn: 100 fF on B,
 * 20 fF on each a[i]; X and the buses carry theirs in the top cell.
 
 * ---- small logic cells (VDD domain, every device sees the full supply: NMOS L 0.6 um, PMOS L 0.5 um) ----

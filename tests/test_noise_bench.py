@@ -55,7 +55,7 @@ def test_spice_value():
 
 
 def test_cmim_nominal():
-    # 10 x 10 um: 150 fF of area + 40 um of perimeter at 40 aF/um = 151.6 fF (architecture.md)
+    # 10 x 10 um: 150 fF of area + 40 um of perimeter at 40 aF/um = 151.6 fF (doc/design.md)
     assert nb.cmim_nominal(10e-6, 10e-6) == pytest.approx(151.6e-15, rel=1e-12)
     assert nb.cmim_nominal(10e-6, 10e-6, m=2) == pytest.approx(303.2e-15, rel=1e-12)
 
@@ -95,7 +95,7 @@ def test_find_capacitors_missing_subckt():
 
 
 def test_combine_budget():
-    # the budget table (architecture.md) at 300 K: 5.4, 9.1 and 7.3 uV with v2 = 1.6 kT/Cc; the larger continuous
+    # the budget of the plan at 300 K: 5.4, 9.1 and 7.3 uV with v2 = 1.6 kT/Cc; the larger continuous
     # figure is taken and all four add as squares
     temp_c = 300.0 - 273.15
     v_ch = math.sqrt(1.6 * rvmeas.K_BOLTZMANN * 300.0 / 4e-12)

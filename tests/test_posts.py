@@ -198,3 +198,89 @@ def test_stim_rejects_bad_codes(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode != 0 and "out of range" in r.stderr
     assert not (tmp_path / "x.dsrc").exists()
+
+
+# ---- startup: OUT from VCMI through the recursion to code 11's level after RST release
+def startup_wave(final=1.65 + 4 / 7 + 0.016):
+    n_end = 24
+    t = np.linspace(0, n_end * T, n_end * 40 + 1)
+    out = np.full_like(t, 1.1)
+    y = 1.1
+    for n in range(5, n_end):
+        y = y / 3 + 2 / 3 * final
+        out[t >= (n + 0.1) * T] = y
+    return t, out
+
+
+def test_startup_known(tmp_path):
+    t, out = startup_wave()
+    write_wrdata(tmp_path / "startup.dat", {"time": t, "v(out)": out, "v(xdut.xcore.xbsp.g)": out + 2.5,
+                                             "v(xdut.xcore.xbsn.g)": out + 2.0})
+    r = run_post("startup_post.py", tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    # 1.14 V from VCMI to the level: 1.6 mV off after 6 transfers, 0.5 mV after 7; the sample of period 4 + i
+    # follows i transfers, so periods 4..10 are off and OUT stays within 1 mV from the 7th sample on
+    assert f["settled_periods"] == 7
+    assert f["reset_out_err_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert f["vgate_max_v"] == pytest.approx(1.65 + 4 / 7 + 0.016 + 2.5, abs=1e-4)   # printed to 0.1 mV
+
+
+def test_startup_dead_stage(tmp_path):
+    t = np.linspace(0, 24 * T, 24 * 40 + 1)
+    flat = np.full_like(t, 1.1)
+    write_wrdata(tmp_path / "startup.dat", {"time": t, "v(out)": flat, "v(xdut.xcore.xbsp.g)": flat,
+                                             "v(xdut.xcore.xbsn.g)": flat})
+    r = run_post("startup_post.py", tmp_path)
+    assert r.returncode != 0
+    assert "does not convert" in r.stderr
+
+
+def test_wrdata_nan(tmp_path):
+    t = np.linspace(0, 1e-6, 11)
+    v = np.ones_like(t)
+    v[4] = np.nan
+    write_wrdata(tmp_path / "levels.dat", {"time": t, "v(out)": v})
+    r = run_post("levels_post.py", tmp_path)
+    assert r.returncode != 0
+    assert "not a finite number" in r.stderr
+
+
+# ---- idd: the supplies' currents, negative into their + nodes, averaged from period 14 to 44
+def test_idd_known(tmp_path):
+    t = np.linspace(0, 44 * T, 44 * 100 + 1)
+    i_vdd = np.where((t % T) < T / 2, -0.4e-3, -0.6e-3)      # mean -0.5 mA over whole periods
+    i_vdd[t < 14 * T] = -5e-3                                # start-up current, outside the window
+    i_vddd = np.full_like(t, -2e-6)
+    write_wrdata(tmp_path / "idd.dat", {"time": t, "i(vdd)": i_vdd, "i(vddd)": i_vddd, "v(aout)": np.zeros_like(t)})
+    r = run_post("idd_post.py", tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["idd_ma"] == pytest.approx(0.502, abs=2e-4)
+    assert f["iddd_ma"] == pytest.approx(0.002, abs=1e-5)
+
+
+def test_idd_short_run(tmp_path):
+    t = np.linspace(0, 30 * T, 3001)
+    write_wrdata(tmp_path / "idd.dat", {"time": t, "i(vdd)": -np.ones_like(t) * 1e-3, "i(vddd)": np.zeros_like(t),
+                                        "v(aout)": np.zeros_like(t)})
+    r = run_post("idd_post.py", tmp_path)
+    assert r.returncode != 0
+    assert "before period 44" in r.stderr
+
+
+# ---- rcf: noise density squared over 4kTR
+def test_rcf_known(tmp_path):
+    r_ohm = 40e3
+    vn = math.sqrt(4 * 1.380649e-23 * 300.15 * r_ohm)
+    (tmp_path / "run.log").write_text(f"r_est_ohm = {r_ohm}\nvn_1khz_nv = {vn * 1e9}\n")
+    r = run_post("rcf_post.py", tmp_path)          # SIGNOFF_TEMP = 27
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout)["noise_ratio"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_rcf_missing(tmp_path):
+    (tmp_path / "run.log").write_text("r_est_ohm = 40000\n")
+    r = run_post("rcf_post.py", tmp_path)
+    assert r.returncode != 0
+    assert "lacks" in r.stderr

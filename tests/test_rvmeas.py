@@ -126,7 +126,7 @@ def test_integrate_noise_errors():
         rvmeas.integrate_noise(f, np.ones_like(f), 1e3, 500)  # f2 < f1
 
 
-# ---- sampled_noise_terms: the budget table of architecture.md ------------------------------------
+# ---- sampled_noise_terms: the noise budget of doc/design.md ------------------------------------
 @pytest.mark.parametrize("temp,expect", [(398.0, (6.2, 10.5, 8.4)), (300.0, (5.4, 9.1, 7.3))])
 def test_sampled_noise_budget(temp, expect):
     osr = 2.8224e6 / 40e3

@@ -6,7 +6,7 @@ switches are bootstrapped, followed by a first-order RC filter. It takes the 15-
 third-order CRFB modulator (18-bit input, 44.1 kHz x 64 = 2.8224 MHz), spreads it over 14 unit capacitors by
 data-weighted averaging, and drives a 2 Vpp single-ended output around 1.65 V from a 3.0 to 3.6 V supply at
 -40 to 125 C. The specification's rows and limits are in the table below and in `signoff/ramvox.limits.toml`;
-the design notes, the review table and the design failures are in `doc/`.
+the design notes (`doc/design.md`), the review table and the design failures are in `doc/`.
 
 ## Block diagram
 
@@ -115,7 +115,7 @@ pending list `signoff/pending`); ngspice 45 with XSPICE d_cosim; Verilator; the 
 | `py/` | gm/ID tables (`gmid.py`), the modulator, the stimulus generators, the measurement library `rvmeas.py`, the noise command bench, the time-step grid `tgrid.py` |
 | `tests/` | pytest known-answer tests; `cases/` the code streams the project writes; `faults/` the planted fault |
 | `signoff/` | `ramvox.toml` (cells, benches, the project's own rows, the fault), the locked limits copy, `pending` |
-| `doc/` | `design_review.rst` (every design-review finding, its fix and its run), `failures.md` (design failures met) |
+| `doc/` | `design.md` (the design notes: signal path, one period, blocks and ports, noise budget), `design_review.rst` (every design-review finding, its fix and its run), `failures.md` (design failures met) |
 
 ## Status
 
