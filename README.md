@@ -41,6 +41,12 @@ transients run through" (the commit that brings this table), 2026-12-22, 8-core 
 - **block runs**: `signoff sim signoff/ramvox.toml ron pm noise clk ota stress rcf --corner C` at each corner.
 
 CI's `signoff run` makes every figure again; its log (`build/signoff-run.log`) is the record of a release.
+**Last whole run:** `.ci/run` in a clean clone of commit bc84210 with an empty HOME, 8 cores, 2026-12-22 21:35 to
+22:22 UTC: exit 0 after 2790 s (46.5 minutes), last line `SIGNOFF OPEN` (open only: sndr, level_err, dwa_reset
+and the three flow rows, all pending), the planted fault no_latch caught. The worst figure of each row in its
+`report.json` equals the worst of this table. Its simulations' run times add up to 249 minutes (one thread
+each, eight at a time, so about as many CPU-minutes), plus 8 fault runs of the hold bench; the tone alone ran
+from minute 10 to minute 46.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
