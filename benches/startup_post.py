@@ -31,7 +31,8 @@ def main():
     samples = np.array([np.interp((n + 0.25) * T, t, out) for n in range(RESET, n_end)])
     final = samples[-1]
     if abs(final - LEVEL_11) > LEVEL_TOL:
-        raise ValueError(f"OUT ends at {final:.4f} V, not near code 11's level {LEVEL_11:.4f} V: the stage does not convert")
+        raise ValueError(f"OUT ends at {final:.4f} V, not near code 11's level {LEVEL_11:.4f} V: "
+                         "the stage does not convert")
     off = np.abs(samples - final) > 1e-3
     if off[-2]:
         raise ValueError("OUT has not settled within 1 mV by the end of the run")

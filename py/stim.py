@@ -4,10 +4,11 @@
     python3 py/stim.py CODEFILE --hold 2e-6 OUT_PREFIX
 
 writes OUT_PREFIX.dsrc (the codes, for benches/dwa.inc) and OUT_PREFIX_clk.inc (VCLK and VRST as PWL
-sources, 0/{vddd}, and the time-step grid VTG of py/tgrid.py after every clock edge). Timing is that of py/dsrc.py (T = 1/2.8224 MHz, reset for 4 periods, code k[n]
-presented from the start of period 4+n) except that the phi2 half of every period that transfers the
-first code after a change (period 4+n+1 for a change at k[n]) lasts HOLD seconds instead of T/2; every
-later edge moves by the same amount, for the clock and the codes alike.
+sources, 0/{vddd}, and the time-step grid VTG of py/tgrid.py after every clock edge). Timing is that of
+py/dsrc.py (T = 1/2.8224 MHz, reset for 4 periods, code k[n] presented from the start of period 4+n) except
+that the phi2 half of every period that transfers the first code after a change (period 4+n+1 for a change at
+k[n]) lasts HOLD seconds instead of T/2; every later edge moves by the same amount, for the clock and the codes
+alike.
 """
 import argparse
 import os

@@ -13,7 +13,8 @@ edges, and Newton then failed ("timestep too small").
 import os
 import sys
 
-T = 1 / 2.8224e6
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from dsrc import T  # noqa: E402
 STEP = 1e-9
 WINDOW = 25e-9
 # the grid starts half a step after each edge: a corner within femtoseconds of a clock source's own corner makes

@@ -106,7 +106,7 @@ XND P2 P2R4 P2DN VDD VSS rv_array_nand2
 * 0.57 V above VDD)
 XID P2DN P2D VDD VSS rv_array_inv wn=4u wp=8u
 XIDB P2D P2DB VDD VSS rv_array_inv wn=4u wp=8u
-* LE = P2D or RSTH opens the unit latches. It drives 28 enable gates (4 um each): 4x
+* LE = P2D or RSTH opens the unit latches. It drives 14 enable gates (4 um each): 4x
 XNL P2D RSTH LEB VDD VSS rv_array_nor2
 XIL LEB LE VDD VSS rv_array_inv wn=4u wp=8u
 * ---- switches ----
