@@ -33,17 +33,15 @@ one, a kit capacitance more than 15 % from nominal, the RC filter's rppd not mak
 Known-answer tests: tests/test_noise_bench.py.
 """
 import math
-import os
 import re
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "py"))
+from cmdbench import BenchError, need, read_env, run_ngspice, spiceinit, values  # noqa: E402,F401
 from rvmeas import K_BOLTZMANN, integrate_noise, sampled_noise_terms  # noqa: E402
 
 FS = 2.8224e6
@@ -58,17 +56,12 @@ OP_TOL = 0.010                  # V
 VDSAT_MARGIN = 0.05             # V
 RON_TOL = 0.05
 RPPD_TOL = 0.10
-LIMITS = ROOT / "signoff" / "ramvox.limits.toml"
 # The DC path's inductor: noiseless like pm.sp's 1 GH, but 1e15 H. With 1 GH the path resonates with CH (phi1) or
 # CH + Cin (phi2) at 3 to 5 Hz, where the loop opens: the noise across CH from 1 Hz read 298 uV at tt, all of it that
 # peak, and AOUT's density at 20 Hz rose 4 %. At 1e15 H the resonance is near 3 mHz; the operating point is the same.
 L_DC = "1e15"
 F_CH_TOP = 1e13                 # the noise across CH: 1 Hz to 10 THz (the op-amp's share has rolled off by then)
 ROLL_OFF = 0.01                 # largest share of the all-frequency power allowed in the last decade
-
-
-class BenchError(Exception):
-    pass
 
 
 # ---------------------------------------------------------------- netlist parsing
@@ -212,95 +205,6 @@ def combine(vn_cont_phi1, vn_cont_phi2, v_ch_allfreq, cin, cb, ch, cc, temp_c, o
     return {"vn_cont_phi1": vn_cont_phi1, "vn_cont_phi2": vn_cont_phi2, "vn_cont": cont, "v_ch_allfreq": v_ch_allfreq,
             "vn_phi1_sampling": s.phi1, "vn_phi2_switch": s.phi2_switch, "vn_phi2_opamp": s.phi2_opamp,
             "vn_sampled": s.total, "vn": total}
-
-
-# ---------------------------------------------------------------- environment
-def read_env():
-    env = {}
-    for key in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        v = os.environ.get(key, "").strip()
-        if not v:
-            raise BenchError(f"{key} is not set (run this bench through signoff)")
-        env[key] = v
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(env[key]).is_file():
-            raise BenchError(f"{key}: no such file {env[key]}")
-    if not Path(env["SIGNOFF_DIR"]).is_dir():
-        raise BenchError(f"SIGNOFF_DIR: no such folder {env['SIGNOFF_DIR']}")
-    try:
-        env["temp"] = float(env["SIGNOFF_TEMP"])
-        env["vdd"] = float(env["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_TEMP {env['SIGNOFF_TEMP']!r} or SIGNOFF_VDD {env['SIGNOFF_VDD']!r} is not a number")
-    corners = {}
-    try:
-        for c in tomllib.loads(LIMITS.read_text()).get("corner", []):
-            corners[c["name"]] = c
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as e:
-        raise BenchError(f"cannot read the corners of {LIMITS}: {e}")
-    c = corners.get(env["SIGNOFF_CORNER"])
-    if c is None:
-        raise BenchError(f"unknown corner {env['SIGNOFF_CORNER']!r} (known: {', '.join(sorted(corners))})")
-    if abs(c["temp"] - env["temp"]) > 1e-6 or abs(c["vdd"] - env["vdd"]) > 1e-6:
-        raise BenchError(f"corner {c['name']} is {c['vdd']} V, {c['temp']} C in {LIMITS.name}, but SIGNOFF_VDD/TEMP "
-                         f"say {env['vdd']} V, {env['temp']} C")
-    return env
-
-
-def spiceinit():
-    """The kit's OSDI lines (as signoff's own .spiceinit), with PDK_ROOT from the environment."""
-    pdk_root = os.environ.get("PDK_ROOT", "").strip()
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    try:
-        text = (kit / ".spiceinit").read_text()
-    except OSError as e:
-        raise BenchError(f"cannot read the kit's .spiceinit: {e}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for ln in text.splitlines():
-        m = re.match(r"\s*osdi\s+'?([^'\s]+)'?", ln)
-        if not m:
-            continue
-        path = m.group(1).replace("$PDK_ROOT", pdk_root).replace("$PDK", "ihp-sg13g2")
-        if not Path(path).is_file():
-            raise BenchError(f"the kit's OSDI file {path} is missing")
-        lines.append(f"osdi {path}")
-    if len(lines) == 4:
-        raise BenchError(f"no osdi lines in {kit / '.spiceinit'}")
-    return "\n".join(lines) + "\n"
-
-
-def run_ngspice(folder, deck, log):
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / log, "w") as fh:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, stdout=fh, stderr=subprocess.STDOUT)
-    text = (folder / log).read_text(errors="replace")
-    bad = [ln for ln in text.splitlines() if re.search(r"\berror\b", ln, re.I)]
-    if done.returncode != 0 or bad:
-        why = bad[0] if bad else f"exit status {done.returncode}"
-        raise BenchError(f"ngspice {deck} failed: {why.strip()} (see {folder / log})")
-    return text
-
-
-def values(text, deck):
-    """The 'VAL name number' lines a deck echoed, as {name: float}; NaN or inf is an error."""
-    out = {}
-    for m in re.finditer(r"^VAL (\S+) (\S+)\s*$", text, re.M):
-        try:
-            v = float(m.group(2))
-        except ValueError:
-            raise BenchError(f"{deck}: {m.group(1)} is {m.group(2)!r}, not a number")
-        if not math.isfinite(v):
-            raise BenchError(f"{deck}: {m.group(1)} is {v}")
-        out[m.group(1)] = v
-    return out
-
-
-def need(vals, name, deck):
-    if name not in vals:
-        raise BenchError(f"{deck}: no value for {name} (a failed measure or simulation)")
-    return vals[name]
 
 
 def read_raw_ascii(path):

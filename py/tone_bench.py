@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""tone_bench: the converts row's command bench (figure tone.amp_err_pct).
+
+Run by signoff once per corner from the project root (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, ... set). The
+-1 dBFS tone at fs/160 is one cycle of 160 periods, too long for one run inside CI's time, so it is split in two
+halves that run at once, one ngspice process each, in SIGNOFF_DIR/a and SIGNOFF_DIR/b:
+
+  1. each half's code stream (benches/tone_post.py: half a codes 0..93, half b codes 80..173 of
+     tests/cases/tone_m1dbfs_17k_short.codes) as tone_codes.dsrc in its folder (py/dsrc.py's timing);
+  2. benches/tone.sp with signoff's header and netlist and its $ROOT includes written out, as tone.sp;
+  3. both runs; any ngspice error, a non-zero exit or a missing tone.dat fails the bench;
+  4. benches/tone_post.py's figures from the two tone.dat files, printed as `name = value`.
+
+Needs build/rv_dwa/rv_dwa.so and build/cases/tgrid.inc (make dwa stim). Known-answer tests: tests/test_posts.py.
+"""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "py"))
+sys.path.insert(0, str(ROOT / "benches"))
+import tone_post  # noqa: E402
+from cmdbench import BenchError, deck_text, read_env, run_many, spiceinit  # noqa: E402
+from dsrc import CodeError, dsrc_text, read_codes  # noqa: E402
+from wrdata import read_wrdata  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "tone_m1dbfs_17k_short.codes"
+DECK = ROOT / "benches" / "tone.sp"
+NEEDS = (ROOT / "build" / "rv_dwa" / "rv_dwa.so", ROOT / "build" / "cases" / "tgrid.inc")
+
+
+def streams(codes):
+    """Each half's codes: {folder: codes[first : first + tone_post.CODES]}."""
+    out = {}
+    for name, first in tone_post.HALVES:
+        part = codes[first:first + tone_post.CODES]
+        if len(part) != tone_post.CODES:
+            raise BenchError(f"{CASE.name} has {len(codes)} codes; half {name} needs codes {first}.."
+                             f"{first + tone_post.CODES - 1}")
+        out[name] = part
+    return out
+
+
+def main():
+    env = read_env()
+    for f in NEEDS:
+        if not f.is_file():
+            raise BenchError(f"{f.relative_to(ROOT)} is missing (make dwa stim)")
+    try:
+        halves = streams(read_codes(str(CASE)))
+    except CodeError as e:
+        raise BenchError(str(e))
+    init = spiceinit()
+    jobs = []
+    for name, code_list in halves.items():
+        folder = Path(env["SIGNOFF_DIR"]) / name
+        folder.mkdir(exist_ok=True)
+        (folder / "tone.dat").unlink(missing_ok=True)
+        (folder / ".spiceinit").write_text(init)
+        (folder / "tone_codes.dsrc").write_text(dsrc_text(code_list, origin=f"{CASE.name}, half {name}"))
+        (folder / "tone.sp").write_text(deck_text(env, DECK, f"* tone, half {name} ({env['SIGNOFF_CORNER']})"))
+        jobs.append((folder, "tone.sp", "tone.log"))
+    run_many(jobs)
+    runs = {}
+    for name, _ in tone_post.HALVES:
+        runs[name] = read_wrdata(str(Path(env["SIGNOFF_DIR"]) / name / "tone.dat"))
+    print(tone_post.report(tone_post.figures(runs)))
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as e:
+        print(f"tone_bench: error: {e}", file=sys.stderr)
+        sys.exit(1)
