@@ -5,10 +5,14 @@
 #   make test   known-answer tests, the logic's bench, the whole sign-off (`signoff run`) and the pending list
 #
 # Other targets: dwa, dwa-bench, cases (mk/logic.mk); gmid (mk/gmid.mk); stim (held-phase settle stimulus and
-# the stage transients' time-step grid).
+# the stage transients' time-step grid); crossings (each block's shortest bench at the crossings of the
+# ranges, signoff/crossings.toml, outside CI; record in doc/crossings.md); isonmos (review R6: one isolated-p-well
+# NMOS drawn alone and judged by signoff/rv_isonmos.toml, outside CI).
 
 SHELL := /bin/bash
 PYTHON ?= python3
+# the Python with the klayout module (the kit's PCells)
+PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/ramvox.toml
 # the benches that `make run` simulates at tt (every row's bench but the ff_cold-only stress benches)
@@ -17,7 +21,7 @@ RUN_BENCHES ?= settle ron pm noise idd levels tone hold startup clk ota rcf dwa
 include mk/logic.mk
 include mk/gmid.mk
 
-.PHONY: all run test pytest stim signoff pending clean tools
+.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos
 
 all: dwa cases stim
 
@@ -37,6 +41,20 @@ run: tools all
 	signoff sim $(CONFIG) $(RUN_BENCHES) --corner tt -j $(JOBS) --out build/signoff/run
 	@echo "== the table signoff wrote (build/signoff/run/spec/table.md)"
 	cat build/signoff/run/spec/table.md
+
+crossings: tools all
+	$(PYTHON) py/crossings.py --jobs $(JOBS)
+
+isonmos: tools
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/rv_isonmos.py build/layout/rv_isonmos.gds
+	@echo "== the kit's KLayout LVS of the same cell (the stand-in while signoff cannot read isolbox; signoff/pending R6)"
+	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/layout/rv_isonmos.gds \
+	  --netlist=layout/rv_isonmos_kit.cdl --topcell=rv_isonmos --run_dir=build/layout/kit_lvs --ignore_top_ports_mismatch \
+	  > build/layout/kit_lvs.log 2>&1 || { tail -20 build/layout/kit_lvs.log; exit 1; }
+	grep -q 'Netlists match' build/layout/kit_lvs.log
+	@echo "== signoff run signoff/rv_isonmos.toml (its LVS fails on isolbox: a tool item, signoff/pending R6)"
+	signoff run signoff/rv_isonmos.toml
 
 pytest:
 	$(PYTHON) -m pytest -q tests

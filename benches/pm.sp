@@ -68,10 +68,10 @@ VFENB FENB 0 PULSE({vdd} 0 {T/2+2n} 0.3n 0.3n {T/2-4.6n} {T})
 XFX VDD 0 FIN FOUT FEN FENB rv_bsw
 CFX FOUT 0 1.2p
 IFX 0 FOUT 50u
-* the bus is at VREFP at each turn-on, as S_P leaves it in the stage
-VFP FP 0 PULSE(0 {vdd} 2n 0.3n 0.3n {T/2-4.6n} {T})
-SFX FOUT VREFP FP 0 SWFX
-.model SWFX SW(Ron=100 Roff=1e12 Vt={vdd/2} Vh=0.1)
+* the bus is at VREFP at each turn-on, as S_P leaves it in the stage: S_P of rv_array's size (W/L = 40), its
+* gate low in the first half period (the phi1 of this probe)
+VFPB FPB 0 PULSE({vdd} 0 2n 0.3n 0.3n {T/2-4.6n} {T})
+XSFX FOUT FPB VREFP VDD sg13_hv_pmos w=20u l=0.5u ng=4 m=1
 VDIN DIN 0 {vo}
 XDC VDD 0 DIN DOUT HI 0 rv_bsw
 IDC 0 DOUT 50u

@@ -1,9 +1,9 @@
 * ron: on-resistance of both bootstrapped switches over OUT = 0.65 to 2.65 V (nine steps), in a transient
 * (the bootstrap holds charge only there). Each rv_bsw is clocked by rv_clkgen at fs as in the stage, with its bus
-* loaded as in the stage (100 fF wire + 7 unit plates ~ 1.2 pF) and reset in phi1 to its reference, as S_P and
-* S_N do. A 50 uA test current flows through each switch; Ron = (V(bus) - V(OUT)) / 50 uA at mid-P2 of the third
-* period at each level (benches/ron_post.py). Figure: var_pct = (Ron max / Ron min - 1) x 100, the worse of BS_P
-* and BS_N.
+* loaded as in the stage (100 fF wire + 7 unit plates ~ 1.2 pF) and reset in phi1 to its reference by the stage's
+* own S_P and S_N (kit devices of rv_array's sizes, gates on rv_clkgen's P1B and P1: review R8). A 50 uA test
+* current flows through each switch; Ron = (V(bus) - V(OUT)) / 50 uA at mid-P2 of the third period at each level
+* (benches/ron_post.py). Figure: var_pct = (Ron max / Ron min - 1) x 100, the worse of BS_P and BS_N.
 .param T = {1/2.8224e6}
 .param nper = 3
 VDD VDD 0 {vdd}
@@ -29,15 +29,20 @@ VOUT OUT 0 PWL(0 0.65
 * BS_P: gate follows OUT; BUSP reset to VREFP in phi1; test current into BUSP flows through the switch to OUT
 XBSP VDD 0 OUT BUSP P2 P2B rv_bsw
 CBP BUSP 0 1.2p
-ITP 0 BUSP 50u
-SRP BUSP VREFP P1 0 SWR
+* test current from RST's release: in reset no switch holds BUSP, and 50 uA there had no DC path but junctions
+ITP 0 BUSP PWL(0 0 {4*T} 0 {4*T+1n} 50u)
+* S_P as in rv_array: the stage's size (W/L = 40, ~400 Ohm), so BUSP starts each P2 where the stage leaves it
+XSP BUSP P1B VREFP VDD sg13_hv_pmos w=20u l=0.5u ng=4 m=1
 * BS_N: gate follows BUSN; BUSN reset to VREFN in phi1; test current into BUSN flows through the switch to OUT
 XBSN VDD 0 BUSN OUT P2 P2B rv_bsw
 CBN BUSN 0 1.2p
-ITN 0 BUSN 50u
-SRN BUSN VREFN P1 0 SWR
-* the reset switches stand for S_P and S_N (bench fixture, ideal)
-.model SWR SW(Ron=100 Roff=1e12 Vt={vdd/2} Vh=0.1)
+* test current from RST's release, as ITP
+ITN 0 BUSN PWL(0 0 {4*T} 0 {4*T+1n} 50u)
+* S_N as in rv_array: the stage's size (W/L = 17, ~300 Ohm)
+XSN BUSN P1 VREFN 0 sg13_hv_nmos w=10u l=0.6u ng=4 m=1
+* in reset the buses float (S_P, S_N and both switches off), which leaves the initial operating point to junction
+* leakage: a start for Newton only, the circuit unchanged (without it the op fails at ss_cold and ff_cold)
+.nodeset v(BUSP)=2.65 v(BUSN)=0.65
 .option method=gear reltol=1e-5
 .tran 1n {(4+9*nper)*T}
 .control

@@ -1,7 +1,8 @@
 rv_bsw and rv_clkgen stress over a full-scale reversal (design review F5; run at ff_cold)
 * rv_clkgen (its loads as in benches/clk.sp) clocks both bootstrapped switches from P2/P2B, connected as in the
 * stage: BS_P between OUT (its IN: the gate follows OUT) and BUSP; BS_N between BUSN (its IN) and OUT. In phi1
-* (and during RST) ideal switches reset BUSP to VREFP = 2.65 V and BUSN to VREFN = 0.65 V; each bus has 1 pF.
+* the stage's own S_P and S_N (kit devices of rv_array's sizes, gates on P1B and P1: review R8) reset BUSP to
+* VREFP = 2.65 V and BUSN to VREFN = 0.65 V; as in the stage the buses float during RST; each bus has 1 pF.
 * OUT (the op-amp output: an ideal source through 200 Ohm, 1 pF on OUT) sits at 0.65 V, steps to 2.65 V in phi1 of
 * period 7 and back to 0.65 V in phi1 of period 9: the full-scale reversal, both ways, with BUSP starting at 2.65 V
 * and OUT at 0.65 V. Supplies ramp from 0 in 20 ns (uic); RST is released after 4 periods; 10 periods in all.
@@ -27,11 +28,10 @@ XBSP vdd vss out busp p2 p2b rv_bsw
 XBSN vdd vss busn out p2 p2b rv_bsw
 VREFP vrefp 0 2.65
 VREFN vrefn 0 0.65
-* reference switches of the array, on in phi1 and in reset (bench elements, not judged)
-BCTL ctl 0 V = max(v(p1), v(rsth))
-SREFP vrefp busp ctl 0 swref
-SREFN vrefn busn ctl 0 swref
-.model swref sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
+* S_P as in rv_array: the stage's size (W/L = 40, ~400 Ohm), so BUSP is where the stage leaves it at each P2
+XSP busp p1b vrefp vdd sg13_hv_pmos w=20u l=0.5u ng=4 m=1
+* S_N as in rv_array: the stage's size (W/L = 17, ~300 Ohm)
+XSN busn p1 vrefn vss sg13_hv_nmos w=10u l=0.6u ng=4 m=1
 CBUSP busp 0 1p
 CBUSN busn 0 1p
 VOUT outsrc 0 PWL(0 0 20n 0.65 {6*T+T/4} 0.65 {6*T+T/4+5n} 2.65 {8*T+T/4} 2.65 {8*T+T/4+5n} 0.65)

@@ -8,11 +8,17 @@
 * The main switch's bulk is on IN (an isolated p-well on nBuLay): with VGS and VBS both fixed by the bootstrap
 * the body effect is gone, which the 20 % Ron-variation target needs at 3.0 V. In the stage IN is always the
 * lower terminal when the switch is off (BS_P: OUT <= BUSP = VREFP; BS_N: BUSN = VREFN <= OUT), so the
-* bulk-to-OUT junction stays reverse-biased.
+* bulk-to-OUT junction stays reverse-biased. The p-well is the kit's isolbox (XISO, review R6): its NWell ring
+* and nBuLay on VDD, above every node the p-well sees (IN <= VREFP = 2.65 V), over the VSS substrate; the
+* simulations carry its junctions (25 to 36 fF from IN to VDD at 3.0 V, IN 0.65 to 2.65 V). One such NMOS is
+* drawn alone in layout/rv_isonmos.py, which gives the isolbox's size.
 .subckt rv_bsw VDD VSS IN OUT EN ENB
 * main switch: sees at most VB gate-to-channel and 2.0 V across when off, so the short hv length 0.45 um;
 * W = 10 um gives Ron ~ 150-250 Ohm over the corners (target <= 500 Ohm) with a small gate load on CB
 XMS OUT G IN IN sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+* isolated p-well of XMS: isosub on IN, NWell tie on VDD, substrate VSS; 6.9 x 9.1 um outside its ring, as
+* drawn around XMS and its p+ bulk tap under the kit's rules (nBuLay 1.24 um around Activ, NWell 0.62 um from n+)
+XISO IN VDD VSS isolbox l=6.9u w=9.1u
 * boost capacitor, 14 x 14 um = 296 fF: with ~45 fF on G and CBT it gives VB = 3.03 V at most (ff_cold, 3.6 V,
 * IN = 0.65 V; 2.52 V at least at 3.0 V), under the 3.3 V rating with no extra divider capacitor. Top plate (MIM,
 * the smaller parasitic) on CBT, Metal5 bottom plate on the driven node CBB
