@@ -1,8 +1,18 @@
 rv_clkgen bench: phase order, gaps, early-to-late delays, P2 width and reset, at the corner's VDDD and at 1.08 and 1.32 V
 * Three copies of rv_clkgen run side by side from the same CLK/RST timing, each from its own VDDD (A: the corner's
 * {vddd}; L: 1.08 V; H: 1.32 V) and its own VDD source (same {vdd}) so each copy's supply current is seen.
-* Loads (architecture, estimated): P1, P1B 0.5 pF; P2, P2B 1 pF; P1E, P1EB, P2E, P2EB 0.3 pF; RSTH 50 fF.
-* RST is held for 4 periods (it rises with the supplies); 12 periods in all. benches/clk_post.py reads clk_wave.txt and prints the figures.
+* Loads (review R8): each copy drives what it drives in the stage (spice/ramvox.sp): its own rv_array and both
+* rv_bsw (BS_P, BS_N), with the stage's estimated bus wire loads (100 fF each). The array and switches take VDD
+* and VDDD from their own sources (VDDX*, VDRV*), so i(vdd*) and i(vddd*) stay the clock generator's own.
+* Around the load, ideal bench references as in benches/stage.inc (VREFP 2.65 V, VREFN 0.65 V, VCMI 1.1 V, all
+* ramping with the supplies), X held at VCMI (the op-amp's virtual ground) and OUT at VCMI in reset, then at
+* mid-scale 1.65 V.
+* Logic inputs (review R8): CLK and RST of each copy come through the kit's sg13g2_buf_2 (sg13_lv devices) fed from
+* that copy's VDDD; each unit's data bit D0..D13 through its own sg13g2_buf_1. The ideal sources before the
+* buffers have 0.2 ns edges; the buffers make the real ones. The data bits alternate between units and every
+* unit flips each period, 1 ns after CLK rises (rv_dwa's update), so every latch and gate of the array switches.
+* RST is held for 4 periods (it rises with the supplies); 12 periods in all. benches/clk_post.py reads clk_wave.txt
+* and prints the figures.
 .param T = 354.308n
 VSS vss 0 0
 * supplies ramp up from 0 in 20 ns with RST high (a power-up; the transient starts from all-zero, uic)
@@ -12,51 +22,81 @@ VDDH vddh 0 PWL(0 0 20n {vdd})
 VDDDA vddda 0 PWL(0 0 20n {vddd})
 VDDDL vdddl 0 PWL(0 0 20n 1.08)
 VDDDH vdddh 0 PWL(0 0 20n 1.32)
+* the loads' VDD and the drivers' (and the array's) VDDD, apart from the clock generator's
+VDDXA vddxa 0 PWL(0 0 20n {vdd})
+VDDXL vddxl 0 PWL(0 0 20n {vdd})
+VDDXH vddxh 0 PWL(0 0 20n {vdd})
+VDRVA vdrva 0 PWL(0 0 20n {vddd})
+VDRVL vdrvl 0 PWL(0 0 20n 1.08)
+VDRVH vdrvh 0 PWL(0 0 20n 1.32)
+* bench references (ideal, with the supplies), X at VCMI, OUT at VCMI in reset and at 1.65 V after
+VRP vrefp 0 PWL(0 0 20n 2.65)
+VRN vrefn 0 PWL(0 0 20n 0.65)
+VCM vcmi 0 PWL(0 0 20n 1.1)
+VX vx 0 PWL(0 0 20n 1.1)
+VOUT vout 0 PWL(0 0 20n 1.1 {4*T} 1.1 {4*T+50n} 1.65)
 * CLK low in the first half of each period (phi1); each copy's CLK and RST swing to its own VDDD
-VCLKA clka 0 PULSE(0 {vddd} {T/2} 0.2n 0.2n {T/2-0.2n} {T})
-VCLKL clkl 0 PULSE(0 1.08 {T/2} 0.2n 0.2n {T/2-0.2n} {T})
-VCLKH clkh 0 PULSE(0 1.32 {T/2} 0.2n 0.2n {T/2-0.2n} {T})
-VRSTA rsta 0 PWL(0 0 20n {vddd} {4*T} {vddd} {4*T+0.2n} 0)
-VRSTL rstl 0 PWL(0 0 20n 1.08 {4*T} 1.08 {4*T+0.2n} 0)
-VRSTH rsth 0 PWL(0 0 20n 1.32 {4*T} 1.32 {4*T+0.2n} 0)
+VCLKA clkia 0 PULSE(0 {vddd} {T/2} 0.2n 0.2n {T/2-0.2n} {T})
+VCLKL clkil 0 PULSE(0 1.08 {T/2} 0.2n 0.2n {T/2-0.2n} {T})
+VCLKH clkih 0 PULSE(0 1.32 {T/2} 0.2n 0.2n {T/2-0.2n} {T})
+VRSTA rstia 0 PWL(0 0 20n {vddd} {4*T} {vddd} {4*T+0.2n} 0)
+VRSTL rstil 0 PWL(0 0 20n 1.08 {4*T} 1.08 {4*T+0.2n} 0)
+VRSTH rstih 0 PWL(0 0 20n 1.32 {4*T} 1.32 {4*T+0.2n} 0)
+* data: DQ and its complement, flipping 1 ns after each CLK rise
+VDQA dqa 0 PULSE(0 {vddd} {T/2+1n} 0.2n 0.2n {T-0.2n} {2*T})
+VDQBA dqba 0 PULSE({vddd} 0 {T/2+1n} 0.2n 0.2n {T-0.2n} {2*T})
+VDQL dql 0 PULSE(0 1.08 {T/2+1n} 0.2n 0.2n {T-0.2n} {2*T})
+VDQBL dqbl 0 PULSE(1.08 0 {T/2+1n} 0.2n 0.2n {T-0.2n} {2*T})
+VDQH dqh 0 PULSE(0 1.32 {T/2+1n} 0.2n 0.2n {T-0.2n} {2*T})
+VDQBH dqbh 0 PULSE(1.32 0 {T/2+1n} 0.2n 0.2n {T-0.2n} {2*T})
+* the 1.2 V drivers of CLK and RST: the kit's buf_2 (X A VDD VSS) from the copy's VDDD
+XBCA clka clkia vdrva vss sg13g2_buf_2
+XBRA rsta rstia vdrva vss sg13g2_buf_2
+XBCL clkl clkil vdrvl vss sg13g2_buf_2
+XBRL rstl rstil vdrvl vss sg13g2_buf_2
+XBCH clkh clkih vdrvh vss sg13g2_buf_2
+XBRH rsth rstih vdrvh vss sg13g2_buf_2
 XA vdda vddda vss clka rsta p1ea p1eba p1a p1ba p2ea p2eba p2a p2ba rstha rv_clkgen
 XL vddl vdddl vss clkl rstl p1el p1ebl p1l p1bl p2el p2ebl p2l p2bl rsthl rv_clkgen
 XH vddh vdddh vss clkh rsth p1eh p1ebh p1h p1bh p2eh p2ebh p2h p2bh rsthh rv_clkgen
-CP1EA p1ea 0 0.3p
-CP1EBA p1eba 0 0.3p
-CP1A p1a 0 0.5p
-CP1BA p1ba 0 0.5p
-CP2EA p2ea 0 0.3p
-CP2EBA p2eba 0 0.3p
-CP2A p2a 0 1p
-CP2BA p2ba 0 1p
-CRA rstha 0 50f
-CP1EL p1el 0 0.3p
-CP1EBL p1ebl 0 0.3p
-CP1L p1l 0 0.5p
-CP1BL p1bl 0 0.5p
-CP2EL p2el 0 0.3p
-CP2EBL p2ebl 0 0.3p
-CP2L p2l 0 1p
-CP2BL p2bl 0 1p
-CRL rsthl 0 50f
-CP1EH p1eh 0 0.3p
-CP1EBH p1ebh 0 0.3p
-CP1H p1h 0 0.5p
-CP1BH p1bh 0 0.5p
-CP2EH p2eh 0 0.3p
-CP2EBH p2ebh 0 0.3p
-CP2H p2h 0 1p
-CP2BH p2bh 0 1p
-CRH rsthh 0 50f
-.option method=gear reltol=1e-4
+* each copy's load: the stage's array and both bootstrapped switches
+.subckt clkb_load VDD VDDD VSS VREFP VREFN VCMI X OUT P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH DQ DQB
+XARR VDD VDDD VSS VREFP VREFN VCMI X OUT BUSP BUSN P1 P1B P1E P1EB P2 P2B P2E P2EB RSTH
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 rv_array
+XBSP VDD VSS OUT BUSP P2 P2B rv_bsw
+XBSN VDD VSS BUSN OUT P2 P2B rv_bsw
+CWBP BUSP VSS 100f
+CWBN BUSN VSS 100f
+* each data bit from its own kit buffer (X A VDD VSS), fed from VDDD
+XD0 D0 DQ VDDD VSS sg13g2_buf_1
+XD1 D1 DQB VDDD VSS sg13g2_buf_1
+XD2 D2 DQ VDDD VSS sg13g2_buf_1
+XD3 D3 DQB VDDD VSS sg13g2_buf_1
+XD4 D4 DQ VDDD VSS sg13g2_buf_1
+XD5 D5 DQB VDDD VSS sg13g2_buf_1
+XD6 D6 DQ VDDD VSS sg13g2_buf_1
+XD7 D7 DQB VDDD VSS sg13g2_buf_1
+XD8 D8 DQ VDDD VSS sg13g2_buf_1
+XD9 D9 DQB VDDD VSS sg13g2_buf_1
+XD10 D10 DQ VDDD VSS sg13g2_buf_1
+XD11 D11 DQB VDDD VSS sg13g2_buf_1
+XD12 D12 DQ VDDD VSS sg13g2_buf_1
+XD13 D13 DQB VDDD VSS sg13g2_buf_1
+.ends clkb_load
+XLDA vddxa vdrva vss vrefp vrefn vcmi vx vout p1ea p1eba p1a p1ba p2ea p2eba p2a p2ba rstha dqa dqba clkb_load
+XLDL vddxl vdrvl vss vrefp vrefn vcmi vx vout p1el p1ebl p1l p1bl p2el p2ebl p2l p2bl rsthl dql dqbl clkb_load
+XLDH vddxh vdrvh vss vrefp vrefn vcmi vx vout p1eh p1ebh p1h p1bh p2eh p2ebh p2h p2bh rsthh dqh dqbh clkb_load
+* Simulator: gear, reltol 1e-4 (reltol 1e-3 moved the gap by 0.1 ns), KLU and a 1 ns largest step (the step
+* control still resolves every edge): on the first cut's deck with estimated loads at tt these moved no figure by
+* more than 4 ps against SPARSE and 0.2 ns, at 170 s against 280 s. This deck takes about 23 CPU-minutes at tt.
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(p1ea) v(p1eba) v(p1a) v(p1ba) v(p2ea) v(p2eba) v(p2a) v(p2ba) v(rstha)
 + v(p1el) v(p1ebl) v(p1l) v(p1bl) v(p2el) v(p2ebl) v(p2l) v(p2bl) v(rsthl)
 + v(p1eh) v(p1ebh) v(p1h) v(p1bh) v(p2eh) v(p2ebh) v(p2h) v(p2bh) v(rsthh)
 + i(vdda) i(vddl) i(vddh) i(vddda) i(vdddl) i(vdddh)
-tran 0.05n 4.251696u 0 0.2n uic
+tran 0.05n 4.251696u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

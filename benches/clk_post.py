@@ -14,12 +14,17 @@ For each of the three copies (A: the corner's VDDD, L: 1.08 V, H: 1.32 V) and ev
     RSTH high during RST and low after.
   - stuck: every output must cross 50 % in both directions in every period checked.
   - supply: mean I(VDD) and I(VDDD) of copy A over whole periods 5 to 11.
-Any missing edge or file prints clk_failed and exits 1, printing no figure.
+Any missing edge, file or vector, a file that is not a whole wrdata table (py/wrdata.py: garbled, truncated, NaN),
+a run that ends before the last window, a flat supply current and a missing or bad SIGNOFF_VDD print clk_failed
+(and the reason on stderr) and exit 1, printing no figure (review R5). Known-answer tests: tests/test_post_clk.py.
 """
 import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "py"))
+from wrdata import read_run  # noqa: E402
 
 T = 354.308e-9
 NRST = 4
@@ -29,8 +34,23 @@ SIGS = ["p1e", "p1eb", "p1", "p1b", "p2e", "p2eb", "p2", "p2b", "rsth"]
 
 def fail(msg):
     print(f"clk_failed: {msg}")
+    print(f"clk_post: error: {msg}", file=sys.stderr)
     print("clk_ok = 0")
     sys.exit(1)
+
+
+def supply_voltage():
+    """SIGNOFF_VDD as a positive number, or fail: the 10/50/90 % levels come from it."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None or not text.strip():
+        fail("SIGNOFF_VDD not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        fail(f"SIGNOFF_VDD = {text!r} is not a number")
+    if not np.isfinite(vdd) or vdd <= 0:
+        fail(f"SIGNOFF_VDD = {text!r} is not a positive supply")
+    return vdd
 
 
 def first_cross(t, v, lev, rising, t0, t1):
@@ -50,21 +70,21 @@ def first_cross(t, v, lev, rising, t0, t1):
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "clk_wave.txt")
-    if not os.path.exists(path):
-        fail(f"{path} missing")
-    with open(path) as f:
-        names = f.readline().split()
-    d = np.loadtxt(path, skiprows=1)
-    if d.ndim != 2 or d.shape[1] != len(names) or not np.all(np.isfinite(d)):
-        fail("bad wave file")
-    col = {n: d[:, i] for i, n in enumerate(names)}
+    try:
+        col = read_run("clk_wave.txt")          # missing, garbled, truncated or non-finite data raise
+    except ValueError as e:
+        fail(str(e))
+    wanted = ["time"] + [f"v({s}{cp})" for cp in "alh" for s in SIGS] + ["i(vdda)", "i(vddda)"]
+    absent = [n for n in wanted if n not in col]
+    if absent:
+        fail(f"clk_wave.txt lacks {', '.join(absent)}")
     t = col["time"]
-    if t[-1] < (P_LAST + 1) * T:
-        fail("run too short")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        fail("SIGNOFF_VDD not set")
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        fail("time goes backwards")
+    if t[-1] < (P_LAST + 1.25) * T:
+        fail(f"run too short: it ends at {t[-1]:g} s, before the phase 1 after period {P_LAST + 1} "
+             f"({(P_LAST + 1.25) * T:g} s)")
+    vdd = supply_voltage()
     lo, mid, hi = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
     out = {}
     worst = {"gap_min_ns": 1e9, "gap50_min_ns": 1e9, "early_late_min_ns": 1e9, "early_first_min_ns": 1e9,
@@ -73,6 +93,8 @@ def main():
         w = {s: col[f"v({s}{cp})"] for s in SIGS}
         # reset window
         m = (t > 60e-9) & (t < NRST * T)
+        if not m.any():
+            fail(f"no data in the reset window (60 ns to {NRST * T:g} s)")
         rhi = max(w[s][m].max() for s in ("p1e", "p1", "p2e", "p2"))
         rlo = min(w[s][m].min() for s in ("p1eb", "p1b", "p2eb", "p2b"))
         rsth_lo = w["rsth"][m].min()
@@ -145,6 +167,9 @@ def main():
     # supply current of copy A over whole periods (ngspice: current into the source's + node is positive)
     m = (t >= P_FIRST * T) & (t <= (P_LAST + 1) * T)
     tw, span = t[m], t[m][-1] - t[m][0]
+    for name in ("i(vdda)", "i(vddda)"):
+        if np.ptp(col[name][m]) == 0:
+            fail(f"{name} is flat over periods {P_FIRST + 1} to {P_LAST + 1}: the copy draws no switching current")
     idd = -np.trapezoid(col["i(vdda)"][m], tw) / span
     iddd = -np.trapezoid(col["i(vddda)"][m], tw) / span
     for k, v in out.items():

@@ -4,7 +4,9 @@
 A window runs from P1E rising to 1 ns after P1 falls. Every crossing of vdd/2 by a unit's latched data bit DL[i]
 after reset is compared with the windows: its margin is its distance to the nearest window edge, negative when
 it lies inside. Prints margin_ns (the smallest), crossings and windows. Fails when the data, a window or any
-crossing is missing: a run where no unit's data changed tests nothing.
+crossing is missing: a run where no unit's data changed tests nothing. Also fails (message, exit 1) on a garbled,
+truncated or non-finite hold.dat (py/wrdata.py), a missing vector, a run that ends before the deck's 16 periods
+and a missing or bad SIGNOFF_VDD (the vdd/2 threshold; review R5). Known-answer tests: tests/test_post_hold.py.
 """
 import os
 import sys
@@ -15,6 +17,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from wrdata import read_run, run_post  # noqa: E402
 
 AFTER_P1 = 1e-9
+T = 1 / 2.8224e6
+END = 16                 # the deck's .tran 2n {16*T}
+UNITS = 14
 
 
 def crossings(t, v, level, rising=None):
@@ -53,16 +58,35 @@ def margins(times, wins):
     return np.array(out)
 
 
+def supply_voltage():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None or not text.strip():
+        raise ValueError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_VDD = {text!r} is not a number") from None
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"SIGNOFF_VDD = {text!r} is not a positive supply")
+    return vdd
+
+
 def main():
+    vdd = supply_voltage()
     d = read_run("hold.dat")
+    wanted = ["time", "v(xdut.p1e)", "v(xdut.p1)"] + [f"v(xdut.xcore.xarr.xu{i}.dl)" for i in range(UNITS)]
+    absent = [n for n in wanted if n not in d]
+    if absent:
+        raise ValueError(f"hold.dat lacks {', '.join(absent)}")
     t = d["time"]
-    vdd = float(os.environ.get("SIGNOFF_VDD") or np.max(d["v(xdut.p1)"]))
+    if t[-1] < END * T * (1 - 1e-6):
+        raise ValueError(f"the run ends at {t[-1]:g} s, before period {END}")
     wins = windows(t, d["v(xdut.p1e)"], d["v(xdut.p1)"], vdd)
     if len(wins) < 4:
         raise ValueError(f"only {len(wins)} sampling windows found")
-    release = 4 / 2.8224e6
+    release = 4 * T
     times = []
-    for i in range(14):
+    for i in range(UNITS):
         q = d[f"v(xdut.xcore.xarr.xu{i}.dl)"]
         c = crossings(t, q, vdd / 2)
         times += [x for x in c if x > release]

@@ -7,7 +7,7 @@ SETTLE + SAMPLES periods (py/stair.py); its last three levels y1, y2, y3 follow 
 y[n] = p y[n-1] + (1 - p) v, so its settled level is v = y3 - (y3 - y2)^2 / ((y3 - y2) - (y2 - y1)) with
 p = (y3 - y2) / (y2 - y1). Where y3 - y2 is below 2 uV the code has settled by itself and v = y3. A p outside
 0..0.8 is no charge transfer and fails the script. Prints level_K_v, p_max, span_v (code 14 minus code 0) and
-span_err_mv (span minus 2 V).
+span_err_mv (span minus 2 V). A flat OUT (under 10 mV of swing: nothing converted) fails the script too (review R5).
 """
 import os
 import sys
@@ -24,11 +24,14 @@ SETTLE = 1
 SAMPLES = 3
 SETTLED_V = 2e-6
 FIRST = 6          # period whose phi1 shows the level after code k[0]
+FLAT_V = 10e-3
 
 
 def main():
     d = read_run("levels.dat")
     t, out = d["time"], d["v(out)"]
+    if np.ptp(out) < FLAT_V:
+        raise ValueError(f"OUT is flat (swing {np.ptp(out) * 1e3:.3f} mV): the stage does not convert")
     levels, pmax = {}, 0.0
     for k, first, count in spans(SETTLE, SAMPLES):
         times = [(FIRST + n + 0.25) * T for n in range(first, first + count)]

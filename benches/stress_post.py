@@ -9,7 +9,11 @@ stress.raw (ngspice binary raw, every node) and prints, over t >= 60 ns (after t
   vg_boot_max                        largest gate-to-channel voltage (gate minus the lower of source and drain) of
                                      any NMOS whose gate is a bootstrapped switch's gate G
   vboost_max                         largest CBT - CBB (the boost capacitor's voltage)
-and, as notes, the device and time of each maximum. A missing file or node prints stress_failed and exits 1.
+and, as notes, the device and time of each maximum. A missing file or node, a raw file that is garbled (not an
+ngspice binary raw file, an unreadable header), truncated or holds a non-finite value in a node or the time, a
+run shorter than 3 us, and a bootstrapped gate that does not switch (swing under 1 V: a flat run would print small
+stresses that pass) print stress_failed (the reason also on stderr) and exit 1 (review R5).
+Known-answer tests: tests/test_post_stress.py.
 """
 import os
 import re
@@ -21,8 +25,12 @@ T_FROM = 60e-9
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 
 
+MIN_GATE_SWING = 1.0
+
+
 def fail(msg):
     print(f"stress_failed: {msg}")
+    print(f"stress_post: error: {msg}", file=sys.stderr)
     print("stress_ok = 0")
     sys.exit(1)
 
@@ -88,20 +96,25 @@ def read_raw(path):
     names = []
     invars = False
     for h in head:
-        if h.startswith("No. Variables:"):
-            nvar = int(h.split(":")[1])
-        elif h.startswith("No. Points:"):
-            npts = int(h.split(":")[1])
-        elif h.startswith("Variables:"):
-            invars = True
-        elif invars and h.strip():
-            n = h.split()[1].lower()
-            if n.startswith("v(") and n.endswith(")"):
-                n = n[2:-1]
-            names.append(n)
-    arr = np.frombuffer(data[k + 8:], dtype="<f8")
-    if nvar is None or npts is None or arr.size < nvar * npts:
-        fail("stress.raw truncated")
+        try:
+            if h.startswith("No. Variables:"):
+                nvar = int(h.split(":")[1])
+            elif h.startswith("No. Points:"):
+                npts = int(h.split(":")[1])
+            elif h.startswith("Variables:"):
+                invars = True
+            elif invars and h.strip():
+                n = h.split()[1].lower()
+                if n.startswith("v(") and n.endswith(")"):
+                    n = n[2:-1]
+                names.append(n)
+        except (ValueError, IndexError):
+            fail(f"stress.raw: unreadable header line {h!r}")
+    if nvar is None or npts is None or nvar < 1 or npts < 1 or len(names) != nvar:
+        fail(f"stress.raw: header names {len(names)} variables of {nvar}, {npts} points")
+    arr = np.frombuffer(data[k + 8:k + 8 + (len(data) - k - 8) // 8 * 8], dtype="<f8")
+    if arr.size < nvar * npts:
+        fail(f"stress.raw truncated: {arr.size} values of {nvar * npts}")
     arr = arr[:nvar * npts].reshape(npts, nvar)
     return {n: arr[:, i] for i, n in enumerate(names)}
 
@@ -124,8 +137,8 @@ def main():
         fail(f"too few devices found ({len(devs)})")
     w = read_raw(os.path.join(d, "stress.raw"))
     t = w.get("time")
-    if t is None or t[-1] < 3e-6:
-        fail("no time vector or run too short")
+    if t is None or not np.all(np.isfinite(t)) or t[-1] < 3e-6:
+        fail("no time vector, a non-finite time, or run too short")
     m = t >= T_FROM
 
     def v(n):
@@ -138,6 +151,10 @@ def main():
             fail(f"node {n} not finite")
         return x
     tm = t[m]
+    for inst in sorted({x[0].split(".")[0] for x in devs if x[5] == "bsw"}):
+        swing = float(np.ptp(v(f"{inst}.g")))
+        if swing < MIN_GATE_SWING:
+            fail(f"{inst}'s gate G swings {swing:.3f} V (under {MIN_GATE_SWING:g} V): the switch is never clocked")
     res = {}
     for full, model, dn, gn, sn, blk in devs:
         vd, vg, vs = v(dn), v(gn), v(sn)
