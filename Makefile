@@ -7,7 +7,8 @@
 # Other targets: dwa, dwa-bench, cases (mk/logic.mk); gmid (mk/gmid.mk); stim (held-phase settle stimulus and
 # the stage transients' time-step grid); crossings (each block's shortest bench at the crossings of the
 # ranges, signoff/crossings.toml, outside CI; record in doc/crossings.md); isonmos (review R6: one isolated-p-well
-# NMOS drawn alone and judged by signoff/rv_isonmos.toml, outside CI).
+# NMOS drawn alone and judged by signoff/rv_isonmos.toml, outside CI); caparray (the unit-capacitor array drawn,
+# judged by signoff/rv_caparray.toml, and its picture doc/rv_caparray.png).
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -21,7 +22,7 @@ RUN_BENCHES ?= settle ron pm noise idd levels tone hold startup clk ota rcf dwa
 include mk/logic.mk
 include mk/gmid.mk
 
-.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos
+.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray
 
 all: dwa cases stim
 
@@ -55,6 +56,12 @@ isonmos: tools
 	grep -q 'Netlists match' build/layout/kit_lvs.log
 	@echo "== signoff run signoff/rv_isonmos.toml (its LVS fails on isolbox: a tool item, signoff/pending R6)"
 	signoff run signoff/rv_isonmos.toml
+
+caparray: tools
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/rv_caparray.py build/layout/rv_caparray.gds
+	$(PYTHON_EXE) layout/rv_caparray_png.py build/layout/rv_caparray.gds doc/rv_caparray.png
+	signoff run signoff/rv_caparray.toml
 
 pytest:
 	$(PYTHON) -m pytest -q tests
