@@ -8,7 +8,7 @@
 # the stage transients' time-step grid); crossings (each block's shortest bench at the crossings of the
 # ranges, signoff/crossings.toml, outside CI; record in doc/crossings.md); isonmos (review R6: one isolated-p-well
 # NMOS drawn alone and judged by signoff/rv_isonmos.toml, outside CI); caparray (the unit-capacitor array drawn,
-# judged by signoff/rv_caparray.toml, and its picture doc/rv_caparray.png).
+# judged by signoff/rv_caparray.toml; make test runs it) and caparray-png (its picture doc/rv_caparray.png).
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -22,7 +22,7 @@ RUN_BENCHES ?= settle ron pm noise idd levels tone hold startup clk ota rcf dwa
 include mk/logic.mk
 include mk/gmid.mk
 
-.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray
+.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png
 
 all: dwa cases stim
 
@@ -57,16 +57,20 @@ isonmos: tools
 	@echo "== signoff run signoff/rv_isonmos.toml (its LVS fails on isolbox: a tool item, signoff/pending R6)"
 	signoff run signoff/rv_isonmos.toml
 
-caparray: tools
+build/layout/rv_caparray.gds: layout/rv_caparray.py
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/rv_caparray.py build/layout/rv_caparray.gds
-	$(PYTHON_EXE) layout/rv_caparray_png.py build/layout/rv_caparray.gds doc/rv_caparray.png
+	$(PYTHON_EXE) layout/rv_caparray.py $@
+
+caparray: tools build/layout/rv_caparray.gds
 	signoff run signoff/rv_caparray.toml
+
+caparray-png: build/layout/rv_caparray.gds
+	$(PYTHON_EXE) layout/rv_caparray_png.py $< doc/rv_caparray.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: tools pytest dwa-bench all
+test: tools pytest dwa-bench all caparray
 	@echo "== pending (signoff/pending): what is not met or not built yet"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG) (its last line is the verdict; only SIGNOFF PASS is signed off)"
