@@ -13,14 +13,21 @@
 * The V copy of phi2 is the reference instance: its supply current and its devices' Vds - Vdsat are
 * the figures; the bench stops (exit 1, "Error:") before any measure if OUT or X is more than 10 mV
 * from VCMI or any device of it or of rv_bias has Vds - Vdsat < 50 mV.
-* DC open-loop gain at OUT = 0.76, 1.65, 2.54 V: copies with a level-shifting source in the 1 GH DC
-* path (INN stays at VCMI) and 1 F from INN to ground; A = v(out)/(v(inp) - v(inn)) at 0.1 Hz.
+* DC open-loop gain and headroom over the swing, OUT = 0.65, 1.65, 2.65 V (review R3): copies with a
+* level-shifting source in the 1 GH DC path (INN stays at VCMI) and 1 F from INN to ground;
+* A = v(out)/(v(inp) - v(inn)) at 0.1 Hz; a0_min_db is the smallest of the three. vdsat_margin_min is the
+* smallest Vds - Vdsat of every op-amp device at OUT = VCMI (the phi2 copy), 0.65, 1.65 and 2.65 V and of
+* every rv_bias device.
 * Slew: the phi2 transfer of a full-scale step: a source in series with the 2.12 pF units steps by
 * -2 V and back (1 ns edges), so OUT moves 1.33 V up and down (1.1 <-> 2.43 V); 20-80 % slope, taken
 * from the last time OUT is short of each level (the capacitive kick at the edge can cross 20 % first).
-* Settling: time from the edge until OUT stays within 0.5 mV of its value 590 ns after the edge.
-* Noise: .noise at OUT of a phi2 copy whose bias comes through noiseless E buffers (op-amp alone),
-* referred to INP (inoise), default sparse solver.
+* Settling: time from the edge until OUT stays within 0.5 mV of its value 2.49 us after the edge (each step is
+* held 2.5 us). Tail (review R13): OUT's distance from that value 165 ns after the edge (the end of a normal
+* transfer phase), up and down, in uV, for this copy and for a half-scale copy (-1 V, OUT 1.1 <-> 1.77 V);
+* tail_lin is the half-scale tail over half the full-scale one, worse of up and down (1 when the tail is
+* linear in the step).
+* Noise: .noise at OUT of a phi2 copy with its own rv_bias (op-amp and bias), referred to INP (inoise), default
+* sparse solver.
 .param vcmi=1.1
 .option method=gear reltol=1e-4
 
@@ -30,24 +37,28 @@ VAB vdd vdd_b 0
 VCM vcm 0 {vcmi}
 * Each loop-gain copy and the slew copy has its own rv_bias (and its own 10 uA), so the two copies of a
 * Tian pair are the same circuit, bias lines included, and no copy's excitation reaches another through a
-* shared bias node. The DC-gain and noise copies take the bias through noiseless zero-impedance buffers.
+* shared bias node; so has each DC-gain copy and the noise copy (review R8: no ideal bias buffers).
 IB2V vdd ib2v 10u
-XB2V vdd_b 0 ib2v bn2v bnc2v bp2v bpc2v rv_bias
+XB2V vdd_b 0 ib2v bl2v bnc2v bp2v bpc2v rv_bias
 IB2I vdd ib2i 10u
-XB2I vdd 0 ib2i bn2i bnc2i bp2i bpc2i rv_bias
+XB2I vdd 0 ib2i bl2i bnc2i bp2i bpc2i rv_bias
 IB1V vdd ib1v 10u
-XB1V vdd 0 ib1v bn1v bnc1v bp1v bpc1v rv_bias
+XB1V vdd 0 ib1v bl1v bnc1v bp1v bpc1v rv_bias
 IB1I vdd ib1i 10u
-XB1I vdd 0 ib1i bn1i bnc1i bp1i bpc1i rv_bias
+XB1I vdd 0 ib1i bl1i bnc1i bp1i bpc1i rv_bias
 IBS vdd ibs 10u
-XBS vdd 0 ibs bns bncs bps bpcs rv_bias
-EVBN vbnn 0 bn2v 0 1
-EVBNC vbncn 0 bnc2v 0 1
-EVBP vbpn 0 bp2v 0 1
-EVBPC vbpcn 0 bpc2v 0 1
+XBS vdd 0 ibs bls bncs bps bpcs rv_bias
+IBGA vdd ibga 10u
+XBGA vdd 0 ibga blga bncga bpga bpcga rv_bias
+IBGB vdd ibgb 10u
+XBGB vdd 0 ibgb blgb bncgb bpgb bpcgb rv_bias
+IBGC vdd ibgc 10u
+XBGC vdd 0 ibgc blgc bncgc bpgc bpcgc rv_bias
+IBN vdd ibn 10u
+XBN vdd 0 ibn bln bncn bpn bpcn rv_bias
 
 * ---------- phi2, voltage injection (reference instance) ----------
-XO2V vdd_o 0 vcm x2v a2v bn2v bnc2v bp2v bpc2v rv_ota
+XO2V vdd_o 0 vcm x2v a2v bl2v bnc2v bp2v bpc2v rv_ota
 V2V b2v a2v DC 0 AC 1
 I2V 0 b2v DC 0 AC 0
 CF2V b2v x2v 3.18p
@@ -57,7 +68,7 @@ RF2V b2v f2v 40k
 CR2V f2v 0 7p
 L2V b2v x2v 1G
 * ---------- phi2, current injection ----------
-XO2I vdd 0 vcm x2i a2i bn2i bnc2i bp2i bpc2i rv_ota
+XO2I vdd 0 vcm x2i a2i bl2i bnc2i bp2i bpc2i rv_ota
 V2I b2i a2i DC 0 AC 0
 I2I 0 b2i DC 0 AC 1
 CF2I b2i x2i 3.18p
@@ -67,7 +78,7 @@ RF2I b2i f2i 40k
 CR2I f2i 0 7p
 L2I b2i x2i 1G
 * ---------- phi1, voltage injection ----------
-XO1V vdd 0 vcm x1v a1v bn1v bnc1v bp1v bpc1v rv_ota
+XO1V vdd 0 vcm x1v a1v bl1v bnc1v bp1v bpc1v rv_ota
 V1V b1v a1v DC 0 AC 1
 I1V 0 b1v DC 0 AC 0
 CF1V b1v x1v 1.06p
@@ -77,7 +88,7 @@ RF1V b1v f1v 40k
 CR1V f1v 0 7p
 L1V b1v x1v 1G
 * ---------- phi1, current injection ----------
-XO1I vdd 0 vcm x1i a1i bn1i bnc1i bp1i bpc1i rv_ota
+XO1I vdd 0 vcm x1i a1i bl1i bnc1i bp1i bpc1i rv_ota
 V1I b1i a1i DC 0 AC 0
 I1I 0 b1i DC 0 AC 1
 CF1I b1i x1i 1.06p
@@ -87,14 +98,14 @@ RF1I b1i f1i 40k
 CR1I f1i 0 7p
 L1I b1i x1i 1G
 
-* ---------- DC open-loop gain at OUT = 0.76, 1.65, 2.54 V ----------
+* ---------- DC open-loop gain at OUT = 0.65, 1.65, 2.65 V ----------
 VGA ga 0 DC {vcmi} AC 1
-XGA vdd 0 ga gna goa vbnn vbncn vbpn vbpcn rv_ota
+XGA vdd 0 ga gna goa blga bncga bpga bpcga rv_ota
 LGA goa gfa 1G
-VSA gfa gna DC {0.76 - vcmi}
+VSA gfa gna DC {0.65 - vcmi}
 CGA gna 0 1
 VGB gb 0 DC {vcmi} AC 1
-XGB vdd 0 gb gnb gob vbnn vbncn vbpn vbpcn rv_ota
+XGB vdd 0 gb gnb gob blgb bncgb bpgb bpcgb rv_ota
 LGB gob gfb 1G
 VSB gfb gnb DC {1.65 - vcmi}
 CGB gnb 0 1
@@ -105,25 +116,37 @@ COGB gob 0 0.6p
 RFGB gob fgb 40k
 CRGB fgb 0 7p
 VGC gc 0 DC {vcmi} AC 1
-XGC vdd 0 gc gnc goc vbnn vbncn vbpn vbpcn rv_ota
+XGC vdd 0 gc gnc goc blgc bncgc bpgc bpcgc rv_ota
 LGC goc gfc 1G
-VSC gfc gnc DC {2.54 - vcmi}
+VSC gfc gnc DC {2.65 - vcmi}
 CGC gnc 0 1
 
-* ---------- slew: phi2 transfer of a full-scale step ----------
-XS vdd 0 vcm xs os bns bncs bps bpcs rv_ota
+* ---------- slew: phi2 transfer of a full-scale step, each held 2.5 us ----------
+XS vdd 0 vcm xs os bls bncs bps bpcs rv_ota
 CHS os xs 1.06p
 CUS us xs 2.12p
-VUS us os PWL(0 0 100n 0 101n -2 700n -2 701n 0)
+VUS us os PWL(0 0 100n 0 101n -2 2600n -2 2601n 0)
 CXS xs 0 0.15p
 COS os 0 0.6p
 RFS os fs 40k
 CRS fs 0 7p
 LS os xs 1G
+* ---------- the same transfer, half-scale (review R13: is the tail linear in the step?) ----------
+IBH vdd ibh 10u
+XBH vdd 0 ibh blh bnch bph bpch rv_bias
+XH vdd 0 vcm xh oh blh bnch bph bpch rv_ota
+CHH oh xh 1.06p
+CUH uh xh 2.12p
+VUH uh oh PWL(0 0 100n 0 101n -1 2600n -1 2601n 0)
+CXH xh 0 0.15p
+COH oh 0 0.6p
+RFH oh fh 40k
+CRH fh 0 7p
+LH oh xh 1G
 
-* ---------- noise: phi2 copy, op-amp alone (bias through the noiseless buffers) ----------
+* ---------- noise: phi2 copy, op-amp with its own bias ----------
 VNI ni 0 DC {vcmi} AC 1
-XN vdd 0 ni xn on vbnn vbncn vbpn vbpcn rv_ota
+XN vdd 0 ni xn on bln bncn bpn bpcn rv_ota
 CFN on xn 3.18p
 CXN xn 0 0.15p
 CON on 0 0.6p
@@ -137,7 +160,7 @@ op
 * ---------- operating point checks (F3, F8) ----------
 let bad = 0
 let vcm_ = 1.1
-foreach nd a2v x2v a1v x1v on xn
+foreach nd a2v x2v a1v x1v on xn os xs oh xh
   let dv = v($nd) - vcm_
   echo "op $nd = $&dv V from VCMI"
   if abs(dv) > 0.01
@@ -145,9 +168,9 @@ foreach nd a2v x2v a1v x1v on xn
     let bad = 1
   end
 end
-let dva = v(goa) - 0.76
+let dva = v(goa) - 0.65
 let dvb = v(gob) - 1.65
-let dvc = v(goc) - 2.54
+let dvc = v(goc) - 2.65
 if abs(dva) > 0.01 | abs(dvb) > 0.01 | abs(dvc) > 0.01
   echo "Error: a DC-gain copy's OUT is more than 10 mV off its target"
   let bad = 1
@@ -171,7 +194,7 @@ foreach d m0 m0c m1 m2 m8
   end
 end
 let omin = mmin
-foreach d mi1 mi2 mc1 mc1c mc2 mc2c mn1 mn1c mnw
+foreach d mi1 mi2 mc1 mc1c mc2 mc2c mc3 mc3c mnw
   let m = abs(@n.xb2v.x{$d}.nsg13_hv_nmos[vds]) - abs(@n.xb2v.x{$d}.nsg13_hv_nmos[vdss])
   echo "margin xb2v.$d $&m"
   if m < mmin
@@ -179,7 +202,7 @@ foreach d mi1 mi2 mc1 mc1c mc2 mc2c mn1 mn1c mnw
     set mdev = "xb2v.$d"
   end
 end
-foreach d mp1 mp1c mpw mpa mpac mpb mpbc
+foreach d mp1 mp1c mpw mpb mpbc mpl
   let m = abs(@n.xb2v.x{$d}.nsg13_hv_pmos[vds]) - abs(@n.xb2v.x{$d}.nsg13_hv_pmos[vdss])
   echo "margin xb2v.$d $&m"
   if m < mmin
@@ -188,9 +211,6 @@ foreach d mp1 mp1c mpw mpa mpac mpb mpbc
   end
 end
 echo "smallest Vds - Vdsat: $mdev"
-* the swing ends (DC-gain copies at OUT = 0.76 and 2.54 V): output devices, reported, not gated
-let sw1 = abs(@n.xga.xm7.nsg13_hv_nmos[vds]) - abs(@n.xga.xm7.nsg13_hv_nmos[vdss])
-let sw2 = abs(@n.xgc.xm8.nsg13_hv_pmos[vds]) - abs(@n.xgc.xm8.nsg13_hv_pmos[vdss])
 if mmin < 0.05
   echo "Error: a device is within 50 mV of Vdsat ($mdev)"
   let bad = 1
@@ -199,10 +219,40 @@ if bad > 0
   echo "Error: operating point check failed; no figures measured"
   quit 1
 end
-echo "vdsat_margin_min = $&mmin"
+echo "vdsat_margin_vcmi_min = $&mmin"
 echo "vdsat_margin_ota_min = $&omin"
-echo "vdsat_margin_m7_out076 = $&sw1"
-echo "vdsat_margin_m8_out254 = $&sw2"
+* over the swing (review R3): every op-amp device of the DC-gain copies at OUT = 0.65, 1.65, 2.65 V
+foreach c xga xgb xgc
+  let cmin = 10
+  set cdev = none
+  foreach d m3c m4c m3 m4 m7
+    let m = abs(@n.{$c}.x{$d}.nsg13_hv_nmos[vds]) - abs(@n.{$c}.x{$d}.nsg13_hv_nmos[vdss])
+    echo "margin $c $d $&m"
+    if m < cmin
+      let cmin = m
+      set cdev = "$c $d"
+    end
+  end
+  foreach d m0 m0c m1 m2 m8
+    let m = abs(@n.{$c}.x{$d}.nsg13_hv_pmos[vds]) - abs(@n.{$c}.x{$d}.nsg13_hv_pmos[vdss])
+    echo "margin $c $d $&m"
+    if m < cmin
+      let cmin = m
+      set cdev = "$c $d"
+    end
+  end
+  echo "smallest Vds - Vdsat of $c: $cdev"
+  if cmin < mmin
+    let mmin = cmin
+    set mdev = "$cdev"
+  end
+  let m_{$c} = cmin
+end
+echo "smallest Vds - Vdsat over the swing: $mdev"
+echo "vdsat_margin_out065 = $&m_xga"
+echo "vdsat_margin_out165 = $&m_xgb"
+echo "vdsat_margin_out265 = $&m_xgc"
+echo "vdsat_margin_min = $&mmin"
 let iota = i(vao)*1e6
 let ibias = i(vab)*1e6
 echo "iota_ua = $&iota"
@@ -231,9 +281,9 @@ meas ac fc1 when t1db=0 fall=1
 meas ac ph1 find t1ph at=fc1
 meas ac ugf2 when gbdb=0 fall=1
 meas ac t2dc find t2db at=0.1
-meas ac a076 find gadb at=0.1
+meas ac a065 find gadb at=0.1
 meas ac a165 find gbdb at=0.1
-meas ac a254 find gcdb at=0.1
+meas ac a265 find gcdb at=0.1
 * the phase at 0.1 Hz must be ~0 (T real and positive there), else the sign convention is wrong
 meas ac t2ph0 find t2ph at=0.1
 let pm2 = 180 + ph2
@@ -245,12 +295,12 @@ let pmmin = pm2
 if pm1 < pm2
   let pmmin = pm1
 end
-let amin = a076
+let amin = a065
 if a165 < amin
   let amin = a165
 end
-if a254 < amin
-  let amin = a254
+if a265 < amin
+  let amin = a265
 end
 if abs(t2ph0) > 5
   echo "Error: loop gain phase at 0.1 Hz is $&t2ph0 deg, not ~0"
@@ -263,9 +313,9 @@ echo "fc1_mhz = $&fc1m"
 echo "pm_deg = $&pmmin"
 echo "ugf2_mhz = $&ugf2m"
 echo "loopgain2_dc_db = $&t2dc"
-echo "a0_076_db = $&a076"
+echo "a0_065_db = $&a065"
 echo "a0_165_db = $&a165"
-echo "a0_254_db = $&a254"
+echo "a0_265_db = $&a265"
 echo "a0_min_db = $&amin"
 
 * ---------- noise (op-amp alone, phi2 copy) ----------
@@ -289,11 +339,11 @@ echo "vn_in_uv = $&vnin"
 echo "vn_out_uv = $&vnout"
 destroy all
 
-* ---------- slew: full-scale transfer up (t = 100 ns) and down (t = 700 ns) ----------
-tran 0.1n 1.3u
+* ---------- slew: full-scale transfer up (t = 100 ns) and down (t = 2600 ns) ----------
+tran 0.1n 5.1u
 meas tran vlo find v(os) at=95n
-meas tran vhi find v(os) at=695n
-meas tran vend find v(os) at=1295n
+meas tran vhi find v(os) at=2591n
+meas tran vend find v(os) at=5091n
 let dvs = vhi - vlo
 let v20u = vlo + 0.2*dvs
 let v80u = vlo + 0.8*dvs
@@ -301,8 +351,8 @@ let v20d = vhi - 0.2*dvs
 let v80d = vhi - 0.8*dvs
 * the last time in each window that OUT is still short of the level (the kick at an edge can cross a
 * level early, so first crossings would mislead)
-let wu = (time gt 100e-9) * (time lt 695e-9)
-let wd = (time gt 700e-9) * (time lt 1295e-9)
+let wu = (time gt 100e-9) * (time lt 2591e-9)
+let wd = (time gt 2600e-9) * (time lt 5091e-9)
 let tu20 = vecmax((v(os) lt v20u) * wu * time)
 let tu80 = vecmax((v(os) lt v80u) * wu * time)
 let td20 = vecmax((v(os) gt v20d) * wd * time)
@@ -317,13 +367,42 @@ echo "step_v = $&dvs"
 echo "sr_up_vus = $&srup"
 echo "sr_dn_vus = $&srdn"
 echo "sr_vus = $&srmin"
-* settling to 0.5 mV of the value 590 ns after each edge (edges end at 101 ns and 701 ns)
+* settling to 0.5 mV of the value 2.49 us after each edge (edges end at 101 ns and 2601 ns)
 let eu = (abs(v(os) - vhi) gt 0.5e-3) * wu
 let ed = (abs(v(os) - vend) gt 0.5e-3) * wd
 let tsu = (vecmax(eu*time) - 101e-9)*1e9
-let tsd = (vecmax(ed*time) - 701e-9)*1e9
+let tsd = (vecmax(ed*time) - 2601e-9)*1e9
 echo "settle_up_ns = $&tsu"
 echo "settle_dn_ns = $&tsd"
 echo "out_end_v = $&vend"
+* tail (review R13): distance from the held value 165 ns after each edge, full- and half-scale copies
+meas tran su find v(os) at=265n
+meas tran sd find v(os) at=2765n
+meas tran hlo find v(oh) at=95n
+meas tran hhi find v(oh) at=2591n
+meas tran hend find v(oh) at=5091n
+meas tran hu find v(oh) at=265n
+meas tran hd find v(oh) at=2765n
+let tailu = abs(su - vhi)*1e6
+let taild = abs(sd - vend)*1e6
+let htailu = abs(hu - hhi)*1e6
+let htaild = abs(hd - hend)*1e6
+let hstep = hhi - hlo
+let linu = htailu/(tailu*hstep/dvs)
+let lind = htaild/(taild*hstep/dvs)
+let tailmax = tailu
+if taild > tailu
+  let tailmax = taild
+end
+let linw = linu
+if abs(lind - 1) > abs(linu - 1)
+  let linw = lind
+end
+echo "tail_up_uv = $&tailu"
+echo "tail_dn_uv = $&taild"
+echo "tail_uv = $&tailmax"
+echo "tail_half_up_uv = $&htailu"
+echo "tail_half_dn_uv = $&htaild"
+echo "tail_lin = $&linw"
 .endc
 .end

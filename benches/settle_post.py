@@ -5,6 +5,13 @@ Each phi2 longer than 1 us is a held transfer. Its reference is OUT 1 ns before 
 below 90 % of VDD; S_X's charge injection moves OUT from there on); the figure is rvmeas.settle_time from P2E
 rising (crossing vdd/2) to that time. Prints t_up_ns, t_down_ns and
 t_settle_ns (the worse). Exits non-zero when the data or either held phase is missing.
+
+Review R13: a normal transfer phase ends long before the held one, while a slow tail may still be moving
+OUT. The script takes the length of a normal phi2 from the run's own P2E pulses shorter than 1 us (their
+median, each from P2E rising to 1 ns before P2E starts to fall, as for the held ones) and prints OUT's
+distance from the held phase's reference at that time after P2E rises: p2end_up_uv, p2end_down_uv and
+p2end_err_uv (the worse), and p2_normal_ns. With no normal phi2 in the data these four are not printed
+(a message says so), so a row that reads them fails.
 """
 import os
 import sys
@@ -16,7 +23,9 @@ from rvmeas import settle_time  # noqa: E402
 from wrdata import read_run, run_post  # noqa: E402
 
 
-def held_phases(t, p2e, vdd):
+def p2e_phases(t, p2e, vdd):
+    """(t0, t_end) of every complete P2E pulse: t0 where it rises through vdd/2, t_end 1 ns before it starts
+    to fall (drops below 90 % of vdd)."""
     high = p2e > vdd / 2
     edges = np.flatnonzero(np.diff(high.astype(int)))
     phases = []
@@ -24,16 +33,24 @@ def held_phases(t, p2e, vdd):
         if not high[i] and high[i + 1]:
             later = edges[edges > i]
             if len(later) == 0:
-                continue                      # the run ends inside this pulse: not a held phase
+                continue                      # the run ends inside this pulse
             j = later[0]
             t0 = np.interp(vdd / 2, [p2e[i], p2e[i + 1]], [t[i], t[i + 1]])
             k = j
             while k > i and p2e[k] < 0.9 * vdd:
                 k -= 1
-            t_end = t[k] - 1e-9
-            if t_end - t0 > 1e-6:
-                phases.append((t0, t_end))
+            phases.append((t0, t[k] - 1e-9))
     return phases
+
+
+def held_phases(t, p2e, vdd):
+    return [(t0, t_end) for t0, t_end in p2e_phases(t, p2e, vdd) if t_end - t0 > 1e-6]
+
+
+def normal_p2(t, p2e, vdd):
+    """Median length (s) of the phi2 pulses shorter than 1 us, or None when there is none."""
+    w = [t_end - t0 for t0, t_end in p2e_phases(t, p2e, vdd) if 0 < t_end - t0 <= 1e-6]
+    return float(np.median(w)) if w else None
 
 
 def main():
@@ -44,7 +61,9 @@ def main():
     if len(phases) != 2:
         raise ValueError(f"expected 2 held transfer phases, found {len(phases)}")
     names = ("t_up_ns", "t_down_ns")
+    w_normal = normal_p2(t, p2e, vdd)
     worst = 0.0
+    ends = []
     for name, (t0, t_end) in zip(names, phases):
         keep = t <= t_end
         tw = np.append(t[keep], t_end)
@@ -55,7 +74,17 @@ def main():
         print(f"{name} = {ts:.3f}")
         print(f"{name[:-3]}_step_v = {step:.4f}")
         worst = max(worst, ts)
+        if w_normal is not None:
+            ends.append(abs(np.interp(t0 + w_normal, t, out) - v_ref) * 1e6)
     print(f"t_settle_ns = {worst:.3f}")
+    if w_normal is None:
+        print("settle_post: no normal phi2 (P2E pulse under 1 us) in the data: p2end figures not taken",
+              file=sys.stderr)
+        return
+    print(f"p2_normal_ns = {w_normal * 1e9:.3f}")
+    print(f"p2end_up_uv = {ends[0]:.2f}")
+    print(f"p2end_down_uv = {ends[1]:.2f}")
+    print(f"p2end_err_uv = {max(ends):.2f}")
 
 
 if __name__ == "__main__":

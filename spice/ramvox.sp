@@ -8,8 +8,8 @@
 * op-amp's output (design-review F3). ramvox below joins A and B and adds rv_clkgen.
 .subckt ramvox_core VDD VDDD VSS IBIAS VCMI VREFP VREFN A B X BUSP BUSN
 + P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 AOUT
-XBIAS VDD VSS IBIAS VBN VBNC VBP VBPC rv_bias
-XOTA VDD VSS VCMI X A VBN VBNC VBP VBPC rv_ota
+XBIAS VDD VSS IBIAS VBL VBNC VBP VBPC rv_bias
+XOTA VDD VSS VCMI X A VBL VBNC VBP VBPC rv_ota
 XARR VDD VDDD VSS VREFP VREFN VCMI X B BUSP BUSN P1 P1B P1E P1EB P2 P2B P2E P2EB RSTH
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 rv_array
 * BS_P: BUSP to OUT, its gate follows OUT (BUSP starts at VREFP >= OUT: review F5)

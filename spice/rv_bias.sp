@@ -1,25 +1,29 @@
 * rv_bias: cascode bias distribution from a 10 uA bench current (architecture: rv_bias)
 *
 * The bench pushes 10 uA INTO IBIAS (IB VDD IBIAS 10u). IBIAS is a stacked NMOS diode input; plain
-* cascoded copies of it feed four branches, which make the four bias voltages with low-voltage
-* (wide-swing) cascode diodes. No loop runs through the branches, so there is no zero-current state and
-* no start-up circuit: VBN/VBNC depend on VBP/VBPC, which depend on IBIAS only.
-* VDD current 50 uA (VBP's diode at 20 uA, three 10 uA branches), plus the bench's 10 uA input: 60 uA.
-* VBP's diode runs at 2 units (20 uA) to halve VBP's impedance (~6 kOhm): rv_ota's second-stage load
-* couples OUT into VBP through its Cgd, and VBP's recovery set the op-amp's settling tail.
+* cascoded copies of it feed four branches, which make the four bias voltages: VBP and VBNC with low-voltage
+* (wide-swing) cascode diodes, VBPC with a weak diode, VBL (rv_ota's second-stage load, review R3) with a plain
+* PMOS diode. No loop runs through the branches, so there is no zero-current state and no start-up circuit:
+* VBNC depends on VBP/VBPC, which depend on IBIAS only, as does VBL.
+* VDD current 80 uA (VBP's diode at 20 uA, VBL's at 40 uA, two 10 uA branches), plus the bench's 10 uA input:
+* 90 uA. The former VBN branch (an NMOS source-unit bias that fed nothing, review R12) is gone; its port is VBL.
+* VBP's diode runs at 2 units (20 uA) to keep VBP's impedance low (~6 kOhm). VBL's diode runs at 4 units
+* (40 uA, ~3 kOhm): rv_ota's load couples OUT into VBL through its Cgd, and VBL's recovery from that kick
+* slowed the settling with 2 units (settle_up_ns 61 against 97 at ss_hot, benches/ota.sp).
 *
 * The unit devices each bias voltage is meant for (scale with ng or W at the same W/L per unit, same L):
-*   VBN  : gate of the NMOS current-source unit  sg13_hv_nmos W/L = 4u/2u, 10 uA per unit
-*          (gm/ID 6, L = 2, tt table point: ID/W = 2.51 uA/um, Vdsat 0.27 V), source at VSS,
-*          its drain held by a cascode unit at VBNC (Vds set to Vdsat + ~0.2 V)
-*   VBNC : gate of the NMOS cascode unit sg13_hv_nmos W/L = 6u/1u, 10 uA per unit (gm/ID ~10, L = 1)
+*   VBNC : gate of the NMOS cascode unit sg13_hv_nmos W/L = 6u/1u, 10 uA per unit (gm/ID ~10, L = 1), over an
+*          NMOS source unit 4u/2u (gm/ID 6, L = 2, 2.51 uA/um, Vdsat 0.27 V) whose gate is set elsewhere
+*          (rv_ota's mirror); its Vds is set to Vdsat + ~0.2 V
 *   VBP  : gate of the PMOS current-source unit  sg13_hv_pmos W/L = 6.5u/1u, 10 uA per unit
 *          (gm/ID 6, L = 1, tt table point: ID/W = 1.48 uA/um, |Vdsat| 0.23 V), source at VDD,
 *          its drain held by a cascode unit at VBPC
 *   VBPC : gate of the PMOS cascode unit sg13_hv_pmos W/L = 11u/0.5u, 10 uA per unit (gm/ID ~10, L = 0.5)
-* A copy of N units is W = N x unit W, same L (ng = N fingers). A current source whose drain is not
-* cascoded (rv_ota's second-stage load) still copies the unit, with its own Vds.
-.subckt rv_bias VDD VSS IBIAS VBN VBNC VBP VBPC
+*   VBL  : gate of the PMOS load unit sg13_hv_pmos W/L = 13.5u/1u, 10 uA per unit (gm/ID 8, L = 1, tt table
+*          point at |Vds| 0.35 V: ID/W = 0.743 uA/um, |Vdsat| 0.185 V), source at VDD, drain not cascoded
+*          (rv_ota's second-stage load: OUT up to 2.65 V leaves it 0.35 V at 3.0 V)
+* A copy of N units is W = N x unit W, same L (ng = N fingers).
+.subckt rv_bias VDD VSS IBIAS VBL VBNC VBP VBPC
 * --- input: IBIAS -> MI2 (diode) -> ni -> MI1 (diode) -> VSS
 * MI1: the NMOS unit (gm/ID 6, L=2: 4u/2u at 10 uA); its Vds = its Vgs, the same as its copies' MCx below
 XMI1 ni ni VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
@@ -46,19 +50,20 @@ XMP1C VBP VBPC np1 VDD sg13_hv_pmos w=22u l=0.5u ng=2 m=1
 *  MP1 Vsd - Vdsat = 0.13 tt, 0.12 ss_cold, 0.12 ff_cold, 0.15 ss_hot; MP1C 0.42/0.57/0.46/0.31 V,
 *  measured in benches/ota.sp with the gm/ID 6 PMOS unit)
 XMPW VBPC VBPC VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1 m=1
-* --- PMOS copies (unit + cascode unit) feeding the NMOS side, 10 uA each
-XMPA npa VBP VDD VDD sg13_hv_pmos w=6.5u l=1u ng=1 m=1
-XMPAC VBN VBPC npa VDD sg13_hv_pmos w=11u l=0.5u ng=1 m=1
+* --- PMOS copy (unit + cascode unit) feeding VBNC's diode, 10 uA
 XMPB npb VBP VDD VDD sg13_hv_pmos w=6.5u l=1u ng=1 m=1
 XMPBC VBNC VBPC npb VDD sg13_hv_pmos w=11u l=0.5u ng=1 m=1
-* --- NMOS low-voltage cascode diode: VBN = drain of MN1C; MN1's Vds is set by VBNC
-* MN1: NMOS unit (4u/2u, 10 uA)
-XMN1 nn1 VBN VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
-* MN1C: NMOS cascode unit (gm/ID 10, L=1: 1.52 uA/um -> 6u at 10 uA)
-XMN1C VBN VBNC nn1 VSS sg13_hv_nmos w=6u l=1u ng=1 m=1
 * --- VBNC: weak NMOS diode, VBNC = Vgs of the cascode unit + Vdsat of the source unit + margin
 * (strong inversion, gm/ID ~3 at L=1; W/L = 0.28u/1u chosen by sweeping W and L at all four corners:
 *  MN1 Vds - Vdsat = 0.18 tt, 0.13 ss_cold, 0.115 ff_cold, 0.25 ss_hot; MN1C 0.28/0.45/0.37/0.13 V;
 *  L = 1 tracks the L = 1 cascode unit over temperature better than L = 2 or 4)
 XMNW VBNC VBNC VSS VSS sg13_hv_nmos w=0.28u l=1u ng=1 m=1
+* --- VBL (review R3, R12): rv_ota's second-stage load on its own diode, not on VBP
+* MC3: four NMOS unit copies (cascoded like MC1), sink the 40 uA of VBL's diode
+XMC3 nc3 ni VSS VSS sg13_hv_nmos w=16u l=2u ng=4 m=1
+XMC3C VBL IBIAS nc3 VSS sg13_hv_nmos w=80u l=1u ng=8 m=1
+* MPL: 4 load units (13.5u/1u, gm/ID 8, L=1) at 40 uA, the load's current density: 1/gm ~3 kOhm and ~2.7 pF of
+* load gate on VBL give ~8 ns of recovery from OUT's Cgd kick. No decoupling capacitor: it would lower the kick
+* but lengthen the recovery (as it did on VBP, doc/failures.md).
+XMPL VBL VBL VDD VDD sg13_hv_pmos w=54u l=1u ng=4 m=1
 .ends rv_bias

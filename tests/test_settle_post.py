@@ -1,0 +1,121 @@
+"""Known-answer tests of benches/settle_post.py's end-of-transfer figure (review R13): OUT's distance from its held
+value at the end of a normal phi2, on synthetic waves with normal and held P2E pulses and a slow tail."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "py"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import settle_post  # noqa: E402
+
+VDD = 3.3
+W_NORMAL = 170e-9          # P2E high time of a normal transfer phase
+T_PERIOD = 354.3e-9
+
+
+def write_wrdata(path, cols):
+    with open(path, "w") as fh:
+        fh.write(" ".join(cols) + "\n")
+        for row in zip(*cols.values()):
+            fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+def run_post(folder):
+    e = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), SIGNOFF_TEMP="27")
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "settle_post.py")], env=e,
+                          capture_output=True, text=True)
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            out[name] = float(value)
+    return out
+
+
+def wave(tail_up=300e-6, tail_dn=-200e-6, tau_fast=10e-9, tau_slow=400e-9, normal=True):
+    """Normal phi2 pulses every period, two held ones (2 us) with full-scale steps; after each step OUT is
+    v1 + (v0 - v1 - a) exp(-t/tau_fast) + a exp(-t/tau_slow)."""
+    t = np.arange(0, 9e-6, 0.25e-9)
+    p2e = np.zeros_like(t)
+    out = np.full_like(t, 0.65)
+    held = ((2e-6, 0.65, 1.95, tail_up), (5.5e-6, 1.95, 0.65, tail_dn))
+    if normal:
+        for k in range(int(9e-6 / T_PERIOD)):
+            t0 = k * T_PERIOD + 20e-9
+            if any(h0 - T_PERIOD < t0 < h0 + 2.2e-6 for h0, *_ in held):
+                continue
+            p2e[(t >= t0) & (t < t0 + W_NORMAL)] = VDD
+    for t0, v0, v1, a in held:
+        p2e[(t >= t0) & (t < t0 + 2e-6)] = VDD
+        s = t >= t0
+        x = t[s] - t0
+        out[s] = v1 + (v0 - v1 - a) * np.exp(-x / tau_fast) + a * np.exp(-x / tau_slow)
+    return t, p2e, out
+
+
+def expected_uv(a, tau_slow=400e-9):
+    """|OUT(t0 + w) - OUT(end of held phase)| for the wave above (the fast part is gone by then)."""
+    w = W_NORMAL - 1.25e-9              # from the vdd/2 crossing to 1 ns before the fall, on the 0.25 ns grid
+    t_ref = 2e-6 - 1.25e-9
+    return abs(a) * abs(math.exp(-w / tau_slow) - math.exp(-t_ref / tau_slow)) * 1e6
+
+
+def test_p2end_known_tail(tmp_path):
+    t, p2e, out = wave()
+    write_wrdata(tmp_path / "settle.dat", {"time": t, "v(out)": out, "v(xdut.p2e)": p2e})
+    r = run_post(tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["p2_normal_ns"] == pytest.approx(W_NORMAL * 1e9 - 1, abs=0.5)
+    assert f["p2end_up_uv"] == pytest.approx(expected_uv(300e-6), rel=0.02)
+    assert f["p2end_down_uv"] == pytest.approx(expected_uv(200e-6), rel=0.02)
+    assert f["p2end_err_uv"] == pytest.approx(max(f["p2end_up_uv"], f["p2end_down_uv"]))
+    # the settle figures are still there
+    assert {"t_up_ns", "t_down_ns", "t_settle_ns"} <= set(f)
+
+
+def test_p2end_worse_is_down(tmp_path):
+    """Worst-of in the other order: the larger tail on the down step."""
+    t, p2e, out = wave(tail_up=-100e-6, tail_dn=400e-6)
+    write_wrdata(tmp_path / "settle.dat", {"time": t, "v(out)": out, "v(xdut.p2e)": p2e})
+    r = run_post(tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["p2end_down_uv"] > f["p2end_up_uv"]
+    assert f["p2end_err_uv"] == pytest.approx(expected_uv(400e-6), rel=0.02)
+
+
+def test_p2end_no_tail_is_small(tmp_path):
+    t, p2e, out = wave(tail_up=0.0, tail_dn=0.0)
+    write_wrdata(tmp_path / "settle.dat", {"time": t, "v(out)": out, "v(xdut.p2e)": p2e})
+    f = figures(run_post(tmp_path).stdout)
+    assert f["p2end_err_uv"] < 0.5
+
+
+def test_p2end_needs_normal_phases(tmp_path):
+    """Only held phases: the settle figures are printed, the end-of-transfer ones are not (a row on them fails)."""
+    t, p2e, out = wave(normal=False)
+    write_wrdata(tmp_path / "settle.dat", {"time": t, "v(out)": out, "v(xdut.p2e)": p2e})
+    r = run_post(tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert "t_settle_ns" in f and "p2end_err_uv" not in f
+    assert "no normal phi2" in r.stderr
+
+
+def test_normal_p2_median():
+    t = np.arange(0, 2e-6, 0.5e-9)
+    p2e = np.zeros_like(t)
+    # three normal pulses and one that the run ends inside (not counted)
+    for t0, w in ((100e-9, 160e-9), (500e-9, 170e-9), (900e-9, 180e-9), (1300e-9, 1.5e-6)):
+        p2e[(t >= t0) & (t < t0 + w)] = VDD
+    assert settle_post.normal_p2(t, p2e, VDD) == pytest.approx(170e-9 - 1e-9, abs=1e-9)

@@ -17,7 +17,7 @@ to R13 are those of the review table, `doc/design_review.rst`.
  rv_ota            two-stage Miller op-amp: in+ = VCMI, in- = X, out = OUT
  rv_rcf            40 kOhm rppd, 7 pF cap_cmim: OUT -> AOUT
  rv_clkgen         CLK, RST (1.2 V) -> P1E P1 P2E P2 and complements, RSTH (VDD); all phases low in reset
- rv_bias           IBIAS (10 uA from the bench) -> VBN VBNC VBP VBPC
+ rv_bias           IBIAS (10 uA from the bench) -> VBL VBNC VBP VBPC
 ```
 
 ## One period (T = 354.3 ns)
@@ -46,10 +46,10 @@ code's end value from three periods.
 
 | block | ports | design (the reason for each size is beside the device in `spice/`) |
 |---|---|---|
-| rv_bias | VDD VSS IBIAS VBN VBNC VBP VBPC | wide-swing cascode bias from 10 uA; the VBN branch feeds nothing yet (R12) |
-| rv_ota | VDD VSS INP INN OUT VBN VBNC VBP VBPC | PMOS input pair at VCMI = 1.1 V (F8), cascoded NMOS mirror, NMOS second stage with a PMOS load at VBP, Miller Cc = 4 pF with a nulling rppd |
+| rv_bias | VDD VSS IBIAS VBL VBNC VBP VBPC | cascode bias from 10 uA: VBP, VBPC, VBNC for the tail and the mirror's cascodes, VBL (40 uA diode) for the second stage's load alone (R3); the unused VBN branch is gone (R12) |
+| rv_ota | VDD VSS INP INN OUT VBL VBNC VBP VBPC | PMOS input pair at VCMI = 1.1 V (F8), tail 350 uA, cascoded NMOS mirror, NMOS second stage at 530 uA with a PMOS load (gm/ID 8) on its own bias VBL (R3), Miller Cc = 4 pF with a nulling rppd; the currents keep the RC filter's load from leaving a tail at the end of each transfer (R13) |
 | rv_clkgen (+ rv_ls) | VDD VDDD VSS CLK RST P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH | level shifters, NOR4 cross-coupling, RC delays (rppd and cap_cmim) for the gap and the early-to-late delay |
-| rv_bsw | VDD VSS IN OUT EN ENB | bootstrapped NMOS, boost by a 296 fF capacitor ratio, cascoded gate pull-down (F5); bulk on IN |
+| rv_bsw | VDD VSS IN OUT EN ENB | bootstrapped NMOS, boost by a 296 fF capacitor ratio, cascoded gate pull-down (F5); bulk on IN in an isolated p-well (the kit's isolbox, n-well on VDD; R6) |
 | rv_array | VDD VDDD VSS VREFP VREFN VCMI X OUT BUSP BUSN P1 P1B P1E P1EB P2 P2B P2E P2EB RSTH D0..D13 | 14 separate 10 x 10 um cap_cmim units (each its own mismatch draw), CH 26.5 x 26.5 um; top plate on B; per unit a latching level shifter with one enable tail, AOI21/OAI21 gating |
 | rv_rcf | IN OUT VSS | 40 kOhm rppd, 7 pF cap_cmim: the pole with the 1 pF load on AOUT is 400 to 630 kHz over the corners (F10, R4) |
 | ramvox | VDD VDDD VSS IBIAS VCMI VREFP VREFN CLK RST D0..D13 OUT AOUT | the stage; OUT brought out for benches; AOUT is a 40 kOhm source, loaded by 1 pF in the benches |
