@@ -11,7 +11,7 @@ rv_clkgen bench: phase order, gaps, early-to-late delays, P2 width and reset, at
 * that copy's VDDD; each unit's data bit D0..D13 through its own sg13g2_buf_1. The ideal sources before the
 * buffers have 0.2 ns edges; the buffers make the real ones. The data bits alternate between units and every
 * unit flips each period, 1 ns after CLK rises (rv_dwa's update), so every latch and gate of the array switches.
-* RST is held for 4 periods (it rises with the supplies); 12 periods in all. benches/clk_post.py reads clk_wave.txt
+* RST is held for 4 periods (it rises with the supplies); 8 periods in all. benches/clk_post.py reads clk_wave.txt
 * and prints the figures.
 .param T = 354.308n
 VSS vss 0 0
@@ -86,17 +86,17 @@ XD13 D13 DQB VDDD VSS sg13g2_buf_1
 XLDA vddxa vdrva vss vrefp vrefn vcmi vx vout p1ea p1eba p1a p1ba p2ea p2eba p2a p2ba rstha dqa dqba clkb_load
 XLDL vddxl vdrvl vss vrefp vrefn vcmi vx vout p1el p1ebl p1l p1bl p2el p2ebl p2l p2bl rsthl dql dqbl clkb_load
 XLDH vddxh vdrvh vss vrefp vrefn vcmi vx vout p1eh p1ebh p1h p1bh p2eh p2ebh p2h p2bh rsthh dqh dqbh clkb_load
-* Simulator: gear, reltol 1e-4 (reltol 1e-3 moved the gap by 0.1 ns), KLU and a 1 ns largest step (the step
-* control still resolves every edge): on the first cut's deck with estimated loads at tt these moved no figure by
-* more than 4 ps against SPARSE and 0.2 ns, at 170 s against 280 s. This deck takes about 23 CPU-minutes at tt.
-.option method=gear reltol=1e-4 klu
+* Simulator: trap, reltol 1e-4 (reltol 1e-3 moved the gap by 0.1 ns), KLU and a 1 ns largest step (the step
+* control still resolves every edge). Against gear over 12 periods at tt (1336 s) trap over 8 periods (502 s) moved
+* the gap by 1 ps, early-to-late by 4 ps and the P2 width by 0 ns (2026-12-23).
+.option method=trap reltol=1e-4 klu
 .control
 set num_threads=1
 save v(p1ea) v(p1eba) v(p1a) v(p1ba) v(p2ea) v(p2eba) v(p2a) v(p2ba) v(rstha)
 + v(p1el) v(p1ebl) v(p1l) v(p1bl) v(p2el) v(p2ebl) v(p2l) v(p2bl) v(rsthl)
 + v(p1eh) v(p1ebh) v(p1h) v(p1bh) v(p2eh) v(p2ebh) v(p2h) v(p2bh) v(rsthh)
 + i(vdda) i(vddl) i(vddh) i(vddda) i(vdddl) i(vdddh)
-tran 0.05n 4.251696u 0 1n uic
+tran 0.05n 2.834464u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

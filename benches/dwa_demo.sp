@@ -14,7 +14,8 @@ acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="$ROOT/build/cases/step_0_14_0.dsrc")
 VCLK CLK 0 PULSE(0 {vddd} {T/2} 0.2n 0.2n {T/2-0.2n} {T})
 VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+0.2n} 0)
-XDWA CLK RST C3 C2 C1 C0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 rv_dwa_ms
+VDDD VDDD 0 {vddd}
+XDWA CLK RST C3 C2 C1 C0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 VDDD rv_dwa_ms
 XLOAD D0 AOUT 0 rv_rcf
 .control
 set num_threads=1

@@ -15,9 +15,14 @@ VCM VCMI 0 PWL(0 0 50n 1.1)
 * 10 uA bias current from the bench, taken from VDD so that it counts in the supply current
 IB VDD IBIAS 10u
 .include $ROOT/benches/dwa.inc
-XDWA CLK RST C3 C2 C1 C0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 rv_dwa_ms
+* logic drivers: the kit's buffers on VDDD between the bench's sources and the stage (review R8)
+* buf_4: the clock, into rv_clkgen's level shifter and rv_dwa
+XBCLK CLKB CLK VDDD 0 sg13g2_buf_4
+* buf_2: the reset, into rv_clkgen and rv_dwa
+XBRST RSTB RST VDDD 0 sg13g2_buf_2
+XDWA CLKB RSTB C3 C2 C1 C0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 VDDD rv_dwa_ms
 .include $ROOT/spice/ramvox.sp
-XDUT VDD VDDD 0 IBIAS VCMI VREFP VREFN CLK RST D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 OUT AOUT ramvox
+XDUT VDD VDDD 0 IBIAS VCMI VREFP VREFN CLKB RSTB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 OUT AOUT ramvox
 * AOUT is a 40 kOhm source: the benches load it with 1 pF (doc/design.md)
 CLOAD AOUT 0 1p
 * Simulator control of every stage transient (review R1, doc/failures.md): trap with KLU, a .save of only the

@@ -21,9 +21,14 @@ VRST RST 0 PWL(0 0 0.5u {vddd} {4*T} {vddd} {4*T+1n} 0)
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="$ROOT/build/cases/static_11.dsrc")
 .include $ROOT/benches/dwa.inc
-XDWA CLK RST C3 C2 C1 C0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 rv_dwa_ms
+* logic drivers: the kit's buffers on VDDD between the bench's sources and the stage (review R8)
+* buf_4: the clock, into rv_clkgen's level shifter and rv_dwa
+XBCLK CLKB CLK VDDD 0 sg13g2_buf_4
+* buf_2: the reset, into rv_clkgen and rv_dwa
+XBRST RSTB RST VDDD 0 sg13g2_buf_2
+XDWA CLKB RSTB C3 C2 C1 C0 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 VDDD rv_dwa_ms
 .include $ROOT/spice/ramvox.sp
-XDUT VDD VDDD 0 IBIAS VCMI VREFP VREFN CLK RST D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 OUT AOUT ramvox
+XDUT VDD VDDD 0 IBIAS VCMI VREFP VREFN CLKB RSTB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 OUT AOUT ramvox
 CLOAD AOUT 0 1p
 .option method=trap reltol=1e-3 rshunt=1e10 gmin=1e-10 klu
 .save v(out) v(xdut.xcore.xbsp.g) v(xdut.xcore.xbsn.g)

@@ -1,5 +1,5 @@
 rv_bsw and rv_clkgen stress over a full-scale reversal (design review F5; run at ff_cold)
-* rv_clkgen (its loads as in benches/clk.sp) clocks both bootstrapped switches from P2/P2B, connected as in the
+* rv_clkgen (its loads estimated capacitors, the first cut's clock-bench loads) clocks both bootstrapped switches from P2/P2B, connected as in the
 * stage: BS_P between OUT (its IN: the gate follows OUT) and BUSP; BS_N between BUSN (its IN) and OUT. In phi1
 * the stage's own S_P and S_N (kit devices of rv_array's sizes, gates on P1B and P1: review R8) reset BUSP to
 * VREFP = 2.65 V and BUSN to VREFN = 0.65 V; as in the stage the buses float during RST; each bus has 1 pF.
@@ -12,8 +12,11 @@ rv_bsw and rv_clkgen stress over a full-scale reversal (design review F5; run at
 VSS vss 0 0
 VDD vdd 0 PWL(0 0 20n {vdd})
 VDDD vddd 0 PWL(0 0 20n {vddd})
-VCLK clk 0 PULSE(0 {vddd} {T/2} 0.2n 0.2n {T/2-0.2n} {T})
-VRST rst 0 PWL(0 0 20n {vddd} {4*T} {vddd} {4*T+0.2n} 0)
+VCLK clki 0 PULSE(0 {vddd} {T/2} 0.2n 0.2n {T/2-0.2n} {T})
+VRST rsti 0 PWL(0 0 20n {vddd} {4*T} {vddd} {4*T+0.2n} 0)
+* CLK and RST through the kit's buffers on VDDD, as in the stage benches (review R8)
+XBCLK clk clki vddd vss sg13g2_buf_4
+XBRST rst rsti vddd vss sg13g2_buf_2
 XCK vdd vddd vss clk rst p1e p1eb p1 p1b p2e p2eb p2 p2b rsth rv_clkgen
 CP1E p1e 0 0.3p
 CP1EB p1eb 0 0.3p

@@ -89,37 +89,57 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
    * - R2 the whole stage cost 17.3 s CPU a clock period
      - B
      - trap with KLU, ``.save`` of the vectors read, ``set xtrtol=7``, the grid; levels from three periods a
-       code through the charge-transfer recursion (66 periods, was 141); tone window from code 12 (178 periods,
-       was 206).
+       code through the charge-transfer recursion (66 periods, was 141); the tone as two halves of 100 periods
+       that run at once (``py/tone_bench.py``), each from reset with 12 codes of warm-up, with a join check
+       where both show the same two codes (35.4 uV at tt). The clock bench's 12 periods of gear became 8 of
+       trap (1336 s to 502 s at tt, figures within 4 ps). Not met: the levels' 10 uV against reltol 1e-4
+       (three attempts in ``doc/failures.md``; pending ``R2-accuracy``).
      - The README's benchmark (CPU seconds a period at tt, with its command) and CI's time.
    * - R3 op-amp headroom judged where OUT never sits
      - M
-     - Not done yet: the second stage's load needs its own bias (with R12).
-     - Pending (``R3`` in ``signoff/pending``).
+     - The second stage's load XM8 on its own bias VBL (a 40 uA diode in rv_bias) at gm/ID 8, 0.35 V across it at
+       OUT = 2.65 V and 3.0 V; headroom and DC gain judged at OUT = 0.65, 1.65 and 2.65 V; rows ``opamp_gain``
+       (>= 80 dB, every corner) and ``opamp_gain_tt`` (>= 90 dB at tt).
+     - ``ota`` at every corner: headroom 0.134 / 0.116 / 0.120 / 0.115 V, gain 95.2 / 86.5 / 95.0 / 96.5 dB at
+       tt / ss_hot / ss_cold / ff_cold (``signoff sim signoff/ramvox.toml ota --corner C``, 2026-12-23).
    * - R4 the RC pole's row passed only unloaded
      - B
      - C from 8 to 7 pF; the row reads the loaded pole.
      - Row ``rc_pole`` (see F10).
    * - R5 measurement scripts pass on NaN, flat or missing data
      - M
-     - Partly: a NaN or infinite value in any file read through ``py/wrdata.py`` fails the post-script; the
-       startup script fails a stage whose OUT does not end near code 11's level (a flat OUT passed as
-       settled); the levels script fails levels that do not follow a charge transfer and a run that ends
-       early. Known-answer tests for the idd and rc scripts are added; those of the clock, phase-margin and
-       stress scripts and both orders of each worst-of are not written yet.
-     - ``tests/test_posts.py`` (levels, startup, idd, rc, NaN); the rest pending (``R5``).
+     - Every post-script fails with a message and a non-zero exit, printing no figure, on a missing, garbled,
+       truncated, NaN or flat input, a missing vector, a short run and a missing or bad supply or temperature
+       value. Bugs found and fixed: clk crashed on a garbled file, hold used max(P1) for a missing SIGNOFF_VDD,
+       rc printed nan, pm printed one margin before failing on the other, ron, stress, stress_stage and levels
+       passed flat data. The tone's fit over two halves and its join check have their own tests.
+     - ``tests/test_post_{clk,pm,stress,stress_stage,hold,ron,spoiled}.py``, ``tests/test_posts.py``,
+       ``tests/test_tone.py``: known answers by hand, each worst-of in both orders.
    * - R6 the isolated p-well of rv_bsw is not in the schematic
      - B
-     - Not done yet (comes with the layout).
-     - Pending (``R6``).
+     - The kit's isolbox (``XISO IN VDD VSS``, 6.9 x 9.1 um, n-well on VDD) around the main switch. One such
+       NMOS drawn alone (``make isonmos``): DRC clean; the kit's KLayout LVS keeps its bulk apart from the
+       substrate (with ``--ignore_top_ports_mismatch``); signoff's LVS cannot read isolbox and its extraction
+       cannot extract it: a ``tool:`` row, the kit's LVS stands in.
+     - ron_var 3.262 / 4.035 / 3.164 / 2.848 % and phase_margin 77.6 / 76.0 / 86.2 / 75.7 deg at tt / ss_hot /
+       ss_cold / ff_cold (``signoff sim signoff/ramvox.toml ron|pm --corner C``, 2026-12-22/23); pending
+       ``R6`` (tool).
    * - R7 the DWA's selects settle 1.9 ns before P1E falls at ff_cold
      - M
      - Not done yet: needs the extracted core.
      - Pending (``R7``).
    * - R8 benches break the bench rules (ideal logic drivers, ideal S_P/S_N, ideal bias buffers, no 125 C)
      - M
-     - Not done yet.
-     - Pending (``R8``).
+     - Every stage bench (``benches/stage.inc``, ``startup.sp``) drives CLK and RST through the kit's
+       sg13g2_buf_4 and sg13g2_buf_2 on VDDD and each select D0..D13 through a sg13g2_buf_2 after rv_dwa's
+       bridge, so their current is in VDDD's and in ``idd``; the clock, ron, stress and mismatch benches do the
+       same. S_P and S_N are the kit's devices of rv_array's sizes in ron, stress and the boost probes of pm and
+       noise. The clock bench loads rv_clkgen with the real rv_array and both rv_bsw; the op-amp bench's copies
+       take their bias from their own rv_bias. Not done: the boost probes' own EN pulses, the stress bench's
+       clock load, tone and stress at 125 C (pending ``R8``).
+     - Stage runs at tt (``signoff sim signoff/ramvox.toml ... --corner tt``, 2026-12-23); startup and hold
+       at ff_cold with the drivers (8 periods; hold margin 7.83 ns at VDDD 1.32 V); clock rows at every corner
+       (``clk``, 2026-12-23).
    * - R9 figures that cannot be reproduced
      - L
      - The README's figures now name committed benches and configurations and their runs; ``make run``
@@ -136,9 +156,12 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
      - README, ``doc/design.md``.
    * - R12 rv_bias's VBN branch feeds nothing
      - M
-     - Not done yet: it goes with R3's new bias of the second stage's load.
-     - Pending (``R12``).
+     - The VBN branch is gone; its current makes VBL, the load's own bias.
+     - ``ota``'s operating-point check of every bias device (0.134 V at tt, 2026-12-23).
    * - R13 a slow settling tail of about 0.3 mV after a full-scale step
      - M
-     - Not done yet.
-     - Pending (``R13``).
+     - Source: the RC filter's current through the op-amp's inductive closed-loop output impedance (an ideal-bias
+       copy kept the tail, a copy without the filter lost it), not the load's bias. Both op-amp currents doubled;
+       the rest is linear in the step to about 5 % (``ota.tail_lin``), for the model.
+     - Row ``p2end_err`` (<= 250 uV, every corner): 98.8 / 122.2 / 70.0 / 89.5 uV at tt / ss_hot / ss_cold /
+       ff_cold against 252.9 uV before at tt (``signoff sim signoff/ramvox.toml settle --corner C``, 2026-12-23).

@@ -94,11 +94,23 @@ def expand(path, depth=0):
     return out
 
 
-def deck_text(env, deck, title):
-    """A whole deck for ngspice: TITLE, signoff's header and netlist, then DECK written out (expand)."""
+def stdcells():
+    """The kit's sg13g2_stdcell netlist (the benches' logic drivers); signoff puts the cells a deck bench uses into
+    its netlist, but a command bench's netlist holds only the cells it lists."""
+    pdk_root = os.environ.get("PDK_ROOT", "").strip()
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise BenchError(f"the kit's standard-cell netlist {path} is missing")
+    return path
+
+
+def deck_text(env, deck, title, includes=()):
+    """A whole deck for ngspice: TITLE, signoff's header and netlist, INCLUDES, then DECK written out (expand)."""
     body = [ln for ln in expand(deck) if not re.match(r"^\s*\.end\s*$", ln, re.I)]
-    return "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", *body,
-                      ".end", ""])
+    return "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+                      *(f".include {p}" for p in includes), *body, ".end", ""])
 
 
 def _check_log(folder, deck, log, code):

@@ -19,8 +19,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crossings.toml"
-# the shortest bench of each block: rv_ota with rv_bias, rv_bsw, rv_clkgen, rv_rcf, rv_array (in the whole stage)
-BENCHES = ["ota", "ron", "clk", "rcf", "hold"]
+# the shortest bench of each block: rv_ota with rv_bias, rv_bsw (and its stress), rv_clkgen, rv_rcf, rv_array (in the
+# whole stage)
+BENCHES = ["ota", "ron", "stress", "clk", "rcf", "hold"]
 
 
 def known(config):

@@ -7,11 +7,12 @@ halves that run at once, one ngspice process each, in SIGNOFF_DIR/a and SIGNOFF_
 
   1. each half's code stream (benches/tone_post.py: half a codes 0..93, half b codes 80..173 of
      tests/cases/tone_m1dbfs_17k_short.codes) as tone_codes.dsrc in its folder (py/dsrc.py's timing);
-  2. benches/tone.sp with signoff's header and netlist and its $ROOT includes written out, as tone.sp;
+  2. benches/tone.sp with signoff's header and netlist, the kit's standard cells (the logic drivers) and its $ROOT
+     includes written out, as tone.sp;
   3. both runs; any ngspice error, a non-zero exit or a missing tone.dat fails the bench;
   4. benches/tone_post.py's figures from the two tone.dat files, printed as `name = value`.
 
-Needs build/rv_dwa/rv_dwa.so and build/cases/tgrid.inc (make dwa stim). Known-answer tests: tests/test_posts.py.
+Needs build/rv_dwa/rv_dwa.so and build/cases/tgrid.inc (make dwa stim). Known-answer tests: tests/test_tone.py.
 """
 import sys
 from pathlib import Path
@@ -20,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "py"))
 sys.path.insert(0, str(ROOT / "benches"))
 import tone_post  # noqa: E402
-from cmdbench import BenchError, deck_text, read_env, run_many, spiceinit  # noqa: E402
+from cmdbench import BenchError, deck_text, read_env, run_many, spiceinit, stdcells  # noqa: E402
 from dsrc import CodeError, dsrc_text, read_codes  # noqa: E402
 from wrdata import read_wrdata  # noqa: E402
 
@@ -51,6 +52,7 @@ def main():
     except CodeError as e:
         raise BenchError(str(e))
     init = spiceinit()
+    lib = stdcells()
     jobs = []
     for name, code_list in halves.items():
         folder = Path(env["SIGNOFF_DIR"]) / name
@@ -58,7 +60,8 @@ def main():
         (folder / "tone.dat").unlink(missing_ok=True)
         (folder / ".spiceinit").write_text(init)
         (folder / "tone_codes.dsrc").write_text(dsrc_text(code_list, origin=f"{CASE.name}, half {name}"))
-        (folder / "tone.sp").write_text(deck_text(env, DECK, f"* tone, half {name} ({env['SIGNOFF_CORNER']})"))
+        (folder / "tone.sp").write_text(deck_text(env, DECK, f"* tone, half {name} ({env['SIGNOFF_CORNER']})",
+                                                  includes=[lib]))
         jobs.append((folder, "tone.sp", "tone.log"))
     run_many(jobs)
     runs = {}

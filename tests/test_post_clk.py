@@ -34,7 +34,7 @@ def pulses(edges, hi):
     return pts
 
 
-def build(tmp_path, change=None, reset_level=None, periods=12, idd=(-40e-6, -60e-6), iddd=(-0.05e-6, -0.07e-6)):
+def build(tmp_path, change=None, reset_level=None, periods=8, idd=(-40e-6, -60e-6), iddd=(-0.05e-6, -0.07e-6)):
     """change: {copy: {period: {edge: ns}}} edits the BASE edges; reset_level: {copy: (signal, volts)} puts a
     phase at that level during reset (60 ns to 4T - 5 ns)."""
     change = change or {}
@@ -70,7 +70,7 @@ def build(tmp_path, change=None, reset_level=None, periods=12, idd=(-40e-6, -60e
             pts += [(t0 + T / 2 - 0.05 * NS, i1), (t0 + T / 2 + 0.05 * NS, i2), (t0 + T - 0.05 * NS, i2),
                     (t0 + T + 0.05 * NS, i1)]
         cur_pts[name] = pts
-    grid = {0.0, t_end, 4 * T, 11 * T}
+    grid = {0.0, t_end, 4 * T, 7 * T}
     grid.update(np.arange(0, t_end, 10 * NS).tolist())
     for pts in list(sig_pts.values()) + list(cur_pts.values()):
         grid.update(t for t, _ in pts if t <= t_end)
@@ -133,7 +133,7 @@ GAP21 = {"e2f": 357.0, "l2f": 360.0}
 
 @pytest.mark.parametrize("where12, where21", [("l", "h"), ("h", "l"), ("a", "l")])
 def test_clk_gap_worst_both_orders(tmp_path, where12, where21):
-    build(tmp_path, change={where12: {6: GAP12}, where21: {8: GAP21}})
+    build(tmp_path, change={where12: {6: GAP12}, where21: {5: GAP21}})
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert f[f"gap12_{COPIES[where12]}_ns"] == pytest.approx(3.0, abs=1e-3)
@@ -145,7 +145,7 @@ def test_clk_gap_worst_both_orders(tmp_path, where12, where21):
 @pytest.mark.parametrize("where12, where21", [("l", "h"), ("h", "l")])
 def test_clk_gap21_the_smaller(tmp_path, where12, where21):
     # P2E rises 0.5 ns earlier: gap12 3.5 ns; gap21 3.308 ns is now the worst, in the other copy
-    build(tmp_path, change={where12: {5: {"e2r": 177.5}}, where21: {9: GAP21}})
+    build(tmp_path, change={where12: {5: {"e2r": 177.5}}, where21: {6: GAP21}})
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert f[f"gap12_{COPIES[where12]}_ns"] == pytest.approx(3.5, abs=1e-3)
@@ -157,14 +157,14 @@ def test_clk_gap21_the_smaller(tmp_path, where12, where21):
 def test_clk_early_late_worst_both_orders(tmp_path, where1, where2):
     # P1 falls 0.5 ns earlier (172.5; P2E then starts 5.5 ns after it): el1 = 172.6 - 170.9 = 1.7 ns;
     # P2 falls 0.3 ns earlier (349.7): el2 = 349.8 - 347.9 = 1.9 ns
-    build(tmp_path, change={where1: {7: {"l1f": 172.5}}, where2: {5: {"l2f": 349.7}}})
+    build(tmp_path, change={where1: {6: {"l1f": 172.5}}, where2: {5: {"l2f": 349.7}}})
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert f[f"el1_{COPIES[where1]}_ns"] == pytest.approx(1.7, abs=1e-3)
     assert f[f"el2_{COPIES[where2]}_ns"] == pytest.approx(1.9, abs=1e-3)
     assert f["early_late_min_ns"] == pytest.approx(1.7, abs=1e-3)
     # and the other way round: el2 the smaller
-    build(tmp_path, change={where1: {7: {"l1f": 172.8}}, where2: {5: {"l2f": 349.4}}})
+    build(tmp_path, change={where1: {6: {"l1f": 172.8}}, where2: {5: {"l2f": 349.4}}})
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     # el1 = 172.9 - 170.9 = 2.0 ns; el2 = 349.5 - 347.9 = 1.6 ns
@@ -175,7 +175,7 @@ def test_clk_early_late_worst_both_orders(tmp_path, where1, where2):
 @pytest.mark.parametrize("narrow, wide", [("l", "h"), ("h", "l")])
 def test_clk_p2_width_worst_both_orders(tmp_path, narrow, wide):
     # P2 rises 2 ns later (183): width 167 ns, ef2 5 ns; in the other copy 1 ns later: 168 ns
-    build(tmp_path, change={narrow: {9: {"l2r": 183.0}}, wide: {4: {"l2r": 182.0}}})
+    build(tmp_path, change={narrow: {6: {"l2r": 183.0}}, wide: {4: {"l2r": 182.0}}})
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert f[f"p2w_{COPIES[narrow]}_ns"] == pytest.approx(167.0, abs=0.05)
@@ -228,7 +228,7 @@ def test_clk_missing_vector(tmp_path):
 
 
 def test_clk_short_run(tmp_path):
-    build(tmp_path, periods=11)
+    build(tmp_path, periods=7)
     r, _ = run(tmp_path)
     assert r.returncode != 0 and "run too short" in r.stderr
 

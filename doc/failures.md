@@ -145,3 +145,72 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   ss_hot, 424 kHz at ss_cold and 617 kHz at ff_cold (`signoff sim signoff/ramvox.toml rcf --corner C`,
   2026-12-22); the row now reads `rcf.pole_loaded_khz`, and tone_post's ideal chain and the op-amp bench's load
   model use 7 pF.
+
+## The ron bench stopped once S_P and S_N were real devices (review R8)
+- **What failed:** with the kit's S_P and S_N (rv_array's own sizes, on rv_clkgen's P1B and P1) in place of ideal
+  switches, and the isolbox in rv_bsw, the ron bench stopped at ss_cold and ff_cold with "Transient op failed,
+  timestep too small" before its first step (2026-12-22).
+- **Cause:** during reset nothing drives BUSP and BUSN; their DC level and the 50 uA test currents were left to
+  junctions, which carry almost nothing at -40 C. The ideal switches had held the buses.
+- **Trial:** starting the test currents at the reset's release alone still stopped at both corners.
+- **Fix:** the test currents start at the reset's release and a `.nodeset` on the buses (2.65 V and 0.65 V, a
+  starting point only) gives the operating point a place to begin; ron now runs at every corner.
+
+## The first isolated-p-well NMOS failed DRC (review R6)
+- **What failed:** `layout/rv_isonmos.py`'s first drawing broke `nmosi.b` (nBuLay enclosure of the isolated
+  p-well's Activ, 1.24 um).
+- **Cause:** the p+ bulk tap sat 0.5 um inside the ring, and the isolbox PCell's nBuLay reaches only 0.65 um past
+  the ring's inner edge.
+- **Fix:** the tap moved to 0.7 um, the NMOS to the right, the inner well 4.8 x 7.0 um and the isolbox
+  6.9 x 9.1 um (DRC clean in `signoff run` of its own configuration, 2026-12-22).
+
+## Levels 10 uV from a reltol = 1e-4 run: three attempts (review R2)
+- **What failed:** review R2 asks that no settled level move by more than 10 uV against a reltol = 1e-4 run over
+  the same periods. The levels bench at reltol 1e-3 moved by up to 31 uV at tt.
+- **Attempts (benches/levels.sp with one option changed, `signoff sim ... levels --corner tt`):**
+  1. reltol 1e-3 (the bench as it is): 4 to 31 uV, span 7 uV (2026-12-22).
+  2. reltol 3e-4: 16 uV, at 16 % more time (2026-12-22).
+  3. reltol 1e-3 with chgtol = 1e-16 (the charge floor of the truncation-error test 100 times lower): 0 to
+     42 uV (codes 5, 6, 7, 9 and 12 by 18 to 42 uV), span 13 uV; the reference run at reltol 1e-4 took 1452 s of
+     CPU and this one 1249 s, side by side on a loaded machine (2026-12-23, both on the same working tree).
+- **Cause, as far as it is known:** the error is not a common shift of the simulator's charge: it differs from
+  code to code, and each level comes from three transfers through the recursion's extrapolation, which
+  multiplies the simulator's point-to-point error by about two to three.
+- **Status:** not met; pending as `R2-accuracy` with its best figure (16 uV at reltol 3e-4).
+
+## The settling tail came from the RC filter, not from the load's bias (review R13)
+- **What failed:** OUT ended a normal transfer phase 253 uV from its held value after a full-scale step at tt
+  (`settle.p2end_err_uv`, the first cut's data read by the new settle_post), with a second time constant near
+  400 ns.
+- **Cause:** the review's first suspect, the second stage's load coupling OUT into VBP, was not it: in a scratch
+  copy of the op-amp bench's slew circuit, ideal bias sources left the tail as it was (about 0.27 mV at 170 ns),
+  and taking out the 40 kOhm filter removed it. After every step the filter draws (OUT - AOUT)/40k, which decays
+  with its own 320 ns; the op-amp's closed-loop output impedance looks like an inductor of about
+  Cc/(beta gm1 gm7), so that current leaves a slow error on OUT.
+- **Fix:** a stronger op-amp: tail 175 to 350 uA, second stage 265 to 530 uA (gm7 twice, gm1 1.5 times), every size
+  re-derived from the gm/ID tables; p2end_err 98.8 / 122.2 / 70.0 / 89.5 uV at tt / ss_hot / ss_cold / ff_cold
+  (`signoff sim signoff/ramvox.toml settle --corner C`, 2026-12-23). The supply current at tt rose from 0.554 to
+  1.022 mA (limit 1.2). The rest is linear in the step to about 5 % (`ota.tail_lin`: half-scale over half the
+  full-scale tail, 0.99 tt, 0.96 ss_hot, 0.95 ss_cold), for the model to carry.
+- **On the way:** a 20 uA diode for the load's own bias VBL was too slow (OUT kicked VBL by 22 mV through XM8's
+  Cgd; 102 ns settling at tt in the op-amp bench); 40 uA gave 61 ns at ss_hot. Halving Rz with gm7 doubled cut
+  the phase margin to 63.4 deg at ff_cold; Rz = 0.70 kOhm gives 78.3 deg in the pm bench. A 400 um input pair
+  raised the noise to 30.1 uV at tt and 34.9 uV at ss_hot (the larger input capacitance's noise gain in phi1);
+  the pair stays at 200 um (24.4 and 29.2 uV).
+
+## The clock bench with its real load hit signoff's time limit (review R8)
+- **What failed:** with rv_clkgen's three copies each loading the stage's own rv_array and both rv_bsw (in place
+  of estimated capacitors), the clock bench at tt ran past signoff's 30 minutes with gear, reltol 1e-4 and a
+  0.2 ns largest step.
+- **Fix:** KLU and a 1 ns largest step (on the old deck at tt these moved no figure by more than 4 ps), then trap
+  over 8 periods in place of gear over 12: 502 s against 1336 s at tt, the gap moved by 1 ps, early-to-late by
+  4 ps and the P2 width by 0 ns (`signoff sim signoff/ramvox.toml clk --corner tt`, 2026-12-23).
+
+## trap at reltol 1e-3 moves the clock's timing (found by the mismatch bench of the clock)
+- **What was seen:** in rv_clkgen loaded by rv_array and both rv_bsw, trap at reltol 1e-3 gave the P1-to-P2E gap
+  as 3.18 ns against 4.34 ns with gear at reltol 1e-4, and the latch's hold margin 10.41 ns against 11.10 ns
+  (`benches/mc_clk.sp` in scratch, tt, 2026-12-23). gear at reltol 1e-3 stopped with "timestep too small" at the
+  isolbox of rv_bsw.
+- **Consequence:** the stage benches run trap at reltol 1e-3 (review R1, R2), so the hold bench's margins may
+  read low by up to about 0.7 ns (on the safe side); the clock and mismatch benches that judge timing run at
+  reltol 1e-4 (the clock bench trap, the mismatch clock bench gear).
