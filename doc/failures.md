@@ -214,3 +214,14 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
 - **Consequence:** the stage benches run trap at reltol 1e-3 (review R1, R2), so the hold bench's margins may
   read low by up to about 0.7 ns (on the safe side); the clock and mismatch benches that judge timing run at
   reltol 1e-4 (the clock bench trap, the mismatch clock bench gear).
+
+## The unit-charge mismatch bench read charges that were not the units' (issue 6, section 4)
+- **What failed:** the first cuts of `benches/mc_units.sp` gave unit charges that differed by more than the kit's
+  mismatch with every unit identical.
+- **Causes and fixes:** (1) with the data changing 1 ns after CLK rises, a select edge inside the sampling window
+  moved 5.3 fC onto B (review R7, pending); the bench changes its data in mid-phi2, after P2D. (2) trap leaves a
+  +-0.2 uA point-to-point ripple on an ideal source's current, and a window end interpolated between points gave
+  0.45 fC; the post-script integrates over the simulator's own points only. (3) S_X's charge when it opens
+  depends on which unit is selected next (0.09 fC); the bench selects unit 0 again in the last period so that
+  every measured period looks the same. The floor with no mismatch is now 0.031 % (trtol 7) and 0.055 %
+  (trtol 20, the bench's setting) against the row's 5 %.
