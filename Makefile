@@ -44,7 +44,7 @@ run: tools all
 	cat build/signoff/run/spec/table.md
 
 crossings: tools all
-	$(PYTHON) py/crossings.py --jobs $(JOBS)
+	$(PYTHON) py/crossings.py --together --jobs 2
 
 isonmos: tools
 	mkdir -p build/layout

@@ -2,14 +2,16 @@
 """crossings: each block's shortest bench once at the crossings of the specification's ranges that its four corners
 leave out (signoff/crossings.toml), outside CI; the record goes to doc/crossings.md.
 
-    python3 py/crossings.py [--jobs N] [--corners C,C] [--benches B,B] [--out FILE]
+    python3 py/crossings.py [--jobs N] [--together] [--corners C,C] [--benches B,B] [--out FILE]
 
 For each corner it runs `signoff sim signoff/crossings.toml BENCHES --corner C --out build/crossings/C` and keeps
-every figure line and every row line that signoff prints, and the exit status: a run that fails or a row that
+every figure line and every row line that signoff prints, and the exit status (--together runs the corners at
+once, each with --jobs runs): a run that fails or a row that
 is not met stays in the record as it came. The record's first line names this generator. An unknown corner or
 bench stops the script before anything runs, and the old record is kept.
 """
 import argparse
+import concurrent.futures
 import datetime
 import re
 import subprocess
@@ -55,6 +57,7 @@ def commit():
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--together", action="store_true", help="run the corners at once")
     ap.add_argument("--corners", help="comma-separated crossing corners (default: all of " + CONFIG + ")")
     ap.add_argument("--benches", help="comma-separated benches (default: " + ",".join(BENCHES) + ")")
     ap.add_argument("--out", default="doc/crossings.md")
@@ -81,8 +84,9 @@ def main(argv=None):
         if c["name"] in corners:
             out.append(f"- `{c['name']}`: {c['process']}, {c['vdd']} V, {c['temp']} C, passives {c['res']}, "
                        f"vddd {c['params']['vddd']} V")
-    for corner in corners:
-        cmd, code, lines = run(corner, benches, a.jobs)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners) if a.together else 1) as pool:
+        done = list(pool.map(lambda c: run(c, benches, a.jobs), corners))
+    for corner, (cmd, code, lines) in zip(corners, done):
         out += ["", f"## {corner}", "", f"`{cmd}` (exit {code})", "", "```", *lines, "```"]
     (ROOT / a.out).write_text("\n".join(out) + "\n")
     print(f"crossings: wrote {a.out}")
