@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "py"))
-from wrdata import read_run, run_post  # noqa: E402
+from wrdata import read_run, run_post, supply_voltage  # noqa: E402
 
 AFTER_P1 = 1e-9
 T = 1 / 2.8224e6
@@ -56,19 +56,6 @@ def margins(times, wins):
                 best = min(best, abs(tq - a), abs(tq - b)) if best >= 0 else best
         out.append(best)
     return np.array(out)
-
-
-def supply_voltage():
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None or not text.strip():
-        raise ValueError("SIGNOFF_VDD is not set")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_VDD = {text!r} is not a number") from None
-    if not np.isfinite(vdd) or vdd <= 0:
-        raise ValueError(f"SIGNOFF_VDD = {text!r} is not a positive supply")
-    return vdd
 
 
 def main():

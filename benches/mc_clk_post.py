@@ -29,38 +29,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "py"))
-from wrdata import read_run, run_post  # noqa: E402
+from wrdata import read_run, run_post, supply_voltage  # noqa: E402
+from hold_post import crossings, windows  # noqa: E402
 
 T = 354.308e-9
 UNITS = 14
 RELEASE = 60e-9
-AFTER_P1 = 1e-9
 PHASES = ["p1e", "p1eb", "p1", "p1b", "p2e", "p2eb", "p2", "p2b"]
-
-
-def supply_voltage():
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None or not text.strip():
-        raise ValueError("SIGNOFF_VDD is not set")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_VDD = {text!r} is not a number") from None
-    if not np.isfinite(vdd) or vdd <= 0:
-        raise ValueError(f"SIGNOFF_VDD = {text!r} is not a positive supply")
-    return vdd
-
-
-def crossings(t, v, level, rising=None):
-    """Interpolated times where v crosses level (rising only, falling only, or both)."""
-    above = v > level
-    idx = np.flatnonzero(above[1:] != above[:-1])
-    out = []
-    for i in idx:
-        if rising is not None and bool(above[i + 1]) != rising:
-            continue
-        out.append(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
-    return np.array(out)
 
 
 def first(t, v, level, rising, a, b, what):
@@ -86,17 +61,6 @@ def gaps(t, w, vdd):
         beg = min(first(t, w["p1e"], lo, True, a, b, "p1e"), first(t, w["p1eb"], hi, False, a, b, "p1eb"))
         g21.append(beg - off)
     return g12, g21
-
-
-def windows(t, p1e, p1, vdd):
-    starts = crossings(t, p1e, vdd / 2, rising=True)
-    ends = crossings(t, p1, vdd / 2, rising=False) + AFTER_P1
-    pairs = []
-    for a in starts:
-        later = ends[ends > a]
-        if len(later):
-            pairs.append((a, later[0]))
-    return pairs
 
 
 def margins(times, wins):

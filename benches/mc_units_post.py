@@ -47,26 +47,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "py"))
-from wrdata import read_run, run_post  # noqa: E402
+from wrdata import read_run, run_post, supply_voltage  # noqa: E402
 
 T = 354.308e-9
 UNITS = 14
 REF = 1                      # the reference period; unit k in period k + 2
 START, END = 0.25, 1.25      # a window, in periods after the period's start
 VSWING = 2.0                 # VREFP - VREFN
-
-
-def supply_voltage():
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None or not text.strip():
-        raise ValueError("SIGNOFF_VDD is not set")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_VDD = {text!r} is not a number") from None
-    if not np.isfinite(vdd) or vdd <= 0:
-        raise ValueError(f"SIGNOFF_VDD = {text!r} is not a positive supply")
-    return vdd
 
 
 def window_charge(t, i, p2e, vdd, p):

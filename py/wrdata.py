@@ -6,6 +6,7 @@ adjacent columns with the same name (real, imaginary) and is returned as one com
 A missing, empty or unparsable file, or a NaN or infinite value, raises WrdataError (a ValueError).
 As a command, `python3 py/wrdata.py FILE` lists the vectors and their lengths.
 """
+import math
 import os
 import sys
 
@@ -61,6 +62,20 @@ def read_wrdata(path):
             out[nm] = a[:, j]
             j += 1
     return out
+
+
+def supply_voltage():
+    """SIGNOFF_VDD as a positive number; ValueError with a message when it is missing or not one."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None or not text.strip():
+        raise ValueError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_VDD = {text!r} is not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"SIGNOFF_VDD = {text!r} is not a positive supply")
+    return vdd
 
 
 def read_run(filename):

@@ -2,7 +2,6 @@
 value at the end of a normal phi2, on synthetic waves with normal and held P2E pulses and a slow tail."""
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -13,6 +12,8 @@ sys.path.insert(0, os.path.join(ROOT, "py"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import settle_post  # noqa: E402
+from posthelp import figures  # noqa: E402
+from posthelp import run_post as posthelp_run  # noqa: E402
 
 VDD = 3.3
 W_NORMAL = 170e-9          # P2E high time of a normal transfer phase
@@ -27,18 +28,7 @@ def write_wrdata(path, cols):
 
 
 def run_post(folder):
-    e = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), SIGNOFF_TEMP="27")
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "settle_post.py")], env=e,
-                          capture_output=True, text=True)
-
-
-def figures(text):
-    out = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            out[name] = float(value)
-    return out
+    return posthelp_run("settle_post.py", folder, env={"SIGNOFF_VDD": str(VDD)})
 
 
 def wave(tail_up=300e-6, tail_dn=-200e-6, tau_fast=10e-9, tau_slow=400e-9, normal=True):
