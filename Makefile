@@ -70,7 +70,7 @@ caparray-png: build/layout/rv_caparray.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: tools pytest dwa-bench all caparray
+test: tools all pytest dwa-bench caparray
 	@echo "== pending (signoff/pending): what is not met or not built yet"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG) (its last line is the verdict; only SIGNOFF PASS is signed off)"

@@ -92,6 +92,11 @@ def test_streams_cut_the_case():
 
 
 def test_deck_written_out():
+    # the deck includes the generated time-step grid; make it as `make stim` does when a clean clone has none yet
+    grid = os.path.join(ROOT, "build", "cases", "tgrid.inc")
+    if not os.path.isfile(grid):
+        os.makedirs(os.path.dirname(grid), exist_ok=True)
+        subprocess.run([sys.executable, os.path.join(ROOT, "py", "tgrid.py"), grid], check=True)
     env = {"SIGNOFF_HEADER": "/x/header.spice", "SIGNOFF_NETLIST": "/x/cells.spice"}
     text = cmdbench.deck_text(env, tone_bench.DECK, "* title")
     lines = text.splitlines()
