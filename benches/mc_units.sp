@@ -41,36 +41,22 @@ XBSP vdd vss out busp p2 p2b rv_bsw
 XBSN vdd vss busn out p2 p2b rv_bsw
 CWBP busp vss 100f
 CWBN busn vss 100f
-* data bits, each through the kit's buf_1 on VDDD (rv_dwa's output drive)
-VD0 d0i 0 PULSE(0 {vddd} {1*T+TD} 0.5n 0.5n {T-0.5n} {14*T})
-XQ0 d0 d0i vddd vss sg13g2_buf_1
-VD1 d1i 0 PULSE(0 {vddd} {2*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ1 d1 d1i vddd vss sg13g2_buf_1
-VD2 d2i 0 PULSE(0 {vddd} {3*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ2 d2 d2i vddd vss sg13g2_buf_1
-VD3 d3i 0 PULSE(0 {vddd} {4*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ3 d3 d3i vddd vss sg13g2_buf_1
-VD4 d4i 0 PULSE(0 {vddd} {5*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ4 d4 d4i vddd vss sg13g2_buf_1
-VD5 d5i 0 PULSE(0 {vddd} {6*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ5 d5 d5i vddd vss sg13g2_buf_1
-VD6 d6i 0 PULSE(0 {vddd} {7*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ6 d6 d6i vddd vss sg13g2_buf_1
-VD7 d7i 0 PULSE(0 {vddd} {8*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ7 d7 d7i vddd vss sg13g2_buf_1
-VD8 d8i 0 PULSE(0 {vddd} {9*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ8 d8 d8i vddd vss sg13g2_buf_1
-VD9 d9i 0 PULSE(0 {vddd} {10*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ9 d9 d9i vddd vss sg13g2_buf_1
-VD10 d10i 0 PULSE(0 {vddd} {11*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ10 d10 d10i vddd vss sg13g2_buf_1
-VD11 d11i 0 PULSE(0 {vddd} {12*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ11 d11 d11i vddd vss sg13g2_buf_1
-VD12 d12i 0 PULSE(0 {vddd} {13*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ12 d12 d12i vddd vss sg13g2_buf_1
-VD13 d13i 0 PULSE(0 {vddd} {14*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-XQ13 d13 d13i vddd vss sg13g2_buf_1
-.option method=trap reltol=1e-3 trtol=20 klu
+* data bits
+VD0 d0 0 PULSE(0 {vddd} {1*T+TD} 0.5n 0.5n {T-0.5n} {14*T})
+VD1 d1 0 PULSE(0 {vddd} {2*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD2 d2 0 PULSE(0 {vddd} {3*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD3 d3 0 PULSE(0 {vddd} {4*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD4 d4 0 PULSE(0 {vddd} {5*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD5 d5 0 PULSE(0 {vddd} {6*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD6 d6 0 PULSE(0 {vddd} {7*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD7 d7 0 PULSE(0 {vddd} {8*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD8 d8 0 PULSE(0 {vddd} {9*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD9 d9 0 PULSE(0 {vddd} {10*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD10 d10 0 PULSE(0 {vddd} {11*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD11 d11 0 PULSE(0 {vddd} {12*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD12 d12 0 PULSE(0 {vddd} {13*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD13 d13 0 PULSE(0 {vddd} {14*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+.option method=trap reltol=1e-3 klu
 .control
 set num_threads=1
 save i(vqx) v(p2e)

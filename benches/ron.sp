@@ -10,11 +10,8 @@ VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
 VRP VREFP 0 2.65
 VRN VREFN 0 0.65
-VCLK CLKI 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
-VRST RSTI 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
-* CLK and RST through the kit's buffers on VDDD, as in the stage benches (review R8)
-XBCLK CLK CLKI VDDD 0 sg13g2_buf_4
-XBRST RST RSTI VDDD 0 sg13g2_buf_2
+VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
+VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
 XCLK VDD VDDD 0 CLK RST P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH rv_clkgen
 * the clock generator's loads in the stage (as its own bench takes them)
 CP1 P1 0 0.5p
@@ -46,7 +43,7 @@ XSN BUSN P1 VREFN 0 sg13_hv_nmos w=10u l=0.6u ng=4 m=1
 * in reset the buses float (S_P, S_N and both switches off), which leaves the initial operating point to junction
 * leakage: a start for Newton only, the circuit unchanged (without it the op fails at ss_cold and ff_cold)
 .nodeset v(BUSP)=2.65 v(BUSN)=0.65
-.option method=trap reltol=1e-5
+.option method=gear reltol=1e-5
 .tran 1n {(4+9*nper)*T}
 .control
 set num_threads=1

@@ -206,6 +206,13 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   over 8 periods in place of gear over 12: 502 s against 1336 s at tt, the gap moved by 1 ps, early-to-late by
   4 ps and the P2 width by 0 ns (`signoff sim signoff/ramvox.toml clk --corner tt`, 2026-12-23).
 
+## The ron bench with the kit's logic buffers failed its operating point (review R8)
+- **What failed:** ron with CLK and RST through the kit's buffers and trap in place of gear stopped at tt and
+  ff_cold with "Transient op failed, timestep too small" in the clean-clone CI run of 5a1bb01 (2026-12-23); the
+  trial runs before had been at tt without the buffers and at ss_cold with them.
+- **Fix for now:** the bench is back to the version that ran at every corner (ideal CLK and RST, gear); R8's
+  drivers for ron stay pending.
+
 ## trap at reltol 1e-3 moves the clock's timing (found by the mismatch bench of the clock)
 - **What was seen:** in rv_clkgen loaded by rv_array and both rv_bsw, trap at reltol 1e-3 gave the P1-to-P2E gap
   as 3.18 ns against 4.34 ns with gear at reltol 1e-4, and the latch's hold margin 10.41 ns against 11.10 ns
@@ -223,5 +230,7 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   +-0.2 uA point-to-point ripple on an ideal source's current, and a window end interpolated between points gave
   0.45 fC; the post-script integrates over the simulator's own points only. (3) S_X's charge when it opens
   depends on which unit is selected next (0.09 fC); the bench selects unit 0 again in the last period so that
-  every measured period looks the same. The floor with no mismatch is now 0.031 % (trtol 7) and 0.055 %
-  (trtol 20, the bench's setting) against the row's 5 %.
+  every measured period looks the same. The floor with no mismatch is now 0.031 % against the row's 5 %.
+- **A slip:** the kit's buffers on the data bits with trtol = 20 (to save CPU) stopped 4 of 20 seeds in CI with
+  "timestep too small" at rv_bsw's isolbox diode (clean-clone run of 5a1bb01, 2026-12-23); the bench is back to
+  ideal data edges and the default trtol, as its 20 seeds first ran (R8 pending).
