@@ -18,84 +18,106 @@ the design notes (`doc/design.md`), the review table and the design failures are
  rv_array   14 units: latching level shifter (open while P2D or RSTH), gating, MP[i] to BUSP, MN[i] to BUSN,
             Cu = 151.6 fF (top plate on B); S_CM B-VCMI (P1E), S_X B-X (P2E), S_P VREFP-BUSP, S_N VREFN-BUSN (P1),
             CH = 1.06 pF X-OUT, S_RST X-OUT (RSTH)
- rv_bsw x2  BS_P BUSP-OUT (gate follows OUT), BS_N BUSN-OUT (gate follows BUSN), both on P2
- rv_ota     two-stage Miller, PMOS input pair: in+ = VCMI, in- = X, out = OUT
+ rv_bsw x2  BS_P BUSP-OUT (gate follows OUT), BS_N BUSN-OUT (gate follows BUSN), both on P2; isolated p-well
+ rv_ota     two-stage Miller, PMOS input pair: in+ = VCMI, in- = X, out = OUT; its load on its own bias VBL
  rv_rcf     40 kOhm rppd, 7 pF cap_cmim: OUT -> AOUT (pole about 500 kHz with the 1 pF load)
  rv_clkgen  CLK, RST (1.2 V) -> P1E P1 P2E P2 and complements, RSTH (VDD); uses rv_ls
- rv_bias    IBIAS (10 uA from the bench) -> VBN VBNC VBP VBPC
+ rv_bias    IBIAS (10 uA from the bench) -> VBL VBNC VBP VBPC
 ```
 
 The top cell is `spice/ramvox.sp` (`ramvox`, and `ramvox_core` without the clock generator for the held-phase
-benches). Each leaf block is one file in `spice/`, with the reason for each device's size beside it.
+benches). Each leaf block is one file in `spice/`, with the reason for each device's size beside it. The unit
+capacitors are also drawn as their own cell, `rv_caparray` (`spice/rv_caparray.sp`, `layout/rv_caparray.py`),
+not yet wired into rv_array:
+
+![rv_caparray](doc/rv_caparray.png)
 
 ## Results
 
-The specification's rows (limits from `signoff/ramvox.limits.toml`), their figures at each corner, and whether
-they are met. All figures are from the schematic with estimated wire loads: the layout is not drawn yet, so
-no row that the specification judges on the extracted layout is signed off. Runs, all on commit "Stage
-transients run through" (the commit that brings this table), 2026-12-22, 8-core machine:
+The specification's rows (limits from `signoff/ramvox.limits.toml`) and the project's own rows, with their figures
+on the schematic with estimated wire loads: the core is not drawn into the stage yet, so no row that the
+specification judges on the extracted layout is signed off. Runs (all `signoff sim CONFIG BENCH --corner C`, on
+the working tree of 2026-12-23 between commits 8e6057e and a9ff19f, which hold every circuit change of this
+table):
 
-- **stage runs**: `signoff sim signoff/ramvox.toml tone levels hold startup idd --corner tt`, and
-  `... levels hold startup settle [stress_stage] --corner C` for ff_cold, ss_hot and ss_cold, settle at tt
-  in the same way;
-- **block runs**: `signoff sim signoff/ramvox.toml ron pm noise clk ota stress rcf --corner C` at each corner.
+- **tt** (column tt): `signoff sim signoff/ramvox.toml settle ron pm noise idd levels tone hold startup clk ota rcf
+  --corner tt -j 4`, 2026-12-23 01:22 UTC (ron with gear, as the bench is now);
+- **other corners**: settle, pm, noise, ota (ss_hot, ss_cold, ff_cold) from the op-amp's runs of 2026-12-23
+  00:37-01:20 UTC; ron and pm from the isolbox runs of 2026-12-22/23; clk with trap over 8 periods at ss_hot and
+  ff_cold (2026-12-23 01:14 UTC), ss_cold with gear over 12 periods; levels, settle and stress_stage at
+  ff_cold, levels and startup at ss_hot, startup at ss_cold with the kit's logic drivers (2026-12-23 01:52 UTC);
+  startup at ff_cold with the drivers (2026-12-22 23:30 UTC) and hold at ff_cold with them (2026-12-23 00:52 UTC);
+  stress at ff_cold with the drivers (2026-12-23 01:30 UTC); rcf at every corner (2026-12-22, rv_rcf unchanged since);
+  mismatch rows at tt (2026-12-23 00:30-01:10 UTC, `--samples N`).
 
-CI's `signoff run` makes every figure again; its log (`build/signoff-run.log`) is the record of a release.
-**Last whole run:** `.ci/run` in a clean clone of commit bc84210 with an empty HOME, 8 cores, 2026-12-22 21:35 to
-22:22 UTC: exit 0 after 2790 s (46.5 minutes), last line `SIGNOFF OPEN` (open only: sndr, level_err, dwa_reset
-and the three flow rows, all pending), the planted fault no_latch caught. The worst figure of each row in its
-`report.json` equals the worst of this table. Its simulations' run times add up to 249 minutes (one thread
-each, eight at a time, so about as many CPU-minutes), plus 8 fault runs of the hold bench; the tone alone ran
-from minute 10 to minute 46.
+A "-" is a corner where the row does not run or where no run of this state was made; CI's `signoff run` makes
+every figure at every corner again (below).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| settle (ns) | <= 150 | 82.1 | 103.3 | 74.3 | 69.9 | met (schematic) |
-| ron_var (%) | <= 30 | 3.26 | 4.03 | 3.16 | 2.85 | met (schematic) |
-| phase_margin (deg) | >= 60 | 78.0 | 76.4 | 86.6 | 76.1 | met (schematic) |
-| noise (uV rms) | <= 40 at ss_hot | 21.0 | 25.7 | - | - | met (schematic) |
+| settle (ns) | <= 150 | 59.3 | 73.1 | 57.2 | 50.7 | met (schematic) |
+| ron_var (%) | <= 30 | 3.262 | 4.035 | 3.164 | 2.848 | met (schematic) |
+| phase_margin (deg) | >= 60 | 81.0 | 79.8 | 81.0 (pair 400 um) | 78.3 | met (schematic); ss_cold not re-run on the final pair |
+| noise (uV rms) | <= 40 at ss_hot | 24.4 | 29.2 | - | - | met (schematic) |
 | sndr (dB) | >= 80, 20 seeds, model | - | - | - | - | pending: the real-number model is not built |
-| idd (mA) | <= 1.2 at tt | 0.554 | - | - | - | met (schematic) |
+| idd (mA) | <= 1.2 at tt | 1.022 | - | - | - | met (schematic), the logic drivers' current included |
 | level_err (mV) | <= 1 | - | - | - | - | pending: the model half is not built; the transistor levels are printed at every corner |
-| converts (%) | -1 to 1 at tt | -0.074 | - | - | - | met (schematic) |
-| span (mV) | -5 to 5 | -0.015 | -0.064 | +0.139 | +1.364 | met (schematic) |
+| converts (%) | -1 to 1 at tt | -0.075 | - | - | - | met (schematic) |
+| span (mV) | -5 to 5 | -0.031 | -0.032 | - | +0.252 | met (schematic) |
 | startup (periods) | <= 16 | 8 | 8 | 8 | 8 | met (schematic) |
 | dwa_bench (failures) | 0 at tt | 0 | - | - | - | met (`make dwa-bench`) |
 | dwa_reset, flow_setup_slack, flow_hold_slack, flow_violations | 0; >= 0; >= 0; 0 | - | - | - | - | pending: not built |
 | sndr_typ (dB, stretch) | >= 88 at tt | - | - | - | - | not measured: the model is not built |
-| noise_typ (uV rms, stretch) | <= 25 at tt | 21.0 | - | - | - | met (schematic) |
+| noise_typ (uV rms, stretch) | <= 25 at tt | 24.4 | - | - | - | met (schematic) |
 
-The project's own rows (design-review findings, `signoff/ramvox.toml`):
+The project's own rows (design-review findings and mismatch, `signoff/ramvox.toml`):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| latch_hold, F2 (ns), VDDD 1.08 / 1.32 V | >= 0 | 11.59 / 10.96 | 16.65 / 15.85 | 12.43 / 11.74 | 8.11 / 7.82 | met (schematic) |
-| clk_gap, F7 (ns) | >= 2 | 4.03 | 5.12 | 4.68 | 3.23 | met (schematic) |
-| clk_early_late, F7 (ns) | >= 1 | 2.05 | 2.36 | 2.43 | 1.73 | met (schematic) |
-| clk_p2_width, F7 (ns) | >= 160 | 169.1 | 166.3 | 167.9 | 171.0 | met (schematic) |
-| boost_stress, F5 (V) | <= 3.3 at ff_cold | - | - | - | 2.87 | met (schematic) |
-| bus_stress, second review case 2 (V) | <= 3.3 at ff_cold | - | - | - | 3.15 | met (schematic) |
-| opamp_headroom, F8 (V) | >= 0.1 | 0.134 | 0.130 | 0.120 | 0.115 | met at OUT = 1.1 V only (review R3 pending) |
+| latch_hold, F2 (ns), VDDD 1.08 / 1.32 V | >= 0 | 11.54 / 10.93 | - | - | 8.17 / 7.83 | met (schematic) |
+| clk_gap, F7 (ns) | >= 2 | 4.339 | 5.584 | 5.084 | 3.445 | met (schematic) |
+| clk_early_late, F7 (ns) | >= 1 | 2.992 | 3.838 | 3.533 | 2.373 | met (schematic) |
+| clk_p2_width, F7 (ns) | >= 160 | 169.7 | 167.2 | 168.6 | 171.4 | met (schematic) |
+| boost_stress, F5 (V) | <= 3.3 at ff_cold | - | - | - | 2.871 | met (schematic) |
+| bus_stress, second review case 2 (V) | <= 3.3 at ff_cold | - | - | - | 3.165 | met (schematic) |
+| opamp_headroom, F8 and R3 (V) | >= 0.1 | 0.134 | 0.116 | 0.120 | 0.115 | met (schematic), OUT at 0.65, 1.65, 2.65 V |
+| opamp_gain, R3 (dB) | >= 80 | 95.2 | 86.5 | 95.0 | 96.5 | met (schematic) |
+| opamp_gain_tt, R3 and F9 (dB) | >= 90 at tt | 95.2 | - | - | - | met (schematic) |
+| p2end_err, R13 (uV) | <= 250 | 98.8 | 122.2 | 70.0 | 89.3 | met (schematic) |
 | rc_pole, F10 and R4 (kHz, 1 pF on AOUT) | 400 to 630 | 502.0 | 411.3 | 423.9 | 617.0 | met (schematic) |
 | rppd_noise (ratio) | 0.8 to 1.25 | 0.999 | 0.918 | 0.919 | 1.095 | met (schematic) |
+| mc_unit_match (%, 20 seeds) | <= 5 | 0.12 to 0.24 | - | - | - | met (schematic) |
+| mc_opamp_offset (mV, 50 seeds, 3 sigma) | -10 to 10 | -2.76 to +2.87 | - | - | - | met (schematic) |
+| mc_clk_gap (ns, 6 seeds, 3 sigma) | >= 2 | 4.28 | - | - | - | met (schematic) |
+| mc_latch_hold (ns, 6 seeds, 3 sigma) | >= 0 | 11.01 | - | - | - | met (schematic) |
 
-Other figures at tt (same runs): the held bootstrapped gate's boost 2.78 V, Ron 156 Ohm clocked and held; noise
-terms 5.4 (phi1 sampling), 9.1 (phi2 switches), 8.6 (phi2 op-amp), 16.0 uV (continuous); the level after code 0
-is 0.6666 V and after code 14 2.6666 V (levels bench), a common offset of 16.6 mV that the span row does not see.
+The drawn unit-capacitor array alone (`make caparray`, 2026-12-23): SIGNOFF PASS of `signoff/rv_caparray.toml`,
+76.2 x 76.2 um (5806 um2), units 153.04 fF extracted at tt with a spread of 0.008 % (row cu_spread <= 0.03 %).
+
+**CI.** The clean-clone `.ci/run` of commit 5a1bb01 (empty HOME, 8 cores, 2026-12-23 02:31 to 03:17 UTC) took
+2787 s (46.5 minutes) and ended `SIGNOFF FAIL`: ron gave no value at tt and ff_cold ("Transient op failed") with
+the kit's buffers on its CLK and RST, and 4 of mc_unit_match's 20 seeds stopped ("timestep too small" at
+rv_bsw's isolbox) with buffers on the data bits and trtol 20; every other row at every corner gave its value
+and only the pending rows failed. Commit 720a27c puts both benches back to the versions that ran everywhere;
+its clean-clone run started at 03:21 UTC and is not recorded here. The run before, of bc84210 (2026-12-22),
+ended `SIGNOFF OPEN` in 46.5 minutes.
 
 ### Cost of a stage transient (benchmark)
 
 7.6 s of CPU a clock period at tt, against 17.3 s for the first cut: `/usr/bin/time signoff sim
 signoff/ramvox.toml startup --corner tt` took 183.2 s of user CPU for the startup bench's 24 periods (one run
-alone on the machine, 2026-12-22, this commit). Under a full CI load (eight runs on eight cores) the same
-benches take about 12.5 s a period of wall time.
+alone on the machine, 2026-12-22, commit bc84210). It was not measured alone again on this commit: the op-amp's
+doubled currents, the isolbox and the logic drivers changed the circuit since. Side by side on a loaded machine
+(2026-12-23), the startup bench with the kit's logic drivers took 330 s of CPU against 302 s without them
+(+9 %). Under a full CI load (eight runs on eight cores) a stage bench takes 12 to 15 s a period of wall time.
 
 The whole-stage transients (tone, levels, startup, hold, idd, settle, stress_stage) use trap with KLU, a time-step
 grid after each clock edge (`py/tgrid.py`), `set xtrtol=7` and a `.save` of what their post-scripts read
 (`doc/failures.md`, review R1 and R2). Against a reltol = 1e-4 run of the same 66 periods the levels at tt moved
-by 4 to 31 uV (a common shift of about -20 uV; the span by 7 uV), more than the 10 uV that review R2 asks;
-reltol = 3e-4 gave 16 uV at 16 % more time, so the benches keep 1e-3 and the item is pending (`R2-accuracy`).
-The longest single run is the tone at tt: 178 periods, 37 minutes with eight runs on eight cores.
+by up to 31 uV, more than the 10 uV that review R2 asks; three recorded attempts (reltol 3e-4: 16 uV; chgtol
+1e-16: 42 uV) did not bring it under, so the benches keep 1e-3 and the item is pending (`R2-accuracy`). The tone
+runs as two halves of 100 periods at once; each half took 23.7 minutes at tt with the machine loaded
+(`signoff sim signoff/ramvox.toml ... tone ... --corner tt`, 2026-12-23).
 
 ## Set-up on a fresh machine
 
@@ -104,12 +126,15 @@ Two commands:
     make run     # builds the logic and the bench stimuli, simulates the stage's benches at typical, prints the table signoff writes
     make test    # known-answer tests, the logic's bench, the whole sign-off (signoff run), and the pending list
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs the Python packages and calls `make test`. Outside CI: `make crossings` (each block's shortest
+bench at five crossings of the ranges, record in `doc/crossings.md`), `make isonmos` (review R6's isolated-p-well
+NMOS), `make caparray` (the drawn unit-capacitor array alone; `make test` runs it too).
 
 The project needs these tools on the machine: **`signoff`**, the project's sign-off, whose last line is its
 verdict (**only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means that everything that fails is on the
 pending list `signoff/pending`); ngspice 45 with XSPICE d_cosim; Verilator; the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`; Python 3.11 with numpy and pytest; make and a C++ compiler.
+`$PDK_ROOT/ihp-sg13g2`; Python 3.11 with numpy and pytest; a Python with KLayout's module (`$PYTHON_EXE`) for the
+layout scripts; make and a C++ compiler.
 
 ## Where things are
 
@@ -117,20 +142,23 @@ pending list `signoff/pending`); ngspice 45 with XSPICE d_cosim; Verilator; the 
 |---|---|
 | `spice/` | one block a file: `rv_bias`, `rv_ota`, `rv_clkgen` (+ `rv_ls`), `rv_bsw`, `rv_array`, `rv_rcf`; the top `ramvox.sp` |
 | `rtl/` | `rv_dwa.sv` (the DWA pointer logic), its d_cosim wrapper and its Verilator bench |
-| `benches/` | one ngspice deck a row or finding, each with its Python post-script; `stage.inc` (the stage with its bench sources) and `dwa.inc` |
-| `py/` | gm/ID tables (`gmid.py`), the modulator, the stimulus generators, the measurement library `rvmeas.py`, the noise command bench, the time-step grid `tgrid.py` |
+| `benches/` | one ngspice deck a row or finding, each with its Python post-script; `stage.inc` (the stage with its bench sources and the kit's logic drivers) and `dwa.inc`; the `mc_*` mismatch benches |
+| `py/` | gm/ID tables (`gmid.py`), the modulator, the stimulus generators, the measurement library `rvmeas.py`, the command benches (`noise_bench.py`, `tone_bench.py`, shared `cmdbench.py`), the time-step grid `tgrid.py`, `crossings.py` |
 | `tests/` | pytest known-answer tests; `cases/` the code streams the project writes; `faults/` the planted fault |
-| `signoff/` | `ramvox.toml` (cells, benches, the project's own rows, the fault), the locked limits copy, `pending` |
-| `doc/` | `design.md` (the design notes: signal path, one period, blocks and ports, noise budget), `design_review.rst` (every design-review finding, its fix and its run), `failures.md` (design failures met) |
+| `signoff/` | `ramvox.toml` (cells, benches, the project's own rows, the fault), the locked limits copy, `pending`; `rv_caparray.toml` and `rv_isonmos.toml` (drawn cells), `crossings.toml` |
+| `layout/` | `rv_caparray.py` (the unit-capacitor array), `rv_isonmos.py` (one isolated-p-well NMOS, review R6), their benches and netlists |
+| `doc/` | `design.md` (the design notes: signal path, one period, blocks and ports, noise budget), `design_review.rst` (every design-review finding, its fix and its run), `failures.md` (design failures met), `crossings.md` (generated by `make crossings`), `rv_caparray.png` |
 
 ## Status
 
-The whole stage at the schematic level, with estimated wire loads (issue 2), with the stage transients now
-running to their end at every corner (issue 6, sections 0 and 1, and R4, R10, R11). What is not met or not
-built yet is listed, each with its reason, in `signoff/pending`, which `make test` prints: the real-number
-model (`sndr`, `sndr_typ`, the model half of `level_err`), the logic's reset test and OpenROAD flow, the
-core's layout and the extracted re-runs, the fixed-seed mismatch runs, the runs at the crossings of the ranges,
-the review items R3, R5 to R8, R12 and R13, and the datasheet.
+The whole stage at the schematic level, with estimated wire loads (issue 2), its stage transients running to
+their end at every corner, the review repairs R1 to R6, R8 (in part) and R9 to R13, fixed-seed mismatch rows
+at tt, and the unit-capacitor array drawn as its own cell (issue 6). What is not met or not built yet is listed,
+each with its reason, in `signoff/pending`, which `make test` prints: the real-number model (`sndr`,
+`sndr_typ`, the model half of `level_err`), the logic's reset test and OpenROAD flow, the core's layout (the
+array wired in, both rv_bsw drawn, a tool item on the isolbox in R6) and the extracted re-runs, the mismatch
+rows at the other corners, the record of the crossings, review R2's level accuracy, R7 and the rest of R8, CI's
+time, and the datasheet.
 
 Choices that differ from the plan, each with its reason in the file named:
 
@@ -142,8 +170,10 @@ Choices that differ from the plan, each with its reason in the file named:
 - The levels bench holds each code 4 periods and takes its settled level from the last three through the
   charge-transfer recursion; with identical units the whole DWA rotation of the plan waits for the mismatch
   runs (`py/stair.py`, `benches/levels_post.py`).
-- The conversion bench (`benches/tone.sp`) uses the modulator's -1 dBFS tone at fs/160 = 17.64 kHz: one whole
-  in-band cycle is 160 clock periods, where a 1 kHz cycle is 2,822. The supply-current row uses the 1 kHz
-  stream.
-- The op-amp's slew rate is 36.4 to 37.9 V/us at the slow corners against a 40 V/us budget (`benches/ota.sp`,
-  first-cut run); the settle row it serves is met with margin.
+- The conversion bench uses the modulator's -1 dBFS tone at fs/160 = 17.64 kHz: one whole in-band cycle is 160
+  clock periods, where a 1 kHz cycle is 2,822. It runs as two halves of 100 periods at once (`py/tone_bench.py`,
+  `benches/tone.sp`), each from reset with 12 codes of warm-up; the sine is fitted over both, and where both
+  halves show the same two codes they must agree within 100 uV. The supply-current row uses the 1 kHz stream.
+- The op-amp runs at twice the first cut's currents (tail 350 uA, second stage 530 uA; slew 74.8 V/us at tt,
+  `benches/ota.sp`, 2026-12-23): the RC filter's current through its output impedance left a step-dependent tail
+  at the end of each transfer (review R13, `doc/failures.md`). The supply current at tt is about 1.02 mA of 1.2.
