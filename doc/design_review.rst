@@ -132,11 +132,11 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
      - M
      - Every stage bench (``benches/stage.inc``, ``startup.sp``) drives CLK and RST through the kit's
        sg13g2_buf_4 and sg13g2_buf_2 on VDDD and each select D0..D13 through a sg13g2_buf_2 after rv_dwa's
-       bridge, so their current is in VDDD's and in ``idd``; the clock, ron, stress and mismatch benches do the
-       same. S_P and S_N are the kit's devices of rv_array's sizes in ron, stress and the boost probes of pm and
+       bridge, so their current is in VDDD's and in ``idd``; the clock, stress and clock-mismatch benches do the
+       same (ron and the unit-charge bench went back to ideal logic edges after failing with the buffers in CI). S_P and S_N are the kit's devices of rv_array's sizes in ron, stress and the boost probes of pm and
        noise. The clock bench loads rv_clkgen with the real rv_array and both rv_bsw; the op-amp bench's copies
-       take their bias from their own rv_bias. Not done: the boost probes' own EN pulses, the stress bench's
-       clock load, tone and stress at 125 C (pending ``R8``).
+       take their bias from their own rv_bias. Not done: ron's and the unit bench's drivers, the boost probes' own EN pulses,
+       the stress bench's clock load, tone and stress at 125 C (pending ``R8``).
      - Stage runs at tt (``signoff sim signoff/ramvox.toml ... --corner tt``, 2026-12-23); startup and hold
        at ff_cold with the drivers (8 periods; hold margin 7.83 ns at VDDD 1.32 V); clock rows at every corner
        (``clk``, 2026-12-23).
