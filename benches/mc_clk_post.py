@@ -30,7 +30,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "py"))
 from wrdata import read_run, run_post, supply_voltage  # noqa: E402
-from hold_post import crossings, windows  # noqa: E402
+from hold_post import crossings, margins, windows  # noqa: E402
 
 T = 354.308e-9
 UNITS = 14
@@ -61,15 +61,6 @@ def gaps(t, w, vdd):
         beg = min(first(t, w["p1e"], lo, True, a, b, "p1e"), first(t, w["p1eb"], hi, False, a, b, "p1eb"))
         g21.append(beg - off)
     return g12, g21
-
-
-def margins(times, wins):
-    """Each time's distance to the nearest window edge; negative (minus its distance to the nearer edge) inside."""
-    out = []
-    for tq in times:
-        inside = [-min(tq - a, b - tq) for a, b in wins if a <= tq <= b]
-        out.append(min(inside) if inside else min(min(abs(tq - a), abs(tq - b)) for a, b in wins))
-    return np.array(out)
 
 
 def main():
