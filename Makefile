@@ -38,12 +38,12 @@ build/cases/tgrid.inc: py/tgrid.py
 build/cases/settle.dsrc build/cases/settle_clk.inc &: tests/cases/settle_step.codes py/stim.py py/dsrc.py py/tgrid.py
 	$(PYTHON) py/stim.py tests/cases/settle_step.codes build/cases/settle --hold 2e-6
 
-run: tools all
+run: tools all build/layout/rv_caparray.gds
 	signoff sim $(CONFIG) $(RUN_BENCHES) --corner tt -j $(JOBS) --out build/signoff/run
 	@echo "== the table signoff wrote (build/signoff/run/spec/table.md)"
 	cat build/signoff/run/spec/table.md
 
-crossings: tools all
+crossings: tools all build/layout/rv_caparray.gds
 	$(PYTHON) py/crossings.py --together --jobs 2
 
 isonmos: tools

@@ -62,7 +62,8 @@ XH vddh vdddh vss clkh rsth p1eh p1ebh p1h p1bh p2eh p2ebh p2h p2bh rsthh rv_clk
 * each copy's load: the stage's array and both bootstrapped switches
 .subckt clkb_load VDD VDDD VSS VREFP VREFN VCMI X OUT P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH DQ DQB
 XARR VDD VDDD VSS VREFP VREFN VCMI X OUT BUSP BUSN P1 P1B P1E P1EB P2 P2B P2E P2EB RSTH
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 rv_array
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 BT A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 rv_array
+XCAP BT A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 VSS rv_caparray
 XBSP VDD VSS OUT BUSP P2 P2B rv_bsw
 XBSN VDD VSS BUSN OUT P2 P2B rv_bsw
 CWBP BUSP VSS 100f

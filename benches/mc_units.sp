@@ -34,9 +34,10 @@ XDP2EB p2ebi p2eb vdd vss mcu_drv wn=2.5u wp=6.25u
 XDP2 p2i p2 vdd vss mcu_drv wn=8u wp=20u ngn=2 ngp=4
 XDP2B p2bi p2b vdd vss mcu_drv wn=8u wp=20u ngn=2 ngp=4
 XDRST rstbi rsth vdd vss mcu_drv wn=1u wp=2.5u
-* the array and both bootstrapped switches
+* the array with its drawn unit capacitors (each unit its own cap_cmim instance), and both bootstrapped switches
 XARR vdd vddd vss vrefp vrefn vcmi x out busp busn p1 p1b p1e p1eb p2 p2b p2e p2eb rsth
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 rv_array
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 bt a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 rv_array
+XCAP bt a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 vss rv_caparray
 XBSP vdd vss out busp p2 p2b rv_bsw
 XBSN vdd vss busn out p2 p2b rv_bsw
 CWBP busp vss 100f

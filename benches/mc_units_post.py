@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Post-script of benches/mc_units.sp: each of the 14 units' transferred charge, one mismatch sample a run.
 
-The bench (issue 6, section 4). rv_array with its own switches, unit latches, gating and phase logic, and the buses
-joined to OUT through both rv_bsw as in spice/ramvox.sp (with the stage's 100 fF bus wire loads). Each phase (P1E,
+The bench (issue 6, section 4). rv_array with its own switches, unit latches, gating and phase logic, its drawn
+unit capacitors (rv_caparray, simulated from the layout's extraction), and the buses joined to OUT through both
+rv_bsw as in spice/ramvox.sp (with the stage's 100 fF bus wire loads). Each phase (P1E,
 P1, P2E, P2, their complements) and RSTH comes from an inverter of the kit's sg13_hv devices sized as rv_clkgen's
 last stage and driven by a source with 0.5 ns edges: real edges into the array's real load, at the 50 % crossings
 that rv_clkgen gives at tt (benches/clk.sp, copy A, after CLK falls: P1E 13.2 to 182.1 ns, P1 16.3 to 185.4 ns,
@@ -28,8 +29,9 @@ sampled.
 The figures. Charge of period p: the trapezoid integral of i(VQX) over the time points in [p + 1/4, p + 5/4] T
 (mid phi1 to mid phi1, S_X open at both ends), over the simulator's own points: trap leaves a point-to-point ripple
 on a source's current that cancels over whole steps, and an interpolated end point would cut it. Unit k's charge
-qK_fc = Q(period 1) - Q(period k + 2) = Cu[k] (VREFP - VREFN) in fC, 303 fC for a nominal 151.6 fF unit: the
-switches' injection and B's parasitics are in both periods and cancel. Printed: q0_fc .. q13_fc (what the
+qK_fc = Q(period 1) - Q(period k + 2) = Cu[k] (VREFP - VREFN) in fC, 306 fC for a unit of 153.0 fF extracted
+(151.6 fF of MIM, 1.4 fF of wiring from its plate to B): the switches' injection and B's parasitics are in both
+periods and cancel. Printed: q0_fc .. q13_fc (what the
 real-number model takes per seed), qref_fc (the reference period's own charge), q_mean_fc, q_sigma_pct (standard
 deviation of the 14 over their mean), and q_dev_max_pct: the largest |qK - mean| over the mean, in %, the row's
 figure (mc_unit_match). Simulator: trap, reltol 1e-3, KLU; without mismatch the 14 charges came out within

@@ -14,9 +14,11 @@ SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set:
      the stage's own instances (@c...[capacitance]; checked against 1.5 fF/um2 + 40 aF/um within 15 %).
      Then .noise at AOUT in each state (10 Hz..40 kHz) and of v(X) - v(OUT) in phi2 (1 Hz..10 THz).
   3. Figures: the continuous noise integrated over 20 Hz..20 kHz in each state (the larger is vn_cont_uv); the
-     three sampled terms (rvmeas.sampled_noise_terms) with Cin = the 14 units' cap_cmim in rv_array, C_B = the
-     capacitors rv_array puts on B plus the junction and overlap capacitance of its switches on B (the op-amp's
-     input is on X, not on B, when S_CM opens), CH = rv_array's XCH, Cc = rv_ota's XCC, T = SIGNOFF_TEMP,
+     three sampled terms (rvmeas.sampled_noise_terms) with Cin = the 14 units' cap_cmim in rv_caparray (the drawn
+     array, which ramvox_core puts on rv_array's common plate B and unit plates A0..A13; extracted, as signoff gives
+     it) plus its wiring from each unit's plate to B, C_B = the other capacitors of rv_array and rv_caparray on B
+     plus the junction and overlap capacitance of rv_array's switches on B (the op-amp's input is on X, not on B,
+     when S_CM opens), CH = rv_array's XCH, Cc = rv_ota's XCC, T = SIGNOFF_TEMP,
      OSR = fs / 40 kHz and v2 = v_ch_allfreq_uv^2; and vn_uv, the root-sum-square of vn_cont_uv and the three terms.
      v_ch_allfreq_uv is the op-amp's and its bias's share of the noise across CH (rv_ota and rv_bias devices),
      1 Hz..10 THz: the switches' share is the phi2 switch term, already counted from the capacitors (it is printed
@@ -26,9 +28,10 @@ SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set:
 
 Checks that stop the bench (exit 1, a message on stderr, no figures): a missing file or variable, an unknown
 corner or one whose vdd/temp differ from signoff/ramvox.limits.toml, a capacitor or unit missing from the netlist
-(or not 14 units), an ngspice error or missing value, an operating point off, the held gate's Ron off the clocked
-one, a kit capacitance more than 15 % from nominal, the RC filter's rppd not making 4kTR of noise at AOUT (within
-10 %, at 100 Hz), NaN in a spectrum, or the op-amp's noise across CH not rolled off (last decade > 1 % of it).
+(or not 14 units), rv_caparray not on rv_array's plates in spice/ramvox.sp, an ngspice error or missing value,
+an operating point off, the held gate's Ron off the clocked one, a kit capacitance more than 15 % from nominal, the
+RC filter's rppd not making 4kTR of noise at AOUT (within 10 %, at 100 Hz), NaN in a spectrum, or the op-amp's
+noise across CH not rolled off (last decade > 1 % of it).
 
 Known-answer tests: tests/test_noise_bench.py.
 """
@@ -149,22 +152,44 @@ def _cmim(inst, where):
 def find_capacitors(subckts):
     """The capacitors the sampled terms use, from the parsed netlist (BenchError when one is missing).
 
-    Returns {"units": [unit instance names in rv_array], "unit_caps": [cap_cmim dicts of rv_array_unit],
-    "ch": cap dict (rv_array's XCH), "cc": cap dict (rv_ota's XCC),
-    "cb_fixed": [(name, farads)] C elements and cap_cmim on B in rv_array (the units' Cu excepted),
+    The units are rv_caparray's cap_cmim from its port B (the common plate) to one of its ports U0..U13, one
+    each, in the ports' order. Returns {"units": [their instance names], "unit_caps": [their cap_cmim dicts, with
+    "port"], "cin_wire": [(name, farads)] C elements of rv_caparray from B to a unit's port (the extracted wiring,
+    in parallel with that unit), "ch": cap dict (rv_array's XCH), "cc": cap dict (rv_ota's XCC),
+    "cb_fixed": [(name, farads)] the other C elements and cap_cmim on B in rv_array and rv_caparray,
     "cb_mos": [(name, model, terminal 'd' or 's')] MOS devices of rv_array with a drain or source on B,
-    "ota_mos": [(name, model)] every MOS of rv_ota}. Nominal totals are added as cin_nom, ch_nom, cc_nom, cb_nom.
+    "ota_mos": [(name, model)] every MOS of rv_ota}. Nominal totals are added as cin_nom (the units' cap_cmim),
+    cin_wire_f, ch_nom, cc_nom, cb_nom.
     """
-    for need in ("rv_array", "rv_array_unit", "rv_ota"):
+    for need in ("rv_array", "rv_caparray", "rv_ota"):
         if need not in subckts:
             raise BenchError(f"the netlist has no subcircuit {need}")
-    arr, unit, ota = subckts["rv_array"], subckts["rv_array_unit"], subckts["rv_ota"]
-    unit_caps = [_cmim(i, "rv_array_unit") for i in unit["inst"] if i[2] == "cap_cmim"]
-    if not unit_caps:
-        raise BenchError("rv_array_unit has no cap_cmim instance (the unit capacitor Cu)")
-    units = [i[0] for i in arr["inst"] if i[2] == "rv_array_unit"]
-    if not units:
-        raise BenchError("rv_array has no rv_array_unit instance")
+    arr, capa, ota = subckts["rv_array"], subckts["rv_caparray"], subckts["rv_ota"]
+    if "b" not in capa["ports"]:
+        raise BenchError("rv_caparray has no port B (the common plate)")
+    uports = [p for p in capa["ports"] if re.fullmatch(r"u\d+", p)]
+    unit_of, cin_wire, cb_fixed = {}, [], []
+    for name, nodes, model, params in capa["inst"]:
+        on = set(nodes[:2])
+        if "b" not in on:
+            continue
+        if model == "cap_cmim":
+            c = _cmim((name, nodes, model, params), "rv_caparray")
+            if len(on) == 2 and (on - {"b"}) <= set(uports):
+                port = (on - {"b"}).pop()
+                if port in unit_of:
+                    raise BenchError(f"rv_caparray has two unit capacitors on {port}: {unit_of[port]['name']}, {name}")
+                unit_of[port] = dict(c, port=port)
+            else:
+                cb_fixed.append((name, cmim_nominal(c["w"], c["l"], c["m"])))
+        elif model is None and name[0] == "c":
+            if len(on) == 2 and (on - {"b"}) <= set(uports):
+                cin_wire.append((name, spice_value(params["value"])))
+            elif len(on) == 2:
+                cb_fixed.append((name, spice_value(params["value"])))
+    if not unit_of:
+        raise BenchError("rv_caparray has no cap_cmim from B to a unit's port (the unit capacitors Cu)")
+    unit_caps = [unit_of[p] for p in uports if p in unit_of]
     byname = {i[0]: i for i in arr["inst"]}
     if "xch" not in byname:
         raise BenchError("rv_array has no XCH (the holding capacitor CH)")
@@ -173,7 +198,7 @@ def find_capacitors(subckts):
     if "xcc" not in otab:
         raise BenchError("rv_ota has no XCC (the Miller capacitor Cc)")
     cc = _cmim(otab["xcc"], "rv_ota")
-    cb_fixed, cb_mos = [], []
+    cb_mos = []
     for name, nodes, model, params in arr["inst"]:
         if model is None and name[0] == "c" and "b" in nodes:
             cb_fixed.append((name, spice_value(params["value"])))
@@ -186,14 +211,40 @@ def find_capacitors(subckts):
             elif nodes[2] == "b":
                 cb_mos.append((name, model, "s"))
     if not cb_fixed:
-        raise BenchError("rv_array puts no capacitor on its common plate B (the wire load CWB is missing)")
+        raise BenchError("nothing but the units puts a capacitor on the common plate B (rv_array's wire load CWB "
+                         "is missing)")
     ota_mos = [(i[0], i[2]) for i in ota["inst"] if i[2] and re.search(r"(nmos|pmos)$", i[2])]
     if not ota_mos:
         raise BenchError("rv_ota has no MOS devices")
-    cu_nom = sum(cmim_nominal(c["w"], c["l"], c["m"]) for c in unit_caps)
-    return {"units": units, "unit_caps": unit_caps, "ch": ch, "cc": cc, "cb_fixed": cb_fixed, "cb_mos": cb_mos,
-            "ota_mos": ota_mos, "cin_nom": len(units) * cu_nom, "ch_nom": cmim_nominal(ch["w"], ch["l"], ch["m"]),
+    return {"units": [c["name"] for c in unit_caps], "unit_caps": unit_caps, "cin_wire": cin_wire, "ch": ch,
+            "cc": cc, "cb_fixed": cb_fixed, "cb_mos": cb_mos, "ota_mos": ota_mos,
+            "cin_nom": sum(cmim_nominal(c["w"], c["l"], c["m"]) for c in unit_caps),
+            "cin_wire_f": sum(c for _, c in cin_wire), "ch_nom": cmim_nominal(ch["w"], ch["l"], ch["m"]),
             "cc_nom": cmim_nominal(cc["w"], cc["l"], cc["m"]), "cb_nom": sum(c for _, c in cb_fixed)}
+
+
+def array_instance(top, cells):
+    """The instance name of rv_caparray in ramvox_core (top: spice/ramvox.sp parsed; cells: the netlist's), after
+    checking that its B is rv_array's common plate B and each unit's port one of rv_array's own ports."""
+    if "ramvox_core" not in top:
+        raise BenchError("spice/ramvox.sp has no subcircuit ramvox_core")
+    core = top["ramvox_core"]["inst"]
+    arrs, caps = [i for i in core if i[2] == "rv_array"], [i for i in core if i[2] == "rv_caparray"]
+    if len(arrs) != 1 or len(caps) != 1:
+        raise BenchError(f"ramvox_core holds {len(arrs)} rv_array and {len(caps)} rv_caparray (one each expected)")
+    (aname, anodes, _, _), (cname, cnodes, _, _) = arrs[0], caps[0]
+    aports, cports = cells["rv_array"]["ports"], cells["rv_caparray"]["ports"]
+    if len(anodes) != len(aports) or len(cnodes) != len(cports):
+        raise BenchError(f"ramvox_core's {aname} or {cname} has another number of nodes than its cell has ports")
+    amap, cmap = dict(zip(aports, anodes)), dict(zip(cports, cnodes))
+    if "b" not in amap or cmap.get("b") != amap["b"]:
+        raise BenchError(f"ramvox_core's {cname} has its B on {cmap.get('b')}, not on rv_array's common plate B")
+    plates = [cmap[p] for p in cports if re.fullmatch(r"u\d+", p)]
+    bad = [n for n in plates if n not in anodes or n == amap["b"]]
+    if bad or len(set(plates)) != len(plates):
+        raise BenchError(f"ramvox_core's {cname} has unit plates that are not rv_array's own ports, or shared: "
+                         f"{', '.join(bad) or 'a net twice'}")
+    return cname
 
 
 # ---------------------------------------------------------------- the combination
@@ -251,7 +302,7 @@ def device_totals(spectra):
 
 
 def block_of(device):
-    """'n.x1.xota.xm1.nsg13_hv_pmos' -> 'xota'; 'r.x2.xarr.xu3.xcu.r1' -> 'xarr'; others -> their top part."""
+    """'n.x1.xota.xm1.nsg13_hv_pmos' -> 'xota'; 'r.x2.xcap.x1.r1' -> 'xcap'; others -> their top part."""
     parts = device.split(".")
     return parts[2] if len(parts) > 3 else ".".join(parts[1:])
 
@@ -360,9 +411,8 @@ op
         lines.append(f'echo "VAL {key} $&q{k}"')
 
     for c in ("1", "2"):
-        for u in caps["units"]:
-            for cu in caps["unit_caps"]:
-                cap(f"cu_{c}_{u}_{cu['name']}", f"x{c}.xarr.{u}.{cu['name']}")
+        for cu in caps["unit_caps"]:
+            cap(f"cu_{c}_{cu['name']}", f"x{c}.{caps['xcap']}.{cu['name']}")
         cap(f"ch_{c}", f"x{c}.xarr.{caps['ch']['name']}")
         cap(f"cc_{c}", f"x{c}.xota.{caps['cc']['name']}")
     for name, model, term in caps["cb_mos"]:
@@ -399,9 +449,8 @@ quit 0
 # ---------------------------------------------------------------- the bench
 def kit_caps(vals, caps, copy):
     cin = 0.0
-    for u in caps["units"]:
-        for cu in caps["unit_caps"]:
-            cin += cu["m"] * need(vals, f"cu_{copy}_{u}_{cu['name']}", "noise.sp")
+    for cu in caps["unit_caps"]:
+        cin += cu["m"] * need(vals, f"cu_{copy}_{cu['name']}", "noise.sp")
     ch = caps["ch"]["m"] * need(vals, f"ch_{copy}", "noise.sp")
     cc = caps["cc"]["m"] * need(vals, f"cc_{copy}", "noise.sp")
     return cin, ch, cc
@@ -417,9 +466,11 @@ def main():
     env = read_env()
     folder = Path(env["SIGNOFF_DIR"])
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    caps = find_capacitors(parse_netlist(netlist))
+    cells = parse_netlist(netlist)
+    caps = find_capacitors(cells)
     if len(caps["units"]) != N_UNITS:
-        raise BenchError(f"rv_array has {len(caps['units'])} units, the architecture {N_UNITS}")
+        raise BenchError(f"rv_caparray has {len(caps['units'])} units, the architecture {N_UNITS}")
+    caps["xcap"] = array_instance(parse_netlist((ROOT / "spice" / "ramvox.sp").read_text()), cells)
     (folder / ".spiceinit").write_text(spiceinit())
 
     # step 1: the boost
@@ -454,10 +505,13 @@ def main():
     if kit_caps(nv, caps, "2") != (cin, ch, cc):
         raise BenchError("the two copies' capacitors differ")
     check_near("Cin", cin, caps["cin_nom"], CAP_TOL)
+    # the extracted wiring from each unit's plate to B is a part of that unit (a C element: no corner factor)
+    cin += caps["cin_wire_f"]
     check_near("CH", ch, caps["ch_nom"], CAP_TOL)
     check_near("Cc", cc, caps["cc_nom"], CAP_TOL)
-    # C_B: rv_array's own capacitors on B (the wire load; the cap_cmim factor of the corner applied to none of
-    # them: a C element is what it says) plus the junction and overlap capacitance of the switches on B
+    # C_B: rv_array's and rv_caparray's other capacitors on B (the wire load and the extracted wiring to VSS; the
+    # cap_cmim factor of the corner applied to none of them: a C element is what it says) plus the junction and
+    # overlap capacitance of the switches on B
     cb_mos = sum(need(nv, f"cbmos_{n}", "noise.sp") for n, _, _ in caps["cb_mos"])
     cb = caps["cb_nom"] + cb_mos
 
@@ -540,6 +594,7 @@ def main():
         print(f"op_x{c}_v = {nv['vx' + c]:.5f}")
         print(f"op_out{c}_v = {nv['vout' + c]:.5f}")
     print(f"cin_pf = {cin * 1e12:.5f}")
+    print(f"cin_wire_ff = {caps['cin_wire_f'] * 1e15:.3f}")
     print(f"ch_pf = {ch * 1e12:.5f}")
     print(f"cc_pf = {cc * 1e12:.5f}")
     print(f"cb_ff = {cb * 1e15:.3f}")

@@ -1,5 +1,5 @@
 * ramvox: the reconstruction stage (doc/design.md, "Signal path"). Decks .include this file; signoff
-* supplies the leaf blocks (rv_bias, rv_ota, rv_clkgen with rv_ls, rv_bsw, rv_array, rv_rcf).
+* supplies the leaf blocks (rv_bias, rv_ota, rv_clkgen with rv_ls, rv_bsw, rv_array, rv_caparray, rv_rcf).
 * Bench references: VREFP = 2.65 V, VREFN = 0.65 V, VCMI = 1.1 V; IBIAS takes 10 uA from the bench.
 * OUT is the op-amp's output (brought out for benches); AOUT is the RC filter's output (a 40 kOhm source).
 
@@ -11,7 +11,10 @@
 XBIAS VDD VSS IBIAS VBL VBNC VBP VBPC rv_bias
 XOTA VDD VSS VCMI X A VBL VBNC VBP VBPC rv_ota
 XARR VDD VDDD VSS VREFP VREFN VCMI X B BUSP BUSN P1 P1B P1E P1EB P2 P2B P2E P2EB RSTH
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 rv_array
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 BT A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 rv_array
+* the 14 units' Cu (10 x 10 um cap_cmim, Cin = 14 Cu = 2.12 pF) and their dummies, drawn: BT is rv_array's
+* common plate B, A0..A13 its units' plates. Here, not in rv_array, so that signoff simulates its extraction
+XCAP BT A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 VSS rv_caparray
 * BS_P: BUSP to OUT, its gate follows OUT (BUSP starts at VREFP >= OUT: review F5)
 XBSP VDD VSS B BUSP P2 P2B rv_bsw
 * BS_N: BUSN to OUT, its gate follows BUSN (BUSN starts at VREFN <= OUT)

@@ -9,8 +9,8 @@
 * and over-drive the bootstrapped gate) and opens the data latch (review F2: the data bit may change only then).
 * RSTH opens the latch too, so the units start from the DWA's cleared state (review F6).
 *
-* Estimated wire loads (doc/design.md, "Blocks and ports") stand here until the core is drawn: 100 fF on B,
-* 20 fF on each a[i]; X and the buses carry theirs in the top cell.
+* The unit capacitors are the drawn cell rv_caparray, on B and A0..A13 in the top cell. The estimated wire load
+* on B (doc/design.md, "Blocks and ports") stands until the core is drawn; X and the buses carry theirs there.
 
 * ---- small logic cells (VDD domain, every device sees the full supply: NMOS L 0.6 um, PMOS L 0.5 um) ----
 .subckt rv_array_inv A Y VDD VSS wn=1u wp=2u
@@ -45,8 +45,8 @@ XMPB Y B N2 VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 XMPC Y C N2 VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 .ends rv_array_aoi21
 
-* ---- one unit: latching level shifter, gating, MP, MN, Cu ----
-.subckt rv_array_unit VDD VDDD VSS D A B BUSP BUSN P12 P12B P2D P2DB LE
+* ---- one unit: latching level shifter, gating, MP, MN; A is its Cu's bottom plate (rv_caparray) ----
+.subckt rv_array_unit VDD VDDD VSS D A BUSP BUSN P12 P12B P2D P2DB LE
 * input inverter in the VDDD domain (sees at most 1.32 V: the kit's short hv lengths)
 XMI1 DB D VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMI2 DB D VDDD VDDD sg13_hv_pmos w=3u l=0.4u ng=1 m=1
@@ -72,10 +72,6 @@ XGN P2DB DL P12B GN VDD VSS rv_array_oai21
 XMP A GPB BUSP VDD sg13_hv_pmos w=4u l=0.5u ng=2 m=1
 * MN: NMOS to BUSN (phi1: VREFN = 0.65 V, Vgs >= 2.35 V). W/L = 3.3: about 2 kOhm like MP
 XMN A GN BUSN VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
-* Cu: 10 x 10 um cap_cmim, 151.6 fF (1.5 fF/um2 + 40 aF/um); kit mismatch 0.10 %. Top plate (PLUS) on B
-XCU B A cap_cmim w=10u l=10u m=1
-* estimated wire load on the unit plate (removed when the core is drawn)
-CWA A VSS 20f
 .ends rv_array_unit
 
 .subckt rv_array_oai21 A B C Y VDD VSS
@@ -89,7 +85,7 @@ XMPC N2 C VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 .ends rv_array_oai21
 
 .subckt rv_array VDD VDDD VSS VREFP VREFN VCMI X OUT BUSP BUSN P1 P1B P1E P1EB P2 P2B P2E P2EB RSTH
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 B A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13
 * ---- shared phase logic ----
 * P12 = P1 or P2: the units' switches may conduct only inside a phase. The NOR2 drives one inverter; P12 and
 * P12B each drive 14 gate inputs (~0.15 pF): 4x inverters (review R1: a 1x NOR2 into 0.3 pF was too slow)
@@ -124,21 +120,21 @@ XSRST X RSTH OUT VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XCH X OUT cap_cmim w=26.5u l=26.5u m=1
 * estimated wire load on B (removed when the core is drawn)
 CWB B VSS 100f
-* ---- the 14 units: separate instances, each its own mismatch draw ----
-XU0 VDD VDDD VSS D0 A0 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU1 VDD VDDD VSS D1 A1 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU2 VDD VDDD VSS D2 A2 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU3 VDD VDDD VSS D3 A3 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU4 VDD VDDD VSS D4 A4 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU5 VDD VDDD VSS D5 A5 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU6 VDD VDDD VSS D6 A6 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU7 VDD VDDD VSS D7 A7 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU8 VDD VDDD VSS D8 A8 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU9 VDD VDDD VSS D9 A9 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU10 VDD VDDD VSS D10 A10 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU11 VDD VDDD VSS D11 A11 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU12 VDD VDDD VSS D12 A12 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
-XU13 VDD VDDD VSS D13 A13 B BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+* ---- the 14 units: separate instances, each its own mismatch draw; unit i drives Cu[i]'s plate A[i] ----
+XU0 VDD VDDD VSS D0 A0 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU1 VDD VDDD VSS D1 A1 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU2 VDD VDDD VSS D2 A2 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU3 VDD VDDD VSS D3 A3 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU4 VDD VDDD VSS D4 A4 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU5 VDD VDDD VSS D5 A5 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU6 VDD VDDD VSS D6 A6 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU7 VDD VDDD VSS D7 A7 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU8 VDD VDDD VSS D8 A8 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU9 VDD VDDD VSS D9 A9 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU10 VDD VDDD VSS D10 A10 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU11 VDD VDDD VSS D11 A11 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU12 VDD VDDD VSS D12 A12 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
+XU13 VDD VDDD VSS D13 A13 BUSP BUSN P12 P12B P2D P2DB LE rv_array_unit
 .ends rv_array
 
 .subckt rv_array_dly A Y VDD VSS

@@ -11,7 +11,8 @@ to R13 are those of the review table, `doc/design_review.rst`.
 ```
  py/modulator.py   code[3:0] = 0..14 per clock, 1.2 V logic
  rv_dwa            sel[13:0]: rotating thermometer, pointer += code mod 14, cleared by RST  (rtl/rv_dwa.sv)
- rv_array          14 units (latching level shifter, gating, MP[i] to BUSP, MN[i] to BUSN, Cu), common plate B;
+ rv_array          14 units (latching level shifter, gating, MP[i] to BUSP, MN[i] to BUSN), common plate B;
+ rv_caparray       the 14 drawn unit capacitors Cu (B to A[i]) with a ring of dummies (layout/rv_caparray.py);
                    S_CM B-VCMI (P1E), S_X B-X (P2E), S_P VREFP-BUSP and S_N VREFN-BUSN (P1), CH X-OUT, S_RST X-OUT
  rv_bsw x2         BS_P BUSP-OUT (gate follows OUT), BS_N BUSN-OUT (gate follows BUSN), both on P2
  rv_ota            two-stage Miller op-amp: in+ = VCMI, in- = X, out = OUT
@@ -50,14 +51,18 @@ code's end value from three periods.
 | rv_ota | VDD VSS INP INN OUT VBL VBNC VBP VBPC | PMOS input pair at VCMI = 1.1 V (F8), tail 350 uA, cascoded NMOS mirror, NMOS second stage at 530 uA with a PMOS load (gm/ID 8) on its own bias VBL (R3), Miller Cc = 4 pF with a nulling rppd; the currents keep the RC filter's load from leaving a tail at the end of each transfer (R13) |
 | rv_clkgen (+ rv_ls) | VDD VDDD VSS CLK RST P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH | level shifters, NOR4 cross-coupling, RC delays (rppd and cap_cmim) for the gap and the early-to-late delay |
 | rv_bsw | VDD VSS IN OUT EN ENB | bootstrapped NMOS, boost by a 296 fF capacitor ratio, cascoded gate pull-down (F5); bulk on IN in an isolated p-well (the kit's isolbox, n-well on VDD; R6) |
-| rv_array | VDD VDDD VSS VREFP VREFN VCMI X OUT BUSP BUSN P1 P1B P1E P1EB P2 P2B P2E P2EB RSTH D0..D13 | 14 separate 10 x 10 um cap_cmim units (each its own mismatch draw), CH 26.5 x 26.5 um; top plate on B; per unit a latching level shifter with one enable tail, AOI21/OAI21 gating |
+| rv_array | VDD VDDD VSS VREFP VREFN VCMI X OUT BUSP BUSN P1 P1B P1E P1EB P2 P2B P2E P2EB RSTH D0..D13 B A0..A13 | CH 26.5 x 26.5 um; per unit a latching level shifter with one enable tail, AOI21/OAI21 gating, MP and MN driving its plate A[i]; the units' capacitors are rv_caparray, on B and A0..A13 |
+| rv_caparray | B U0..U13 VSS | drawn: 14 separate 10 x 10 um cap_cmim units (each its own mismatch draw in the extraction), top plates on B, in a common-centroid 6 x 6 places with 22 dummies; every bench simulates its extraction (signoff/rv_caparray.toml signs it off alone) |
 | rv_rcf | IN OUT VSS | 40 kOhm rppd, 7 pF cap_cmim: the pole with the 1 pF load on AOUT is 400 to 630 kHz over the corners (F10, R4) |
 | ramvox | VDD VDDD VSS IBIAS VCMI VREFP VREFN CLK RST D0..D13 OUT AOUT | the stage; OUT brought out for benches; AOUT is a 40 kOhm source, loaded by 1 pF in the benches |
 | rv_dwa | clk rst code[3:0] sel[13:0] | `rtl/rv_dwa.sv`, in benches through d_cosim and Verilator (`benches/dwa.inc`) |
 
 Every sg13_hv device that sees the full supply has L >= 0.6 um (NMOS) or 0.5 um (PMOS). RST shorts X to OUT,
 holds the phases low, clears the DWA pointer and opens the unit latches (F6). Until the core is drawn the
-schematic carries estimated wire loads: 50 fF on X, 100 fF on B, 20 fF on each a[i], 100 fF on each bus.
+schematic carries estimated wire loads: 50 fF on X, 100 fF on B, 100 fF on each bus. The units' plates are
+drawn: their wiring comes from rv_caparray's extraction (5.3 to 7.7 fF to VSS a plate, 1.44 fF to B), so their
+20 fF estimate is gone; B's 100 fF stays for its route to S_CM and S_X, not drawn yet, and counts the 22.6 fF the
+extraction gives on B inside the array a second time.
 
 ## Noise budget
 
