@@ -11,8 +11,9 @@ rv_clkgen bench: phase order, gaps, early-to-late delays, P2 width and reset, at
 * that copy's VDDD; each unit's data bit D0..D13 through its own sg13g2_buf_1. The ideal sources before the
 * buffers have 0.2 ns edges; the buffers make the real ones. The data bits alternate between units and every
 * unit flips each period, 1 ns after CLK rises (rv_dwa's update), so every latch and gate of the array switches.
-* RST is held for 4 periods (it rises with the supplies); 8 periods in all. benches/clk_post.py reads clk_wave.txt
-* and prints the figures.
+* RST is held for 2 periods (it rises with the supplies); 5 periods in all, the third and fourth measured (both
+* data patterns; against 4 + 4 periods at tt the gap moved by 1 ps, early-to-late by 0 and the P2 width by 0 ns,
+* at 63 % of the CPU, 2026-12-23). benches/clk_post.py reads clk_wave.txt and prints the figures.
 .param T = 354.308n
 VSS vss 0 0
 * supplies ramp up from 0 in 20 ns with RST high (a power-up; the transient starts from all-zero, uic)
@@ -34,14 +35,14 @@ VRP vrefp 0 PWL(0 0 20n 2.65)
 VRN vrefn 0 PWL(0 0 20n 0.65)
 VCM vcmi 0 PWL(0 0 20n 1.1)
 VX vx 0 PWL(0 0 20n 1.1)
-VOUT vout 0 PWL(0 0 20n 1.1 {4*T} 1.1 {4*T+50n} 1.65)
+VOUT vout 0 PWL(0 0 20n 1.1 {2*T} 1.1 {2*T+50n} 1.65)
 * CLK low in the first half of each period (phi1); each copy's CLK and RST swing to its own VDDD
 VCLKA clkia 0 PULSE(0 {vddd} {T/2} 0.2n 0.2n {T/2-0.2n} {T})
 VCLKL clkil 0 PULSE(0 1.08 {T/2} 0.2n 0.2n {T/2-0.2n} {T})
 VCLKH clkih 0 PULSE(0 1.32 {T/2} 0.2n 0.2n {T/2-0.2n} {T})
-VRSTA rstia 0 PWL(0 0 20n {vddd} {4*T} {vddd} {4*T+0.2n} 0)
-VRSTL rstil 0 PWL(0 0 20n 1.08 {4*T} 1.08 {4*T+0.2n} 0)
-VRSTH rstih 0 PWL(0 0 20n 1.32 {4*T} 1.32 {4*T+0.2n} 0)
+VRSTA rstia 0 PWL(0 0 20n {vddd} {2*T} {vddd} {2*T+0.2n} 0)
+VRSTL rstil 0 PWL(0 0 20n 1.08 {2*T} 1.08 {2*T+0.2n} 0)
+VRSTH rstih 0 PWL(0 0 20n 1.32 {2*T} 1.32 {2*T+0.2n} 0)
 * data: DQ and its complement, flipping 1 ns after each CLK rise
 VDQA dqa 0 PULSE(0 {vddd} {T/2+1n} 0.2n 0.2n {T-0.2n} {2*T})
 VDQBA dqba 0 PULSE({vddd} 0 {T/2+1n} 0.2n 0.2n {T-0.2n} {2*T})
@@ -97,7 +98,7 @@ save v(p1ea) v(p1eba) v(p1a) v(p1ba) v(p2ea) v(p2eba) v(p2a) v(p2ba) v(rstha)
 + v(p1el) v(p1ebl) v(p1l) v(p1bl) v(p2el) v(p2ebl) v(p2l) v(p2bl) v(rsthl)
 + v(p1eh) v(p1ebh) v(p1h) v(p1bh) v(p2eh) v(p2ebh) v(p2h) v(p2bh) v(rsthh)
 + i(vdda) i(vddl) i(vddh) i(vddda) i(vdddl) i(vdddh)
-tran 0.05n 2.834464u 0 1n uic
+tran 0.05n 1.77154u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -2,7 +2,7 @@
 """Post-processing of benches/clk.sp: reads clk_wave.txt from the run folder and prints the clock figures.
 
 For each of the three copies (A: the corner's VDDD, L: 1.08 V, H: 1.32 V) and every period after RST is released
-(periods 5 to 7; the last one is not used because its phi2 ends with the run):
+(periods 3 and 4; the fifth is not used because its phi2 ends with the run):
   - gap (strict): a phase is off when its output is below 10 % of VDD AND its complement is above 90 %; the next
     phase has begun when its early output is above 10 % OR its complement below 90 %. gap12 = P1 off to P2E
     begun; gap21 = P2 off to P1E begun.
@@ -10,10 +10,10 @@ For each of the three copies (A: the corner's VDDD, L: 1.08 V, H: 1.32 V) and ev
   - early-to-late (strict): PxE off (PxE < 10 % and PxEB > 90 %) to Px beginning to fall (Px < 90 % or PxB > 10 %).
   - early-before-late on the rising side: Px rising through 50 % minus PxE rising through 50 % (must be > 0).
   - P2 width: P2 high at 50 % (rise to fall).
-  - reset: the largest of P1E, P1, P2E, P2 while RST is high (from 60 ns, after the 20 ns supply ramp, to 4 T) and the lowest complement there;
+  - reset: the largest of P1E, P1, P2E, P2 while RST is high (from 60 ns, after the 20 ns supply ramp, to 2 T) and the lowest complement there;
     RSTH high during RST and low after.
   - stuck: every output must cross 50 % in both directions in every period checked.
-  - supply: mean I(VDD) and I(VDDD) of copy A over whole periods 5 to 7.
+  - supply: mean I(VDD) and I(VDDD) of copy A over whole periods 3 and 4.
 Any missing edge, file or vector, a file that is not a whole wrdata table (py/wrdata.py: garbled, truncated, NaN),
 a run that ends before the last window, a flat supply current and a missing or bad SIGNOFF_VDD print clk_failed
 (and the reason on stderr) and exit 1, printing no figure (review R5). Known-answer tests: tests/test_post_clk.py.
@@ -27,8 +27,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from wrdata import read_run  # noqa: E402
 
 T = 354.308e-9
-NRST = 4
-P_FIRST, P_LAST = 4, 6           # period indices 4..6 (fifth to seventh periods)
+NRST = 2
+P_FIRST, P_LAST = 2, 3           # period indices 2..3 (third and fourth periods)
 SIGS = ["p1e", "p1eb", "p1", "p1b", "p2e", "p2eb", "p2", "p2b", "rsth"]
 
 

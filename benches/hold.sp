@@ -14,7 +14,10 @@ acode [C3 C2 C1 C0] rv_dwa_code
 .include $ROOT/benches/stage.inc
 .option method=trap reltol=1e-3 rshunt=1e10 gmin=1e-10 klu
 .save v(xdut.p1e) v(xdut.p1) v(xdut.xcore.xarr.xu0.dl) v(xdut.xcore.xarr.xu1.dl) v(xdut.xcore.xarr.xu2.dl) v(xdut.xcore.xarr.xu3.dl) v(xdut.xcore.xarr.xu4.dl) v(xdut.xcore.xarr.xu5.dl) v(xdut.xcore.xarr.xu6.dl) v(xdut.xcore.xarr.xu7.dl) v(xdut.xcore.xarr.xu8.dl) v(xdut.xcore.xarr.xu9.dl) v(xdut.xcore.xarr.xu10.dl) v(xdut.xcore.xarr.xu11.dl) v(xdut.xcore.xarr.xu12.dl) v(xdut.xcore.xarr.xu13.dl)
-.tran 2n {16*T}
+* steps up to 10 ns between the edges' grids: runs of 10 periods with them gave the margins of the 16-period runs
+* with the 2 ns default at tt, ss_hot and ss_cold; at ff_cold they missed a crossing 0.1 ns nearer that comes after
+* period 10, so the run keeps its 16 periods (2026-12-23)
+.tran 2n {16*T} 0 10n
 .control
 set num_threads=1
 set xtrtol=7

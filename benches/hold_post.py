@@ -18,7 +18,7 @@ from wrdata import read_run, run_post, supply_voltage  # noqa: E402
 
 AFTER_P1 = 1e-9
 T = 1 / 2.8224e6
-END = 16                 # the deck's .tran 2n {16*T}
+END = 16                 # the deck's .tran 2n {16*T} 0 10n
 UNITS = 14
 
 

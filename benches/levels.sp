@@ -1,9 +1,10 @@
 * levels: the transistor half of the level_err row, and the full-scale span of review F1.
-* The stage converts the static codes 0..14 in turn (tests/cases/levels_stair.codes, py/stair.py --settle 1
-* --samples 3: each code held 4 periods). OUT is sampled in the middle of every phi1 (the level after each
-* transfer); benches/levels_post.py takes each code's settled level from its last three levels through the
-* charge-transfer recursion y[n] = p y[n-1] + (1 - p) v, and prints level_K_v, p_max, span_v (code 14 minus
-* code 0) and span_err_mv (span minus 2 V). The model's half of level_err is not built yet.
+* The stage converts the static codes 0..14 in turn (tests/cases/levels_stair.codes, py/stair.py --settle 0
+* --samples 2: each code held 2 periods). OUT is sampled in the middle of every phi1 (the level after each
+* transfer); benches/levels_post.py takes each code's settled level from the level before its first transfer and
+* its own two levels through the charge-transfer recursion y[n] = p y[n-1] + (1 - p) v, and prints level_K_v,
+* p_max, span_v (code 14 minus code 0) and span_err_mv (span minus 2 V). The model's half of level_err is not
+* built yet.
 .param T = {1/2.8224e6}
 VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
 VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
@@ -15,7 +16,9 @@ acode [C3 C2 C1 C0] rv_dwa_code
 .include $ROOT/benches/stage.inc
 .option method=trap reltol=1e-3 rshunt=1e10 gmin=1e-10 klu
 .save v(out)
-.tran 2n {66*T}
+* 36 periods: 4 of reset, 2 to the first level, 30 code periods; steps up to 10 ns between the edges' grids (the
+* 2 ns default moved no level by 1 uV and cost 8 % more, tt, 2026-12-23)
+.tran 2n {36*T} 0 10n
 .control
 set num_threads=1
 set xtrtol=7

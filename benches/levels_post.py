@@ -3,9 +3,13 @@
 
 Code k[n] is presented in period 4+n, sampled in phi1 of period 5+n and transferred in phi2 of period 5+n, so
 the level after code k[n]'s transfer is OUT in the middle of phi1 of period 6+n. Each code is held
-SETTLE + SAMPLES periods (py/stair.py); its last three levels y1, y2, y3 follow the recursion
-y[n] = p y[n-1] + (1 - p) v, so its settled level is v = y3 - (y3 - y2)^2 / ((y3 - y2) - (y2 - y1)) with
-p = (y3 - y2) / (y2 - y1). Where y3 - y2 is below 2 uV the code has settled by itself and v = y3. A p outside
+SETTLE + SAMPLES periods (py/stair.py: 0 + 2). From its first transfer on, a code's levels follow the recursion
+y[n] = p y[n-1] + (1 - p) v, whatever level the code before left, so the level before its first transfer and
+its own two levels are three consecutive levels y1, y2, y3 of it: its settled level is
+v = y3 - (y3 - y2)^2 / ((y3 - y2) - (y2 - y1)) with p = (y3 - y2) / (y2 - y1). These are the largest steps of
+the recursion, so the numerical noise of the levels counts least (the first transfer follows the same p: 0.33257
+against 0.33258 from the next two, levels at tt, 2026-12-23). Where y3 - y2 is below 2 uV the code has settled by
+itself and v = y3. A p outside
 0..0.8 is no charge transfer and fails the script. Prints level_K_v, p_max, span_v (code 14 minus code 0) and
 span_err_mv (span minus 2 V). A flat OUT (under 10 mV of swing: nothing converted) fails the script too (review R5).
 """
@@ -20,8 +24,8 @@ from stair import spans  # noqa: E402
 from wrdata import read_run, run_post  # noqa: E402
 
 T = 1 / 2.8224e6
-SETTLE = 1
-SAMPLES = 3
+SETTLE = 0
+SAMPLES = 2
 SETTLED_V = 2e-6
 FIRST = 6          # period whose phi1 shows the level after code k[0]
 FLAT_V = 10e-3
@@ -34,7 +38,8 @@ def main():
         raise ValueError(f"OUT is flat (swing {np.ptp(out) * 1e3:.3f} mV): the stage does not convert")
     levels, pmax = {}, 0.0
     for k, first, count in spans(SETTLE, SAMPLES):
-        times = [(FIRST + n + 0.25) * T for n in range(first, first + count)]
+        # the level before the code's first transfer, then the code's own levels
+        times = [(FIRST + n + 0.25) * T for n in range(first - 1, first + count)]
         if times[-1] > t[-1]:
             raise ValueError(f"the run ends before code {k}'s samples ({times[-1]:g} s)")
         y1, y2, y3 = np.interp(times[-3:], t, out)

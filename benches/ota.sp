@@ -340,7 +340,9 @@ echo "vn_out_uv = $&vnout"
 destroy all
 
 * ---------- slew: full-scale transfer up (t = 100 ns) and down (t = 2600 ns) ----------
-tran 0.1n 5.1u
+* steps up to 0.5 ns: the 0.1 ns default gave 51,000 points of the whole deck (371 s in a CI run, against 70 s);
+* the slew moved by up to 1.8 %, the settling by 0.3 ns and the tail by 1 uV, and no row reads them (tt, 2026-12-23)
+tran 0.1n 5.1u 0 0.5n
 meas tran vlo find v(os) at=95n
 meas tran vhi find v(os) at=2591n
 meas tran vend find v(os) at=5091n

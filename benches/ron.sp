@@ -2,10 +2,10 @@
 * (the bootstrap holds charge only there). Each rv_bsw is clocked by rv_clkgen at fs as in the stage, with its bus
 * loaded as in the stage (100 fF wire + 7 unit plates ~ 1.2 pF) and reset in phi1 to its reference by the stage's
 * own S_P and S_N (kit devices of rv_array's sizes, gates on rv_clkgen's P1B and P1: review R8). A 50 uA test
-* current flows through each switch; Ron = (V(bus) - V(OUT)) / 50 uA at mid-P2 of the third period at each level
+* current flows through each switch; Ron = (V(bus) - V(OUT)) / 50 uA at mid-P2 of the second period at each level
 * (benches/ron_post.py). Figure: var_pct = (Ron max / Ron min - 1) x 100, the worse of BS_P and BS_N.
 .param T = {1/2.8224e6}
-.param nper = 3
+.param nper = 2
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
 VRP VREFP 0 2.65
@@ -44,6 +44,7 @@ XSN BUSN P1 VREFN 0 sg13_hv_nmos w=10u l=0.6u ng=4 m=1
 * leakage: a start for Newton only, the circuit unchanged (without it the op fails at ss_cold and ff_cold)
 .nodeset v(BUSP)=2.65 v(BUSN)=0.65
 .option method=gear reltol=1e-5
+* two periods a level: the second's Ron equals the third's to 1 mOhm (tt, 2026-12-23)
 .tran 1n {(4+9*nper)*T}
 .control
 set num_threads=1

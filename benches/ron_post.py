@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Post-script of benches/ron.sp: each switch's Ron at mid-P2 of the third period at each of the nine OUT levels
-(the deck's schedule: reset 4 periods, then 3 periods a level), with the deck's 50 uA test current; prints every
+"""Post-script of benches/ron.sp: each switch's Ron at mid-P2 of the second period at each of the nine OUT levels
+(the deck's schedule: reset 4 periods, then 2 periods a level), with the deck's 50 uA test current; prints every
 Ron, var_p_pct, var_n_pct, var_pct (the worse, rvmeas.ron_var_pct) and ron_max_ohm.
 
 Fails (message, exit 1) on a missing, garbled, truncated or non-finite ron.dat (py/wrdata.py), a missing vector, a
@@ -18,13 +18,13 @@ from wrdata import read_run, run_post  # noqa: E402
 
 T = 1 / 2.8224e6
 I_TEST = 50e-6
-LEVELS, PERIODS, RESET = 9, 3, 4
+LEVELS, PERIODS, RESET = 9, 2, 4
 MID_P2 = T / 2 + 88e-9
 OUT_FIRST, OUT_STEP, OUT_TOL = 0.65, 0.25, 0.01     # the deck's OUT levels (an ideal source)
 
 
 def sample_times():
-    return [(RESET + PERIODS * k + 2) * T + MID_P2 for k in range(LEVELS)]
+    return [(RESET + PERIODS * k + PERIODS - 1) * T + MID_P2 for k in range(LEVELS)]
 
 
 def rons(t, vout, vbus):

@@ -3,9 +3,10 @@
 SAMPLES periods whose levels the bench reads.
 
 A held code's level after each transfer follows the direct charge transfer's recursion
-y[n] = p y[n-1] + (1 - p) v (p = CH / (CH + Cin) = 1/3 at nominal); three consecutive levels give its end value
-v = y3 - (y3 - y2)^2 / ((y3 - y2) - (y2 - y1)) (benches/levels_post.py), so a code need not wait for the
-recursion to settle by itself. With identical units (the transistor benches draw no mismatch yet) every DWA
+y[n] = p y[n-1] + (1 - p) v (p = CH / (CH + Cin) = 1/3 at nominal) from its first transfer on; three
+consecutive levels give its end value v = y3 - (y3 - y2)^2 / ((y3 - y2) - (y2 - y1)) (benches/levels_post.py),
+so a code need not wait for the recursion to settle by itself: the level the code before left and two levels of
+its own are three (the bench takes --settle 0 --samples 2). With identical units (the transistor benches draw no mismatch yet) every DWA
 pointer position gives the same level; the architecture's mean over one whole rotation
 (14 / gcd(k, 14) periods, `rotation(k)`) comes with the mismatch runs.
 
@@ -42,11 +43,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="the levels bench's code stream")
     ap.add_argument("out", nargs="?", help="output code file")
     ap.add_argument("--settle", type=int, default=1, help="periods after each code step before the samples")
-    ap.add_argument("--samples", type=int, default=3, help="sampled periods per code (at least 3)")
+    ap.add_argument("--samples", type=int, default=3, help="sampled periods per code (at least 2)")
     ap.add_argument("--spans", action="store_true", help="print the sampled spans")
     a = ap.parse_args(argv)
-    if a.settle < 0 or a.samples < 3:
-        print("stair: error: --settle must be >= 0 and --samples >= 3", file=sys.stderr)
+    if a.settle < 0 or a.samples < 2:
+        print("stair: error: --settle must be >= 0 and --samples >= 2", file=sys.stderr)
         return 1
     if a.spans:
         for k, first, count in spans(a.settle, a.samples):

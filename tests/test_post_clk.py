@@ -11,10 +11,16 @@ the figures are, by hand:
   el1 (strict)    = P1 begins to fall (173 + 0.1) - P1E off (170 + 0.9)                  = 2.2 ns (el2 the same)
   ef1 = ef2       = 3.0 ns;  p2w = 350 - 181 = 169 ns;  p1w = 173 - 13 = 160 ns
 """
+import os
+import sys
+
 import numpy as np
 import pytest
 
-from posthelp import SPOIL_MESSAGE, figures, run_post, spoil, write_wrdata
+from posthelp import ROOT, SPOIL_MESSAGE, figures, run_post, spoil, write_wrdata
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import clk_post  # noqa: E402
 
 T = 354.308e-9
 NS = 1e-9
@@ -24,6 +30,8 @@ DB = 0.2             # ns, PxB after Px
 BASE = {"e1r": 10.0, "l1r": 13.0, "e1f": 170.0, "l1f": 173.0, "e2r": 178.0, "l2r": 181.0, "e2f": 347.0,
         "l2f": 350.0}
 COPIES = {"a": "vddd", "l": "1v08", "h": "1v32"}
+NRST, FIRST, LAST = clk_post.NRST, clk_post.P_FIRST, clk_post.P_LAST    # reset periods, the measured ones
+PERIODS = LAST + 2   # the deck's run
 
 
 def pulses(edges, hi):
@@ -34,15 +42,15 @@ def pulses(edges, hi):
     return pts
 
 
-def build(tmp_path, change=None, reset_level=None, periods=8, idd=(-40e-6, -60e-6), iddd=(-0.05e-6, -0.07e-6)):
+def build(tmp_path, change=None, reset_level=None, periods=PERIODS, idd=(-40e-6, -60e-6), iddd=(-0.05e-6, -0.07e-6)):
     """change: {copy: {period: {edge: ns}}} edits the BASE edges; reset_level: {copy: (signal, volts)} puts a
-    phase at that level during reset (60 ns to 4T - 5 ns)."""
+    phase at that level during reset (60 ns to NRST T - 5 ns)."""
     change = change or {}
     reset_level = reset_level or {}
     sig_pts = {}
     for cp in COPIES:
         per = {}
-        for p in range(4, periods):
+        for p in range(NRST, periods):
             e = dict(BASE)
             e.update(change.get(cp, {}).get(p, {}))
             per[p] = {k: p * T + v * NS for k, v in e.items()}
@@ -53,13 +61,13 @@ def build(tmp_path, change=None, reset_level=None, periods=8, idd=(-40e-6, -60e-
             sig_pts[f"p{ph}{cp}"] = pulses(late, VDD)
             sig_pts[f"p{ph}eb{cp}"] = [(t, VDD - v) for t, v in pulses(early, VDD)]
             sig_pts[f"p{ph}b{cp}"] = [(t + (DB * NS if t > 0 else 0), VDD - v) for t, v in pulses(late, VDD)]
-        # RSTH high in reset, falling 5 ns after RST's release at 4T
-        sig_pts[f"rsth{cp}"] = [(0.0, VDD), (4 * T + 5 * NS, VDD), (4 * T + 6 * NS, 0.0)]
+        # RSTH high in reset, falling 5 ns after RST's release at NRST T
+        sig_pts[f"rsth{cp}"] = [(0.0, VDD), (NRST * T + 5 * NS, VDD), (NRST * T + 6 * NS, 0.0)]
         if cp in reset_level:
             s, lev = reset_level[cp]
             pts = sig_pts[f"{s}{cp}"]
-            sig_pts[f"{s}{cp}"] = [(0.0, 0.0), (50 * NS, 0.0), (60 * NS, lev), (4 * T - 5 * NS, lev),
-                                   (4 * T - 4 * NS, 0.0)] + pts[1:]
+            sig_pts[f"{s}{cp}"] = [(0.0, 0.0), (50 * NS, 0.0), (60 * NS, lev), (NRST * T - 5 * NS, lev),
+                                   (NRST * T - 4 * NS, 0.0)] + pts[1:]
     t_end = periods * T
     # supply currents: a square wave of period T with 0.1 ns ramps centred on t0 and t0 + T/2
     cur_pts = {}
@@ -70,7 +78,7 @@ def build(tmp_path, change=None, reset_level=None, periods=8, idd=(-40e-6, -60e-
             pts += [(t0 + T / 2 - 0.05 * NS, i1), (t0 + T / 2 + 0.05 * NS, i2), (t0 + T - 0.05 * NS, i2),
                     (t0 + T + 0.05 * NS, i1)]
         cur_pts[name] = pts
-    grid = {0.0, t_end, 4 * T, 7 * T}
+    grid = {0.0, t_end, NRST * T, (LAST + 1) * T}
     grid.update(np.arange(0, t_end, 10 * NS).tolist())
     for pts in list(sig_pts.values()) + list(cur_pts.values()):
         grid.update(t for t, _ in pts if t <= t_end)
@@ -133,7 +141,7 @@ GAP21 = {"e2f": 357.0, "l2f": 360.0}
 
 @pytest.mark.parametrize("where12, where21", [("l", "h"), ("h", "l"), ("a", "l")])
 def test_clk_gap_worst_both_orders(tmp_path, where12, where21):
-    build(tmp_path, change={where12: {6: GAP12}, where21: {5: GAP21}})
+    build(tmp_path, change={where12: {FIRST: GAP12}, where21: {FIRST + 1: GAP21}})
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert f[f"gap12_{COPIES[where12]}_ns"] == pytest.approx(3.0, abs=1e-3)
@@ -145,7 +153,7 @@ def test_clk_gap_worst_both_orders(tmp_path, where12, where21):
 @pytest.mark.parametrize("where12, where21", [("l", "h"), ("h", "l")])
 def test_clk_gap21_the_smaller(tmp_path, where12, where21):
     # P2E rises 0.5 ns earlier: gap12 3.5 ns; gap21 3.308 ns is now the worst, in the other copy
-    build(tmp_path, change={where12: {5: {"e2r": 177.5}}, where21: {6: GAP21}})
+    build(tmp_path, change={where12: {FIRST + 1: {"e2r": 177.5}}, where21: {FIRST: GAP21}})
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert f[f"gap12_{COPIES[where12]}_ns"] == pytest.approx(3.5, abs=1e-3)
@@ -157,14 +165,14 @@ def test_clk_gap21_the_smaller(tmp_path, where12, where21):
 def test_clk_early_late_worst_both_orders(tmp_path, where1, where2):
     # P1 falls 0.5 ns earlier (172.5; P2E then starts 5.5 ns after it): el1 = 172.6 - 170.9 = 1.7 ns;
     # P2 falls 0.3 ns earlier (349.7): el2 = 349.8 - 347.9 = 1.9 ns
-    build(tmp_path, change={where1: {6: {"l1f": 172.5}}, where2: {5: {"l2f": 349.7}}})
+    build(tmp_path, change={where1: {FIRST: {"l1f": 172.5}}, where2: {FIRST + 1: {"l2f": 349.7}}})
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert f[f"el1_{COPIES[where1]}_ns"] == pytest.approx(1.7, abs=1e-3)
     assert f[f"el2_{COPIES[where2]}_ns"] == pytest.approx(1.9, abs=1e-3)
     assert f["early_late_min_ns"] == pytest.approx(1.7, abs=1e-3)
     # and the other way round: el2 the smaller
-    build(tmp_path, change={where1: {6: {"l1f": 172.8}}, where2: {5: {"l2f": 349.4}}})
+    build(tmp_path, change={where1: {FIRST: {"l1f": 172.8}}, where2: {FIRST + 1: {"l2f": 349.4}}})
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     # el1 = 172.9 - 170.9 = 2.0 ns; el2 = 349.5 - 347.9 = 1.6 ns
@@ -175,7 +183,7 @@ def test_clk_early_late_worst_both_orders(tmp_path, where1, where2):
 @pytest.mark.parametrize("narrow, wide", [("l", "h"), ("h", "l")])
 def test_clk_p2_width_worst_both_orders(tmp_path, narrow, wide):
     # P2 rises 2 ns later (183): width 167 ns, ef2 5 ns; in the other copy 1 ns later: 168 ns
-    build(tmp_path, change={narrow: {6: {"l2r": 183.0}}, wide: {4: {"l2r": 182.0}}})
+    build(tmp_path, change={narrow: {FIRST: {"l2r": 183.0}}, wide: {FIRST + 1: {"l2r": 182.0}}})
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert f[f"p2w_{COPIES[narrow]}_ns"] == pytest.approx(167.0, abs=0.05)
@@ -228,7 +236,7 @@ def test_clk_missing_vector(tmp_path):
 
 
 def test_clk_short_run(tmp_path):
-    build(tmp_path, periods=7)
+    build(tmp_path, periods=LAST + 1)
     r, _ = run(tmp_path)
     assert r.returncode != 0 and "run too short" in r.stderr
 

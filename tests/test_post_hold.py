@@ -1,5 +1,5 @@
 """Known-answer tests of benches/hold_post.py (review R5, F2) on a synthetic hold.dat as benches/hold.sp writes it
-(`wrdata hold.dat v(xdut.p1e) v(xdut.p1) v(xdut.xcore.xarr.xu0.dl) ... xu13.dl`, 16 periods, VDD 3.3 V).
+(`wrdata hold.dat v(xdut.p1e) v(xdut.p1) v(xdut.xcore.xarr.xu0.dl) ... xu13.dl`, 10 periods, VDD 3.3 V).
 
 Every edge is a 1 ns ramp centred on its vdd/2 crossing. From period 4 on (after reset) P1E rises through vdd/2 at
 t0 + 5 ns and P1 falls through it at t0 + 170 ns, so each window is [t0 + 5, t0 + 171] ns: 12 windows (periods 4
@@ -10,10 +10,16 @@ minus its distance to the nearer edge. By hand (T = 354.308 ns):
   10T + 100 ns, inside: -min(100 - 5, 171 - 100) = -71 ns
 A crossing in reset (2T + 100 ns) is not counted.
 """
+import os
+import sys
+
 import numpy as np
 import pytest
 
-from posthelp import SPOIL_MESSAGE, figures, run_post, spoil, write_wrdata
+from posthelp import ROOT, SPOIL_MESSAGE, figures, run_post, spoil, write_wrdata
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import hold_post  # noqa: E402
 
 T = 1 / 2.8224e6
 NS = 1e-9
@@ -31,7 +37,7 @@ def edges_pwl(centres, start_high=False):
     return pts
 
 
-def wave(unit_crossings, n_end=16):
+def wave(unit_crossings, n_end=hold_post.END):
     sigs = {"v(xdut.p1e)": edges_pwl([x for p in range(4, n_end) for x in (p * T + 5 * NS, p * T + 165 * NS)]),
             "v(xdut.p1)": edges_pwl([x for p in range(4, n_end) for x in (p * T + 8 * NS, p * T + 170 * NS)])}
     for i in range(UNITS):
@@ -57,14 +63,14 @@ def test_hold_known_both_orders(tmp_path, near, far):
     r = run_post("hold_post.py", tmp_path)
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
-    assert f["windows"] == 12
+    assert f["windows"] == hold_post.END - 4          # one a period after the 4 of reset
     assert f["crossings"] == 4
     assert f["inside"] == 0
     assert f["margin_ns"] == pytest.approx(9.308, abs=1e-3)
 
 
 def test_hold_inside_window(tmp_path):
-    write_wrdata(tmp_path / "hold.dat", wave({3: NEAR, 5: [10 * T + 100 * NS, 11 * T + 250 * NS]}))
+    write_wrdata(tmp_path / "hold.dat", wave({3: NEAR, 5: [6 * T + 100 * NS, 7 * T + 250 * NS]}))
     r = run_post("hold_post.py", tmp_path)
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
@@ -96,9 +102,9 @@ def test_hold_flat_phase(tmp_path):
 
 
 def test_hold_short_run(tmp_path):
-    write_wrdata(tmp_path / "hold.dat", wave({3: NEAR}, n_end=12))
+    write_wrdata(tmp_path / "hold.dat", wave({3: NEAR}, n_end=hold_post.END - 2))
     r = run_post("hold_post.py", tmp_path)
-    assert r.returncode != 0 and "before period 16" in r.stderr
+    assert r.returncode != 0 and f"before period {hold_post.END}" in r.stderr
 
 
 def test_hold_missing_vector(tmp_path):

@@ -1,5 +1,5 @@
 """Known-answer tests of benches/ron_post.py (review R5) on a synthetic ron.dat as benches/ron.sp writes it
-(`wrdata ron.dat v(out) v(busp) v(busn)`): OUT steps 0.65 to 2.65 V by 0.25 V every 3 periods after a 4-period
+(`wrdata ron.dat v(out) v(busp) v(busn)`): OUT steps 0.65 to 2.65 V by 0.25 V every 2 periods after a 4-period
 reset, and each bus sits Ron x 50 uA above OUT. The Rons are chosen so that the largest and smallest sit inside the
 sweep, not at its ends. By hand:
   spread A: 150 ... 190 Ohm:  var = (190 / 150 - 1) x 100 = 26.6667 %
@@ -15,13 +15,13 @@ SPREAD_A = [160, 150, 170, 190, 180, 175, 165, 155, 185]
 SPREAD_B = [210, 205, 200, 215, 220, 212, 208, 203, 206]
 
 
-def wave(r_p, r_n, n_end=32):
+def wave(r_p, r_n, n_end=23):
     t = np.linspace(0, n_end * T, n_end * 200 + 1)
     vout = np.full_like(t, 0.65)
     vbp = np.full_like(t, 0.65 + 50e-6 * r_p[0])
     vbn = np.full_like(t, 0.65 + 50e-6 * r_n[0])
     for k in range(9):
-        sel = t >= (4 + 3 * k) * T if k else t >= 0
+        sel = t >= (4 + 2 * k) * T if k else t >= 0
         vout[sel] = 0.65 + 0.25 * k
         vbp[sel] = vout[sel] + 50e-6 * r_p[k]
         vbn[sel] = vout[sel] + 50e-6 * r_n[k]
@@ -74,7 +74,7 @@ def test_ron_flat_bus(tmp_path):
 
 
 def test_ron_short_run(tmp_path):
-    write_wrdata(tmp_path / "ron.dat", wave(SPREAD_A, SPREAD_B, n_end=30))
+    write_wrdata(tmp_path / "ron.dat", wave(SPREAD_A, SPREAD_B, n_end=21))
     r = run_post("ron_post.py", tmp_path)
     assert r.returncode != 0 and "before the last level's sample" in r.stderr
 

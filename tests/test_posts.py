@@ -150,7 +150,10 @@ def test_stair_stream():
     assert [stair.rotation(k) for k in (0, 1, 2, 7, 14)] == [1, 14, 7, 2, 1]
     assert len(stair.stream(1, 3)) == 15 * 4
     assert stair.spans(1, 3)[1] == (1, 5, 3)
-    assert stair.main(["--samples", "2", "--spans"]) == 1
+    assert len(stair.stream(0, 2)) == 15 * 2
+    assert stair.spans(0, 2)[1] == (1, 2, 2)
+    assert stair.main(["--samples", "1", "--spans"]) == 1
+    assert stair.main(["--settle", "-1", "--spans"]) == 1
 
 
 # ---- tone: a sine of known amplitude plus a step-like residual
@@ -169,11 +172,12 @@ def test_tone_ideal_gain_near_one():
 
 # ---- ron: nine levels with known resistances
 def test_ron_known():
-    t = np.linspace(0, 32 * T, 32 * 200 + 1)
+    n_end = ron_post.RESET + ron_post.PERIODS * ron_post.LEVELS + 1
+    t = np.linspace(0, n_end * T, n_end * 200 + 1)
     vout = np.full_like(t, 0.65)
     vbus = np.full_like(t, 0.65)
     for k in range(9):
-        a = (4 + 3 * k) * T
+        a = (ron_post.RESET + ron_post.PERIODS * k) * T
         sel = t >= a
         vout[sel] = 0.65 + 0.25 * k
         vbus[sel] = vout[sel] + 50e-6 * (150 + 5 * k)

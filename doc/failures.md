@@ -177,6 +177,12 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   code to code, and each level comes from three transfers through the recursion's extrapolation, which
   multiplies the simulator's point-to-point error by about two to three.
 - **Status:** not met; pending as `R2-accuracy` with its best figure (16 uV at reltol 3e-4).
+- **Seen again on the circuit of 2026-12-23** (the op-amp with doubled currents, the isolbox, the logic drivers),
+  with the levels bench of two periods a code: against reltol 1e-4 every sampled level at tt lies 144 to 236 uV
+  lower at reltol 1e-3, from the first transfer after reset on, and so do the 15 settled levels (166 to 236 uV;
+  the span moved by 68 uV). This is a near-common shift that the attempts above, on the earlier op-amp, did not
+  show; its cause is not found. The reference run took 953 s of CPU against 455 s (`signoff sim
+  signoff/ramvox.toml levels --corner tt`, scratch copies, loaded machine).
 
 ## The settling tail came from the RC filter, not from the load's bias (review R13)
 - **What failed:** OUT ended a normal transfer phase 253 uV from its held value after a full-scale step at tt
@@ -234,3 +240,19 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
 - **A slip:** the kit's buffers on the data bits with trtol = 20 (to save CPU) stopped 4 of 20 seeds in CI with
   "timestep too small" at rv_bsw's isolbox diode (clean-clone run of 5a1bb01, 2026-12-23); the bench is back to
   ideal data edges and the default trtol, as its 20 seeds first ran (R8 pending).
+
+## CI over its time (issue 6, section 1)
+- **What failed:** the clean-clone CI run of 720a27c took 3035 s (50.6 minutes; 45 asked) on 8 cores, and that of
+  5a1bb01 2787 s at about 380 CPU-minutes (about 200 asked).
+- **Cause** (each run's wall time in the run folders of 720a27c's CI, under its load of eight runs): the levels bench
+  (66 periods, about 1,000 s at each corner), the tone (two halves of about 1,600 s), the clock bench (8 periods of
+  three clock generators, each with the real array: about 660 s a corner), settle at reltol 1e-4 (about 580 s a
+  corner), the op-amp bench's slew transient, whose 0.1 ns largest step made 51,000 points of the whole deck (about
+  360 s a corner), and ron's 31 periods (about 290 s a corner).
+- **Fix, each set against the former at the corners named in the deck's comment:** levels 36 periods (each code
+  held two periods; the level that the code before left is the recursion's first value, and the first transfer
+  follows the same p: 0.33257 against 0.33258); the clock bench 5 periods (RST 2 periods, two measured); ron two
+  periods a level; settle at reltol 1e-3; the op-amp bench's transient with a 0.5 ns largest step; levels and
+  hold with a 10 ns largest step between the grids. Cutting hold to 10 periods was tried and dropped: at ff_cold
+  it missed a crossing 0.1 ns nearer than any of the first 10 periods.
+
