@@ -8,7 +8,8 @@
 # the stage transients' time-step grid); crossings (each block's shortest bench at the crossings of the
 # ranges, signoff/crossings.toml, outside CI; record in doc/crossings.md); isonmos (review R6: one isolated-p-well
 # NMOS drawn alone and judged by signoff/rv_isonmos.toml, outside CI); caparray (the unit-capacitor array drawn,
-# judged by signoff/rv_caparray.toml; make test runs it) and caparray-png (its picture doc/rv_caparray.png).
+# judged by signoff/rv_caparray.toml; make test runs it) and caparray-png (its picture doc/rv_caparray.png); bsw
+# (the bootstrapped switch drawn, judged by the kit's KLayout DRC and LVS, R6; outside CI) and bsw-png (doc/rv_bsw.png).
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -22,7 +23,7 @@ RUN_BENCHES ?= settle ron pm noise idd levels tone hold startup clk ota rcf dwa
 include mk/logic.mk
 include mk/gmid.mk
 
-.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png
+.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png
 
 all: dwa cases stim
 
@@ -56,6 +57,31 @@ isonmos: tools
 	grep -q 'Netlists match' build/layout/kit_lvs.log
 	@echo "== signoff run signoff/rv_isonmos.toml (its LVS fails on isolbox: a tool item, signoff/pending R6)"
 	signoff run signoff/rv_isonmos.toml
+
+# rv_bsw drawn (issue 6, section 5; layout/rv_bsw.py). Signoff's LVS and extraction can't read its isolbox (R6), so
+# the kit's KLayout decks judge it: DRC (main and maximal rule sets; density is a finished tile's, antennas aside)
+# with no violation, and LVS against layout/rv_bsw_kit.cdl with 'Netlists match' (run_lvs.py exits 0 either way)
+KIT_KL := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+bsw: tools
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/rv_bsw.py build/layout/rv_bsw.gds
+	@echo "== the kit's KLayout DRC of rv_bsw (build/layout/kit_drc_bsw.log)"
+	rm -rf build/layout/kit_drc_bsw
+	$(PYTHON_EXE) $(KIT_KL)/drc/run_drc.py --path=build/layout/rv_bsw.gds --topcell=rv_bsw --run_dir=build/layout/kit_drc_bsw \
+	  --mp=1 --no_density > build/layout/kit_drc_bsw.log 2>&1 || { grep -E 'error\(s\)' build/layout/kit_drc_bsw.log | \
+	  grep -v ': 0 error'; tail -3 build/layout/kit_drc_bsw.log; exit 1; }
+	@echo "kit DRC: $$(grep -o '<item>' build/layout/kit_drc_bsw/rv_bsw_rv_bsw_full.lyrdb | wc -l) violations"
+	@echo "== the kit's KLayout LVS of rv_bsw against layout/rv_bsw_kit.cdl (build/layout/kit_lvs_bsw.log)"
+	rm -rf build/layout/kit_lvs_bsw
+	$(PYTHON_EXE) $(KIT_KL)/lvs/run_lvs.py --layout=build/layout/rv_bsw.gds --netlist=layout/rv_bsw_kit.cdl --topcell=rv_bsw \
+	  --run_dir=build/layout/kit_lvs_bsw > build/layout/kit_lvs_bsw.log 2>&1 || { tail -20 build/layout/kit_lvs_bsw.log; exit 1; }
+	grep -q 'Congratulations! Netlists match' build/layout/kit_lvs_bsw.log || { tail -20 build/layout/kit_lvs_bsw.log; exit 1; }
+	@echo "kit LVS: netlists match"
+	@echo "== signoff's own DRC of the same GDS (signoff/rv_bsw.toml --only drc; its LVS stops at the isolbox, R6)"
+	signoff run signoff/rv_bsw.toml --only drc
+
+bsw-png: bsw
+	$(PYTHON_EXE) layout/rv_bsw_png.py build/layout/rv_bsw.gds doc/rv_bsw.png
 
 build/layout/rv_caparray.gds: layout/rv_caparray.py
 	mkdir -p build/layout
