@@ -8,9 +8,10 @@
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="$ROOT/build/cases/settle.dsrc")
 .include $ROOT/benches/stage.inc
-* reltol 1e-3: against 1e-4 the settling time moved by at most 0.06 ns and p2end_err by at most 2.8 uV at the four
-* corners, at about 55 % of the CPU (2026-12-23)
-.option method=trap reltol=1e-3 rshunt=1e12 klu
+* reltol 1e-4: at 1e-3 (the same figures within 0.06 ns and 2.8 uV at 55 % of the CPU, without the drawn array) the
+* run at tt with the drawn array stopped in the power-up, in rv_bsw's isolbox diode on a bus that floats in reset
+* (doc/failures.md)
+.option method=trap reltol=1e-4 rshunt=1e12 klu
 .save v(out) v(xdut.p2e)
 .tran 2n {t_stim_end}
 .control

@@ -1,18 +1,18 @@
-* tone: one half of the -1 dBFS fs/160 tone through rv_dwa and the stage (py/tone_bench.py runs both halves)
+* tone: one part of the -1 dBFS fs/160 tone through rv_dwa and the stage (py/tone_bench.py runs all four)
 .param T = {1/2.8224e6}
 VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
 VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
 * time-step grid
 .include $ROOT/build/cases/tgrid.inc
 .model rv_dwa_cosim d_cosim simulation="$ROOT/build/rv_dwa/rv_dwa.so" delay=1n
-* this half's codes, written by py/tone_bench.py into the run folder
+* this part's codes, written by py/tone_bench.py into the run folder
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="tone_codes.dsrc")
 .include $ROOT/benches/stage.inc
 .option method=trap reltol=1e-3 rshunt=1e10 gmin=1e-10 klu
 .save v(aout) v(out)
-* 12 codes of warm-up, 80 in the window, 2 shared with the other half
-.tran 2n {100*T}
+* 12 codes of warm-up, 40 in the window, 2 shared with the next part
+.tran 2n {60*T}
 .control
 set num_threads=1
 set xtrtol=7

@@ -25,9 +25,11 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
    * - F2 the DWA update raced the end of sampling
      - B
      - A latching level shifter in every unit, open only while P2D (2.5 ns after P2) or RSTH.
-     - Row ``latch_hold`` (``benches/hold.sp``), VDDD 1.08 and 1.32 V: margin 11.59 / 10.96 ns at tt,
-       8.11 / 7.82 ns at ff_cold (stage runs of 2026-12-22). Planted fault ``tests/faults/no_latch.patch``
-       must fail it (``signoff run``'s fault check).
+     - Rows ``latch_hold`` (tt) and ``latch_hold_corners`` (ss_hot, ss_cold, ff_cold) of ``benches/hold.sp``,
+       VDDD 1.08 and 1.32 V: margin 11.59 / 10.96 ns at tt, 8.11 / 7.82 ns at ff_cold (stage runs of
+       2026-12-22). Planted fault ``tests/faults/no_latch.patch`` must fail ``latch_hold`` (``signoff run``'s
+       fault check); a 10-period scratch run at tt caught it at both VDDD, every crossing inside a window
+       (2026-12-23).
    * - F3 phase-margin and noise benches had no operating point
      - B
      - Phases held by DC sources, a noiseless DC path from OUT to X; the deck stops before it measures when X
@@ -88,12 +90,15 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
        and ff_cold (stage runs of 2026-12-22); the other corners in ``signoff run``.
    * - R2 the whole stage cost 17.3 s CPU a clock period
      - B
-     - trap with KLU, ``.save`` of the vectors read, ``set xtrtol=7``, the grid; levels from three periods a
-       code through the charge-transfer recursion (66 periods, was 141); the tone as two halves of 100 periods
-       that run at once (``py/tone_bench.py``), each from reset with 12 codes of warm-up, with a join check
-       where both show the same two codes (35.4 uV at tt). The clock bench's 12 periods of gear became 8 of
-       trap (1336 s to 502 s at tt, figures within 4 ps). Not met: the levels' 10 uV against reltol 1e-4
-       (three attempts in ``doc/failures.md``; pending ``R2-accuracy``).
+     - trap with KLU, ``.save`` of the vectors read, ``set xtrtol=7``, the grid; levels from two periods a
+       code through the charge-transfer recursion, the level that the code before left being its first value
+       (36 periods; was 66, first 141); the tone as four parts of 60 periods that run at once (first two
+       halves of 100) (``py/tone_bench.py``), each from reset with 12 codes of warm-up, with a join check where
+       two parts show the same two codes (18.2 uV at tt). The clock bench's 12 periods of gear became 8 of trap
+       (1336 s to 502 s at tt, figures within 4 ps), then 5 (RST 2 periods); ron two periods a level; the
+       op-amp bench's transient with a 0.5 ns largest step (``doc/failures.md``, "CI over its time"). Not met:
+       the levels' 10 uV against reltol 1e-4 (three attempts in ``doc/failures.md``, and 166 to 236 uV on the
+       circuit of 2026-12-23; pending ``R2-accuracy``).
      - The README's benchmark (CPU seconds a period at tt, with its command) and CI's time.
    * - R3 op-amp headroom judged where OUT never sits
      - M
@@ -112,7 +117,7 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
        truncated, NaN or flat input, a missing vector, a short run and a missing or bad supply or temperature
        value. Bugs found and fixed: clk crashed on a garbled file, hold used max(P1) for a missing SIGNOFF_VDD,
        rc printed nan, pm printed one margin before failing on the other, ron, stress, stress_stage and levels
-       passed flat data. The tone's fit over two halves and its join check have their own tests.
+       passed flat data. The tone's fit over its four parts and its join checks have their own tests.
      - ``tests/test_post_{clk,pm,stress,stress_stage,hold,ron,spoiled}.py``, ``tests/test_posts.py``,
        ``tests/test_tone.py``: known answers by hand, each worst-of in both orders.
    * - R6 the isolated p-well of rv_bsw is not in the schematic
@@ -120,10 +125,10 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
      - The kit's isolbox (``XISO IN VDD VSS``, 6.9 x 9.1 um, n-well on VDD) around the main switch. One such
        NMOS drawn alone (``make isonmos``): DRC clean; the kit's KLayout LVS keeps its bulk apart from the
        substrate (with ``--ignore_top_ports_mismatch``); signoff's LVS cannot read isolbox and its extraction
-       cannot extract it: a ``tool:`` row, the kit's LVS stands in.
-     - ron_var 3.262 / 4.035 / 3.164 / 2.848 % and phase_margin 77.6 / 76.0 / 86.2 / 75.7 deg at tt / ss_hot /
-       ss_cold / ff_cold (``signoff sim signoff/ramvox.toml ron|pm --corner C``, 2026-12-22/23); pending
-       ``R6`` (tool).
+       cannot extract it: a ``tool:`` row, the kit's LVS stands in. rv_bsw itself drawn (``make bsw``,
+       ``layout/rv_bsw.py``): the kit's KLayout DRC finds no violation and its LVS matches; not yet in the core.
+     - ron_var 3.262 / 4.035 / 3.164 / 2.848 % and phase_margin 82.4 / 81.2 / 90.9 / 79.8 deg at tt / ss_hot /
+       ss_cold / ff_cold (clean-clone CI run of bbd6be5, 2026-12-23); pending ``R6`` (tool).
    * - R7 the DWA's selects settle 1.9 ns before P1E falls at ff_cold
      - M
      - Not done yet: needs the extracted core.

@@ -2,15 +2,15 @@
 """tone_bench: the converts row's command bench (figure tone.amp_err_pct).
 
 Run by signoff once per corner from the project root (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, ... set). The
--1 dBFS tone at fs/160 is one cycle of 160 periods, too long for one run inside CI's time, so it is split in two
-halves that run at once, one ngspice process each, in SIGNOFF_DIR/a and SIGNOFF_DIR/b:
+-1 dBFS tone at fs/160 is one cycle of 160 periods, too long for one run inside CI's time, so it is split in four
+parts that run at once, one ngspice process each, in SIGNOFF_DIR/a .. SIGNOFF_DIR/d:
 
-  1. each half's code stream (benches/tone_post.py: half a codes 0..93, half b codes 80..173 of
+  1. each part's code stream (benches/tone_post.py: part a codes 0..53, b 40..93, c 80..133, d 120..173 of
      tests/cases/tone_m1dbfs_17k_short.codes) as tone_codes.dsrc in its folder (py/dsrc.py's timing);
   2. benches/tone.sp with signoff's header and netlist, the kit's standard cells (the logic drivers) and its $ROOT
      includes written out, as tone.sp;
-  3. both runs; any ngspice error, a non-zero exit or a missing tone.dat fails the bench;
-  4. benches/tone_post.py's figures from the two tone.dat files, printed as `name = value`.
+  3. the four runs; any ngspice error, a non-zero exit or a missing tone.dat fails the bench;
+  4. benches/tone_post.py's figures from the four tone.dat files, printed as `name = value`.
 
 Needs build/rv_dwa/rv_dwa.so and build/cases/tgrid.inc (make dwa stim). Known-answer tests: tests/test_tone.py.
 """
@@ -31,12 +31,12 @@ NEEDS = (ROOT / "build" / "rv_dwa" / "rv_dwa.so", ROOT / "build" / "cases" / "tg
 
 
 def streams(codes):
-    """Each half's codes: {folder: codes[first : first + tone_post.CODES]}."""
+    """Each part's codes: {folder: codes[first : first + tone_post.CODES]}."""
     out = {}
-    for name, first in tone_post.HALVES:
+    for name, first in tone_post.PARTS:
         part = codes[first:first + tone_post.CODES]
         if len(part) != tone_post.CODES:
-            raise BenchError(f"{CASE.name} has {len(codes)} codes; half {name} needs codes {first}.."
+            raise BenchError(f"{CASE.name} has {len(codes)} codes; part {name} needs codes {first}.."
                              f"{first + tone_post.CODES - 1}")
         out[name] = part
     return out
@@ -48,24 +48,24 @@ def main():
         if not f.is_file():
             raise BenchError(f"{f.relative_to(ROOT)} is missing (make dwa stim)")
     try:
-        halves = streams(read_codes(str(CASE)))
+        parts = streams(read_codes(str(CASE)))
     except CodeError as e:
         raise BenchError(str(e))
     init = spiceinit()
     lib = stdcells()
     jobs = []
-    for name, code_list in halves.items():
+    for name, code_list in parts.items():
         folder = Path(env["SIGNOFF_DIR"]) / name
         folder.mkdir(exist_ok=True)
         (folder / "tone.dat").unlink(missing_ok=True)
         (folder / ".spiceinit").write_text(init)
-        (folder / "tone_codes.dsrc").write_text(dsrc_text(code_list, origin=f"{CASE.name}, half {name}"))
-        (folder / "tone.sp").write_text(deck_text(env, DECK, f"* tone, half {name} ({env['SIGNOFF_CORNER']})",
+        (folder / "tone_codes.dsrc").write_text(dsrc_text(code_list, origin=f"{CASE.name}, part {name}"))
+        (folder / "tone.sp").write_text(deck_text(env, DECK, f"* tone, part {name} ({env['SIGNOFF_CORNER']})",
                                                   includes=[lib]))
         jobs.append((folder, "tone.sp", "tone.log"))
     run_many(jobs)
     runs = {}
-    for name, _ in tone_post.HALVES:
+    for name, _ in tone_post.PARTS:
         runs[name] = read_wrdata(str(Path(env["SIGNOFF_DIR"]) / name / "tone.dat"))
     print(tone_post.report(tone_post.figures(runs)))
 

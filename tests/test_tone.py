@@ -1,5 +1,5 @@
 """Known-answer tests of the converts row's command bench: the split of the tone (py/tone_bench.py), the fit over
-two halves (benches/tone_post.py) and the deck writer they use (py/cmdbench.py)."""
+four parts (benches/tone_post.py) and the deck writer they use (py/cmdbench.py)."""
 import math
 import os
 import subprocess
@@ -19,7 +19,7 @@ import tone_post  # noqa: E402
 T = 1 / 2.8224e6
 
 
-def half(first_code, amp, phase=0.3, dc=1.65, periods=100, shift=0.0, step=2e-9):
+def part(first_code, amp, phase=0.3, dc=1.65, periods=60, shift=0.0, step=2e-9):
     """One run's AOUT in its own time: the cycle's sine, delayed so that its code first_code is at period 6."""
     t = np.arange(0, periods * T + step, step)
     v = dc + amp * np.sin(2 * math.pi * tone_post.F0 * (t + first_code * T) + phase) + shift
@@ -30,9 +30,14 @@ def expected_amp(err_pct):
     return 10 ** (-1 / 20) * tone_post.ideal_gain(tone_post.F0) * (1 + err_pct / 100)
 
 
-def test_two_halves_give_the_sine():
+def parts(amp, **kw):
+    """Every part's run, each from its first code; kw {name: {...}} passes keywords to one part."""
+    return {name: part(code0, amp, **kw.get(name, {})) for name, code0 in tone_post.PARTS}
+
+
+def test_four_parts_give_the_sine():
     amp = expected_amp(0.5)
-    f = tone_post.figures({"a": half(0, amp), "b": half(80, amp)})
+    f = tone_post.figures(parts(amp))
     assert f["tone_amp_v"] == pytest.approx(amp, rel=1e-5)
     assert f["amp_err_pct"] == pytest.approx(0.5, abs=1e-3)
     assert f["tone_dc_v"] == pytest.approx(1.65, abs=1e-6)
@@ -40,17 +45,22 @@ def test_two_halves_give_the_sine():
     assert f["resid_db"] < -80
 
 
-def test_half_b_on_the_wrong_time_is_seen():
-    # half b's stream taken 8 codes late: where both show codes 92..93, half b shows 100..101
+@pytest.mark.parametrize("late", ["b", "d"])
+def test_part_on_the_wrong_time_is_seen(late):
+    # one part's stream taken 8 codes late: where it and the part before show the same two codes, it shows others
     amp = expected_amp(0.0)
+    runs = parts(amp)
+    code0 = dict(tone_post.PARTS)[late]
+    runs[late] = part(code0 + 8, amp)
     with pytest.raises(ValueError, match="differ"):
-        tone_post.figures({"a": half(0, amp), "b": half(88, amp)})
+        tone_post.figures(runs)
 
 
-@pytest.mark.parametrize("order", ["ab", "ba"])
+@pytest.mark.parametrize("order", ["ab", "ba", "cd", "dc"])
 def test_join_fails_above_100uv_either_way(order):
+    # a 150 uV shift on the whole of part a (or d) is seen only at its one join; on b (or c) at both of its joins
     amp = expected_amp(0.0)
-    runs = {"a": half(0, amp), "b": half(80, amp)}
+    runs = parts(amp)
     runs[order[0]]["v(aout)"] = runs[order[0]]["v(aout)"] + 150e-6
     with pytest.raises(ValueError, match="differ by 150"):
         tone_post.figures(runs)
@@ -58,26 +68,25 @@ def test_join_fails_above_100uv_either_way(order):
 
 def test_join_below_100uv_passes_and_is_printed():
     amp = expected_amp(0.0)
-    runs = {"a": half(0, amp), "b": half(80, amp, shift=60e-6)}
-    f = tone_post.figures(runs)
+    f = tone_post.figures(parts(amp, c={"shift": 60e-6}))
     assert f["join_uv"] == pytest.approx(60, abs=0.5)
 
 
-def test_short_half_fails():
+def test_short_part_fails():
     amp = expected_amp(0.0)
-    with pytest.raises(ValueError, match="half b ends"):
-        tone_post.figures({"a": half(0, amp), "b": half(80, amp, periods=97)})
+    with pytest.raises(ValueError, match="part b ends"):
+        tone_post.figures(parts(amp, b={"periods": 57}))
 
 
 def test_cli_missing_and_garbled(tmp_path):
     script = os.path.join(ROOT, "benches", "tone_post.py")
-    r = subprocess.run([sys.executable, script, str(tmp_path / "a.dat"), str(tmp_path / "b.dat")],
-                       capture_output=True, text=True)
+    files = [str(tmp_path / f"{name}.dat") for name, _ in tone_post.PARTS]
+    r = subprocess.run([sys.executable, script, *files], capture_output=True, text=True)
     assert r.returncode == 1 and "tone_post: error" in r.stderr
     (tmp_path / "a.dat").write_text("time v(aout)\n0 nan\n1e-9 1.6\n")
-    (tmp_path / "b.dat").write_text("time v(aout)\n0 1.6\n1e-9 x\n")
-    r = subprocess.run([sys.executable, script, str(tmp_path / "a.dat"), str(tmp_path / "b.dat")],
-                       capture_output=True, text=True)
+    for name, _ in tone_post.PARTS[1:]:
+        (tmp_path / f"{name}.dat").write_text("time v(aout)\n0 1.6\n1e-9 x\n")
+    r = subprocess.run([sys.executable, script, *files], capture_output=True, text=True)
     assert r.returncode == 1 and "tone_post: error" in r.stderr
     r = subprocess.run([sys.executable, script, str(tmp_path / "a.dat")], capture_output=True, text=True)
     assert r.returncode == 1 and "usage" in r.stderr
@@ -86,8 +95,8 @@ def test_cli_missing_and_garbled(tmp_path):
 def test_streams_cut_the_case():
     codes = list(range(15)) * 14
     s = tone_bench.streams(codes)
-    assert s["a"] == codes[0:94] and s["b"] == codes[80:174]
-    with pytest.raises(cmdbench.BenchError, match="needs codes 80..173"):
+    assert s["a"] == codes[0:54] and s["b"] == codes[40:94] and s["d"] == codes[120:174]
+    with pytest.raises(cmdbench.BenchError, match="needs codes 120..173"):
         tone_bench.streams(codes[:150])
 
 

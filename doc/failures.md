@@ -252,7 +252,22 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
 - **Fix, each set against the former at the corners named in the deck's comment:** levels 36 periods (each code
   held two periods; the level that the code before left is the recursion's first value, and the first transfer
   follows the same p: 0.33257 against 0.33258); the clock bench 5 periods (RST 2 periods, two measured); ron two
-  periods a level; settle at reltol 1e-3; the op-amp bench's transient with a 0.5 ns largest step; levels and
+  periods a level; settle at reltol 1e-3 (back to 1e-4 since: next entry); the op-amp bench's transient with a
+  0.5 ns largest step; levels and
   hold with a 10 ns largest step between the grids. Cutting hold to 10 periods was tried and dropped: at ff_cold
   it missed a crossing 0.1 ns nearer than any of the first 10 periods.
+
+## The settle bench stopped in the power-up at tt (reltol 1e-3, the drawn array)
+- **What failed:** in the clean-clone CI run of bbd6be5 the settle bench at tt stopped at 37.8 ns: "Timestep too
+  small ... trouble with xdut.xcore.xbsp.xiso.xdpwdnw:dinrevl_mod", the p-well to deep-n-well diode of BS_P's
+  isolbox. The other three corners ran. A scratch clone stopped at the same instant.
+- **Cause:** in reset S_P, S_N, BS_P and BS_N are all off, so both buses float while the supplies ramp, held only
+  by junctions, among them that diode; the run at tt, with the drawn array's extracted capacitances and the
+  reltol 1e-3 of the commit before, met it in a state Newton could not leave. The same floating buses stop the
+  stress bench at 125 C (pending R8).
+- **Fix (of the bench, not of the cause):** the settle deck is back at reltol 1e-4, with which it ran at tt with
+  the drawn array (59.707 ns, p2end_err 98.81 uV, 614 s of CPU, `signoff sim signoff/ramvox.toml settle --corner
+  tt` in a scratch clone of 67303cb with that option, 2026-12-23), and so did ss_hot, ss_cold and ff_cold (73.5,
+  57.3 and 51.1 ns). The buses still float in reset: a reset switch
+  on each bus is the circuit's repair, not made yet (pending R8).
 
