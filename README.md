@@ -42,16 +42,11 @@ simulated from the schematic:
 ## Results
 
 The specification's rows (limits from `signoff/ramvox.limits.toml`) and the project's own rows, with their figures
-from one run: the clean-clone `.ci/run` of commit bbd6be5 (empty HOME, 8 cores, 2026-12-23 06:16 to 07:08 UTC;
-`signoff run signoff/ramvox.toml -j 8`), except settle and p2end_err (see below). The unit capacitors are
-simulated from their drawn layout's extraction; every other block is the schematic with estimated wire loads, so
-no row that the specification judges on the extracted layout is signed off.
-
-That run ended `SIGNOFF FAIL`: the settle bench at tt stopped at 37.8 ns, in the power-up ("timestep too small"
-in rv_bsw's isolbox diode, a floating bus in reset; `doc/failures.md`). Its settle deck went back to reltol 1e-4,
-and settle and p2end_err at every corner are from `signoff sim signoff/ramvox.toml settle --corner C` of that deck
-(2026-12-23, a scratch clone of 67303cb with reltol 1e-4, the deck as committed after it). Every other row at every corner gave its value, only pending rows failed besides, and the planted
-no_latch fault was caught (latch_hold -6.64 ns).
+from one run: the clean-clone `.ci/run` of commit 2277c0d (empty HOME, 8 cores, 2026-12-23 07:39 to 08:21 UTC;
+`signoff run signoff/ramvox.toml -j 8`), which ended `SIGNOFF OPEN`: only pending rows failed, and the planted
+no_latch fault was caught (latch_hold -6.64 ns). The unit capacitors are simulated from their drawn layout's
+extraction; every other block is the schematic with estimated wire loads, so no row that the specification
+judges on the extracted layout is signed off.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -96,13 +91,14 @@ The drawn cells alone: `make caparray` (2026-12-23, also in the CI run above): S
 (row cu_spread <= 0.03 %), the planted layout fault lead_track caught by LVS. `make bsw` (2026-12-23): rv_bsw
 28.65 x 16.27 um (466 um2), the kit's KLayout DRC with no violation and its LVS matching.
 
-**CI.** The clean-clone run of bbd6be5 above took 52:16 (3136 s) wall and 17,228 s of user CPU (287 minutes),
-both over the 45 minutes and about 200 CPU-minutes asked, with three more simulations of another job (the
-crossings) and a layout job on the machine for most of it. The tone (two halves of 100 periods, started 11
-minutes into signoff as the rows' order has it) took 36 minutes and ended 2.5 minutes before the run. The commit
-after it runs the tone as four parts of 60 periods at once (converts -0.069 %, joins within 18.2 uV, 15.0 minutes at tt with seven runs on the machine:
-`signoff sim signoff/ramvox.toml tone --corner tt`, 2026-12-23). Earlier runs: 720a27c 50.6 minutes (passed
-CI, `SIGNOFF OPEN`), 5a1bb01 46.5 minutes (`SIGNOFF FAIL`, ron and mc_units with logic buffers, since reverted).
+**CI.** The clean-clone run of 2277c0d above took 42:06 (2526 s) wall, within the 45 minutes asked, and
+18,476 s of user CPU (308 minutes), over the about 200 CPU-minutes asked (`signoff/pending` ci-time). The tone,
+as four parts of 60 periods at once, started 11 minutes into signoff (the rows' order) and took 20 minutes; the
+longest benches summed over their runs were settle (2577 s), levels (2278 s), hold (2134 s), clk (2130 s),
+startup (1779 s) and the 20 unit-mismatch seeds (1558 s). Earlier runs: bbd6be5 52.3 minutes and 287 CPU-minutes
+(`SIGNOFF FAIL`: settle at tt stopped at reltol 1e-3, `doc/failures.md`; two more jobs shared the machine),
+720a27c 50.6 minutes (`SIGNOFF OPEN`), 5a1bb01 46.5 minutes (`SIGNOFF FAIL`, ron and mc_units with logic buffers,
+since reverted).
 
 ### Cost of a stage transient (benchmark)
 
@@ -163,8 +159,9 @@ rv_bsw drawn as a cell (issue 6). What is not met or not built yet is listed, ea
 `signoff/pending`, which `make test` prints: the real-number model (`sndr`, `sndr_typ`, the model half of
 `level_err`), the logic's reset test and OpenROAD flow, the rest of the core's layout (rv_bsw in the core and
 extracted, which signoff cannot do with its isolbox: a tool item, R6) and the extracted re-runs, the mismatch
-rows at the other corners, the record of the crossings, review R2's level accuracy, R7 and the rest of R8, CI's
-time, and the datasheet.
+rows at the other corners, what the crossings found (`doc/crossings.md`, of commit 01a4d7f: the op-amp's headroom
+at ff and 125 C, and stops in rv_bsw's isolbox diode and in the stress bench), review R2's level accuracy, R7 and
+the rest of R8, CI's CPU time, and the datasheet.
 
 Choices that differ from the plan, each with its reason in the file named:
 
