@@ -8,10 +8,10 @@
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="$ROOT/build/cases/settle.dsrc")
 .include $ROOT/benches/stage.inc
-* reltol 1e-4: at 1e-3 (the same figures within 0.06 ns and 2.8 uV at 55 % of the CPU, without the drawn array) the
-* run at tt with the drawn array stopped in the power-up, in rv_bsw's isolbox diode on a bus that floats in reset
-* (doc/failures.md)
-.option method=trap reltol=1e-4 rshunt=1e12 klu
+* reltol 1e-3, about 55 % of 1e-4's CPU: with rv_array's bus resets, against the 1e-4 runs without them, the
+* settling time is within 0.3 ns and p2end_err within 2.3 uV at the four corners (2026-12-23). Without the resets
+* the run at tt stopped in the power-up at 1e-3, in rv_bsw's isolbox diode on a floating bus (doc/failures.md)
+.option method=trap reltol=1e-3 rshunt=1e12 klu
 .save v(out) v(xdut.p2e)
 .tran 2n {t_stim_end}
 .control

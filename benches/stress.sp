@@ -2,7 +2,8 @@ rv_bsw and rv_clkgen stress over a full-scale reversal (design review F5; run at
 * rv_clkgen (its loads estimated capacitors, the first cut's clock-bench loads) clocks both bootstrapped switches from P2/P2B, connected as in the
 * stage: BS_P between OUT (its IN: the gate follows OUT) and BUSP; BS_N between BUSN (its IN) and OUT. In phi1
 * the stage's own S_P and S_N (kit devices of rv_array's sizes, gates on P1B and P1: review R8) reset BUSP to
-* VREFP = 2.65 V and BUSN to VREFN = 0.65 V; as in the stage the buses float during RST; each bus has 1 pF.
+* VREFP = 2.65 V and BUSN to VREFN = 0.65 V; as in the stage the bus resets hold them there during RST; each bus
+* has 1 pF.
 * OUT (the op-amp output: an ideal source through 200 Ohm, 1 pF on OUT) sits at 0.65 V, steps to 2.65 V in phi1 of
 * period 7 and back to 0.65 V in phi1 of period 9: the full-scale reversal, both ways, with BUSP starting at 2.65 V
 * and OUT at 0.65 V. Supplies ramp from 0 in 20 ns (uic); RST is released after 4 periods; 10 periods in all.
@@ -35,6 +36,11 @@ VREFN vrefn 0 0.65
 XSP busp p1b vrefp vdd sg13_hv_pmos w=20u l=0.5u ng=4 m=1
 * S_N as in rv_array: the stage's size (W/L = 17, ~300 Ohm)
 XSN busn p1 vrefn vss sg13_hv_nmos w=10u l=0.6u ng=4 m=1
+* the bus resets as in rv_array (RSTH and its inverse; minimum widths, only DC matters)
+XIRSN rsthb rsth vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+XIRSP rsthb rsth vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+XRSP busp rsthb vrefp vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XRSN busn rsth vrefn vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 CBUSP busp 0 1p
 CBUSN busn 0 1p
 VOUT outsrc 0 PWL(0 0 20n 0.65 {6*T+T/4} 0.65 {6*T+T/4+5n} 2.65 {8*T+T/4} 2.65 {8*T+T/4+5n} 0.65)

@@ -116,6 +116,12 @@ XSP BUSP P1B VREFP VDD sg13_hv_pmos w=20u l=0.5u ng=4 m=1
 XSN BUSN P1 VREFN VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
 * S_RST: X to OUT while RSTH; the op-amp then follows VCMI. Only DC matters: W/L = 3.3
 XSRST X RSTH OUT VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+* bus resets while RSTH: with S_P, S_N, BS_P and BS_N all off in reset the buses floated on junctions alone (the
+* isolbox diodes stopped the settle bench in the power-up: doc/failures.md). Only DC matters: minimum widths.
+* BUSP to VREFP by a PMOS (VREFP >= OUT keeps BS_P's well junction reversed), BUSN to VREFN by an NMOS
+XIRS RSTH RSTHB VDD VSS rv_array_inv
+XRSP BUSP RSTHB VREFP VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XRSN BUSN RSTH VREFN VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 * CH = 1.06 pF (Cin/2, review F11): 26.5 x 26.5 um cap_cmim. Top plate on X, the quiet node
 XCH X OUT cap_cmim w=26.5u l=26.5u m=1
 * estimated wire load on B (removed when the core is drawn)

@@ -265,9 +265,11 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   by junctions, among them that diode; the run at tt, with the drawn array's extracted capacitances and the
   reltol 1e-3 of the commit before, met it in a state Newton could not leave. The same floating buses stop the
   stress bench at 125 C (pending R8).
-- **Fix (of the bench, not of the cause):** the settle deck is back at reltol 1e-4, with which it ran at tt with
-  the drawn array (59.707 ns, p2end_err 98.81 uV, 614 s of CPU, `signoff sim signoff/ramvox.toml settle --corner
-  tt` in a scratch clone of 67303cb with that option, 2026-12-23), and so did ss_hot, ss_cold and ff_cold (73.5,
-  57.3 and 51.1 ns). The buses still float in reset: a reset switch
-  on each bus is the circuit's repair, not made yet (pending R8).
+- **Fix:** first the settle deck went back to reltol 1e-4 (it ran at the four corners: 59.7, 73.5, 57.3, 51.1 ns;
+  commit 2277c0d). Then the circuit's repair: rv_array holds BUSP at VREFP (a PMOS) and BUSN at VREFN (an NMOS)
+  while RSTH, through an inverter of its own. With it the settle deck at reltol 1e-3 ran at the four corners
+  (59.76, 73.76, 57.34, 51.05 ns; p2end_err 99.5, 124.1, 72.6, 90.1 uV; 1075 s of CPU for the four, `signoff sim
+  signoff/ramvox.toml settle --corner tt,ss_hot,ss_cold,ff_cold` in a scratch clone, 2026-12-23), and the deck is
+  at 1e-3 again. The stress bench, given the same resets, still stops at its first step at ss_hot (t = 0.5 ps,
+  at busp): that stop is not the floating bus (pending R8).
 
