@@ -141,7 +141,10 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
        same (ron and the unit-charge bench went back to ideal logic edges after failing with the buffers in CI). S_P and S_N are the kit's devices of rv_array's sizes in ron, stress and the boost probes of pm and
        noise. The clock bench loads rv_clkgen with the real rv_array and both rv_bsw; the op-amp bench's copies
        take their bias from their own rv_bias. Not done: ron's and the unit bench's drivers, the boost probes' own EN pulses,
-       the stress bench's clock load, tone and stress at 125 C (pending ``R8``).
+       the stress bench's clock load, tone and stress at 125 C (pending ``R8``). The buses no longer float in
+       reset: rv_array holds them at VREFP and VREFN while RSTH (they had stopped the settle bench at tt in the
+       power-up, ``doc/failures.md``); the stress bench has the same resets and still stops at its first step at
+       125 C, cause not found.
      - Stage runs at tt (``signoff sim signoff/ramvox.toml ... --corner tt``, 2026-12-23); startup and hold
        at ff_cold with the drivers (8 periods; hold margin 7.83 ns at VDDD 1.32 V); clock rows at every corner
        (``clk``, 2026-12-23).

@@ -42,7 +42,7 @@ simulated from the schematic:
 ## Results
 
 The specification's rows (limits from `signoff/ramvox.limits.toml`) and the project's own rows, with their figures
-from one run: the clean-clone `.ci/run` of commit 2277c0d (empty HOME, 8 cores, 2026-12-23 07:39 to 08:21 UTC;
+from one run: the clean-clone `.ci/run` of commit 0319213 (empty HOME, 8 cores, 2026-12-23 08:34 to 09:14 UTC;
 `signoff run signoff/ramvox.toml -j 8`), which ended `SIGNOFF OPEN`: only pending rows failed, and the planted
 no_latch fault was caught (latch_hold -6.64 ns). The unit capacitors are simulated from their drawn layout's
 extraction; every other block is the schematic with estimated wire loads, so no row that the specification
@@ -50,15 +50,15 @@ judges on the extracted layout is signed off.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| settle (ns) | <= 150 | 59.7 | 73.5 | 57.3 | 51.1 | met (schematic) |
+| settle (ns) | <= 150 | 59.8 | 73.8 | 57.3 | 51.0 | met (schematic) |
 | ron_var (%) | <= 30 | 3.262 | 4.035 | 3.164 | 2.848 | met (schematic) |
-| phase_margin (deg) | >= 60 | 82.4 | 81.2 | 90.9 | 79.8 | met (schematic) |
+| phase_margin (deg) | >= 60 | 82.4 | 81.1 | 90.9 | 79.8 | met (schematic) |
 | noise (uV rms) | <= 40 at ss_hot | 24.4 | 29.1 | - | - | met (schematic) |
 | sndr (dB) | >= 80, 20 seeds, model | - | - | - | - | pending: the real-number model is not built |
 | idd (mA) | <= 1.2 at tt | 1.022 | - | - | - | met (schematic), the logic drivers' current included |
 | level_err (mV) | <= 1 | - | - | - | - | pending: the model half is not built; the transistor levels are printed at every corner |
-| converts (%) | -1 to 1 at tt | -0.069 | - | - | - | met (schematic) |
-| span (mV) | -5 to 5 | -0.025 | -0.046 | +0.099 | +0.402 | met (schematic) |
+| converts (%) | -1 to 1 at tt | -0.070 | - | - | - | met (schematic) |
+| span (mV) | -5 to 5 | -0.025 | -0.049 | +0.133 | +0.409 | met (schematic) |
 | startup (periods) | <= 16 | 8 | 8 | 8 | 8 | met (schematic) |
 | dwa_bench (failures) | 0 at tt | 0 | - | - | - | met |
 | dwa_reset, flow_setup_slack, flow_hold_slack, flow_violations | 0; >= 0; >= 0; 0 | - | - | - | - | pending: not built |
@@ -69,34 +69,35 @@ The project's own rows (design-review findings and mismatch, `signoff/ramvox.tom
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| latch_hold and latch_hold_corners, F2 (ns), VDDD 1.08 / 1.32 V | >= 0 | 11.53 / 10.93 | 16.64 / 15.87 | 12.41 / 11.74 | 8.12 / 7.93 | met (schematic) |
+| latch_hold and latch_hold_corners, F2 (ns), VDDD 1.08 / 1.32 V | >= 0 | 11.53 / 10.93 | 16.62 / 15.87 | 12.42 / 11.75 | 8.24 / 7.93 | met (schematic) |
 | clk_gap, F7 (ns) | >= 2 | 4.339 | 5.584 | 5.088 | 3.445 | met (schematic) |
-| clk_early_late, F7 (ns) | >= 1 | 2.992 | 3.839 | 3.538 | 2.373 | met (schematic) |
+| clk_early_late, F7 (ns) | >= 1 | 2.992 | 3.839 | 3.538 | 2.372 | met (schematic) |
 | clk_p2_width, F7 (ns) | >= 160 | 169.7 | 167.2 | 168.6 | 171.4 | met (schematic) |
 | boost_stress, F5 (V) | <= 3.3 at ff_cold | - | - | - | 2.871 | met (schematic) |
 | bus_stress, second review case 2 (V) | <= 3.3 at ff_cold | - | - | - | 3.164 | met (schematic) |
 | opamp_headroom, F8 and R3 (V) | >= 0.1 | 0.134 | 0.116 | 0.120 | 0.115 | met (schematic), OUT at 0.65, 1.65, 2.65 V |
 | opamp_gain, R3 (dB) | >= 80 | 95.2 | 86.5 | 95.0 | 96.5 | met (schematic) |
 | opamp_gain_tt, R3 and F9 (dB) | >= 90 at tt | 95.2 | - | - | - | met (schematic) |
-| p2end_err, R13 (uV) | <= 250 | 98.8 | 122.8 | 70.3 | 89.3 | met (schematic) |
+| p2end_err, R13 (uV) | <= 250 | 99.5 | 124.1 | 72.6 | 90.1 | met (schematic) |
 | rc_pole, F10 and R4 (kHz, 1 pF on AOUT) | 400 to 630 | 502.0 | 411.3 | 423.9 | 617.0 | met (schematic) |
 | rppd_noise (ratio) | 0.8 to 1.25 | 0.999 | 0.918 | 0.919 | 1.095 | met (schematic) |
-| mc_unit_match (%, 20 seeds) | <= 5 | 0.10 to 0.30 | - | - | - | met (schematic) |
+| mc_unit_match (%, 20 seeds) | <= 5 | 0.10 to 0.57 | - | - | - | met (schematic) |
 | mc_opamp_offset (mV, 50 seeds, 3 sigma) | -10 to 10 | -2.76 to +2.87 | - | - | - | met (schematic) |
 | mc_clk_gap (ns, 6 seeds, 3 sigma) | >= 2 | 4.28 | - | - | - | met (schematic) |
-| mc_latch_hold (ns, 6 seeds, 3 sigma) | >= 0 | 11.01 | - | - | - | met (schematic) |
+| mc_latch_hold (ns, 6 seeds, 3 sigma) | >= 0 | 11.00 | - | - | - | met (schematic) |
 
 The drawn cells alone: `make caparray` (2026-12-23, also in the CI run above): SIGNOFF PASS of
 `signoff/rv_caparray.toml`, 76.2 x 76.2 um (5806 um2), units 153.04 fF extracted at tt with a spread of 0.008 %
 (row cu_spread <= 0.03 %), the planted layout fault lead_track caught by LVS. `make bsw` (2026-12-23): rv_bsw
 28.65 x 16.27 um (466 um2), the kit's KLayout DRC with no violation and its LVS matching.
 
-**CI.** The clean-clone run of 2277c0d above took 42:06 (2526 s) wall, within the 45 minutes asked, and
-18,476 s of user CPU (308 minutes), over the about 200 CPU-minutes asked (`signoff/pending` ci-time). The tone,
-as four parts of 60 periods at once, started 11 minutes into signoff (the rows' order) and took 20 minutes; the
-longest benches summed over their runs were settle (2577 s), levels (2278 s), hold (2134 s), clk (2130 s),
-startup (1779 s) and the 20 unit-mismatch seeds (1558 s). Earlier runs: bbd6be5 52.3 minutes and 287 CPU-minutes
-(`SIGNOFF FAIL`: settle at tt stopped at reltol 1e-3, `doc/failures.md`; two more jobs shared the machine),
+**CI.** The clean-clone run of 0319213 above took 40:02 (2402 s) wall, within the 45 minutes asked, and
+17,363 s of user CPU (289 minutes), over the about 200 CPU-minutes asked (`signoff/pending` ci-time). The run of
+2277c0d before it (settle at reltol 1e-4, no bus resets) took 42:06 and 308 CPU-minutes; the tone, as four parts
+of 60 periods at once, started 11 minutes into signoff (the rows' order) and took 20 minutes; the longest benches
+summed over their runs there were settle (2577 s), levels (2278 s), hold (2134 s), clk (2130 s), startup (1779 s)
+and the 20 unit-mismatch seeds (1558 s). Earlier runs: bbd6be5 52.3 minutes and 287 CPU-minutes (`SIGNOFF FAIL`:
+settle at tt stopped in the power-up at reltol 1e-3, `doc/failures.md`; two more jobs shared the machine),
 720a27c 50.6 minutes (`SIGNOFF OPEN`), 5a1bb01 46.5 minutes (`SIGNOFF FAIL`, ron and mc_units with logic buffers,
 since reverted).
 

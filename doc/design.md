@@ -13,7 +13,8 @@ to R13 are those of the review table, `doc/design_review.rst`.
  rv_dwa            sel[13:0]: rotating thermometer, pointer += code mod 14, cleared by RST  (rtl/rv_dwa.sv)
  rv_array          14 units (latching level shifter, gating, MP[i] to BUSP, MN[i] to BUSN), common plate B;
  rv_caparray       the 14 drawn unit capacitors Cu (B to A[i]) with a ring of dummies (layout/rv_caparray.py);
-                   S_CM B-VCMI (P1E), S_X B-X (P2E), S_P VREFP-BUSP and S_N VREFN-BUSN (P1), CH X-OUT, S_RST X-OUT
+                   S_CM B-VCMI (P1E), S_X B-X (P2E), S_P VREFP-BUSP and S_N VREFN-BUSN (P1), CH X-OUT, S_RST X-OUT;
+                   in reset (RSTH) the bus resets hold BUSP at VREFP and BUSN at VREFN
  rv_bsw x2         BS_P BUSP-OUT (gate follows OUT), BS_N BUSN-OUT (gate follows BUSN), both on P2
  rv_ota            two-stage Miller op-amp: in+ = VCMI, in- = X, out = OUT
  rv_rcf            40 kOhm rppd, 7 pF cap_cmim: OUT -> AOUT
