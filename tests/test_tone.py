@@ -100,6 +100,13 @@ def test_streams_cut_the_case():
         tone_bench.streams(codes[:150])
 
 
+def test_deck_runs_as_long_as_a_part():
+    # benches/tone.sp's .tran ends where the post-script's window and overlap end
+    with open(tone_bench.DECK) as fh:
+        tran = [ln.split() for ln in fh if ln.lower().startswith(".tran")]
+    assert len(tran) == 1 and tran[0][2] == f"{{{tone_post.RUN_PERIODS}*T}}"
+
+
 def test_deck_written_out():
     # the deck includes the generated time-step grid; make it as `make stim` does when a clean clone has none yet
     grid = os.path.join(ROOT, "build", "cases", "tgrid.inc")
