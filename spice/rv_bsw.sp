@@ -23,8 +23,15 @@ XISO IN VDD VSS isolbox l=6.9u w=9.1u
 * IN = 0.65 V; 2.52 V at least at 3.0 V), under the 3.3 V rating with no extra divider capacitor. Top plate (MIM,
 * the smaller parasitic) on CBT, Metal5 bottom plate on the driven node CBB
 XCB CBT CBB cap_cmim w=14u l=14u m=1
-* CBB to VSS while off (gate ENB); sees up to 2.65 V: 0.6 um
-XM1 CBB ENB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+* CBB to VSS while off: XM1 (gate ENB) in series with XM1D (gate GLO), so that at turn-off CBB is pulled down only
+* once G is low and XM2 is off (break before make, review R19); each 4 um to keep the pair's pull-down of 2 um
+XM1 CBB ENB NM1 VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1
+XM1D NM1 GLO VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1
+* G sensed through a cascode like XM8's: GS = G below VDD - Vth, so no gate below sees the boosted G
+XM10 G VDD GS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1
+* GLO = not GS, skewed low (strong PMOS, weak long NMOS) so that it rises only when G is near IN + Vth at IN = 0.65 V
+XM11 GLO GS VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+XM12 GLO GS VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 * CBB to IN while on (gate G, VGS = VB): carries CB's bottom-plate charge at turn-on, 2 um is enough for ~1 ns
 XM2 CBB G IN VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 * CBT charger: PMOS from VDD with its gate on G (on while G = 0, off while G = CBT); n-well on CBT, the
