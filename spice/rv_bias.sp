@@ -12,7 +12,7 @@
 * slowed the settling with 2 units (settle_up_ns 61 against 97 at ss_hot, benches/ota.sp).
 *
 * The unit devices each bias voltage is meant for (scale with ng or W at the same W/L per unit, same L):
-*   VBNC : gate of the NMOS cascode unit sg13_hv_nmos W/L = 6u/1u, 10 uA per unit (gm/ID ~10, L = 1), over an
+*   VBNC : gate of the NMOS cascode unit sg13_hv_nmos W/L = 12u/1u, 10 uA per unit (gm/ID ~13, L = 1), over an
 *          NMOS source unit 4u/2u (gm/ID 6, L = 2, 2.51 uA/um, Vdsat 0.27 V) whose gate is set elsewhere
 *          (rv_ota's mirror); its Vds is set to Vdsat + ~0.2 V
 *   VBP  : gate of the PMOS current-source unit  sg13_hv_pmos W/L = 6.5u/1u, 10 uA per unit
@@ -53,11 +53,15 @@ XMPW VBPC VBPC VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1 m=1
 * --- PMOS copy (unit + cascode unit) feeding VBNC's diode, 10 uA
 XMPB npb VBP VDD VDD sg13_hv_pmos w=6.5u l=1u ng=1 m=1
 XMPBC VBNC VBPC npb VDD sg13_hv_pmos w=11u l=0.5u ng=1 m=1
-* --- VBNC: weak NMOS diode, VBNC = Vgs of the cascode unit + Vdsat of the source unit + margin
-* (strong inversion, gm/ID ~3 at L=1; W/L = 0.28u/1u chosen by sweeping W and L at all four corners:
-*  MN1 Vds - Vdsat = 0.18 tt, 0.13 ss_cold, 0.115 ff_cold, 0.25 ss_hot; MN1C 0.28/0.45/0.37/0.13 V;
-*  L = 1 tracks the L = 1 cascode unit over temperature better than L = 2 or 4)
-XMNW VBNC VBNC VSS VSS sg13_hv_nmos w=0.28u l=1u ng=1 m=1
+* --- VBNC: replica stack (review R18), VBNC = Vgs of the cascode unit + Vds of the source unit
+* XNBC: one cascode unit at 10 uA, so its Vgs tracks rv_ota's cascodes (replaces a 0.28u/1u strong-inversion
+* diode whose VBNC rose against the cascodes' Vgs when hot: M3C kept 0.06 V at ff, 3.0 V, 125 C)
+XNBC VBNC VBNC nbs VSS sg13_hv_nmos w=12u l=1u ng=1 m=1
+* source-unit Vds: a triode NMOS (Vds rises with temperature) in series with rppd (falls against Vdsat): 1.25u
+* and 44u (~23 kOhm) by sweep, M3 / M3C Vds - Vdsat 0.17 / 0.32 V tt, 0.13 / 0.39 ff_cold, 0.22 / 0.20 ss_hot,
+* 0.17 / 0.16 at ff, 3.0 V, 125 C (benches/ota.sp)
+XNBS nbs VBNC nbr VSS sg13_hv_nmos w=1.25u l=1u ng=1 m=1
+XRBN nbr VSS VSS rppd w=0.5u l=44u b=0 m=1
 * --- VBL (review R3, R12): rv_ota's second-stage load on its own diode, not on VBP
 * MC3: four NMOS unit copies (cascoded like MC1), sink the 40 uA of VBL's diode
 XMC3 nc3 ni VSS VSS sg13_hv_nmos w=16u l=2u ng=4 m=1

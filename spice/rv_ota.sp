@@ -5,7 +5,7 @@
 * bias VBL (R3: not shared with the tail), Miller Cc = 4.00 pF (cap_cmim) with a nulling rppd Rz (0.70 kOhm).
 * Non-inverting input INP, inverting INN.
 * Bias: rv_bias units (see spice/rv_bias.sp): PMOS source unit 6.5u/1u and PMOS cascode unit 11u/0.5u,
-* 10 uA each; NMOS source unit 4u/2u and NMOS cascode unit 6u/1u, 10 uA each; the load's unit 13.5u/1u at VBL,
+* 10 uA each; NMOS source unit 4u/2u and NMOS cascode unit 12u/1u, 10 uA each; the load's unit 13.5u/1u at VBL,
 * 10 uA. Unit counts may be fractional (W is the unit's W times the count; the finger count only splits W).
 * Currents (tt, nominal): tail 35 units = 350 uA (slew 350u/4.0p = 88 V/us), second stage 53 units = 530 uA.
 * Why this much (review R13): the RC filter (40 kOhm, 7 pF + 1 pF, tau ~ 320 ns) draws (OUT - AOUT)/40k from OUT
@@ -27,10 +27,11 @@ XM0C ntail VBPC nt0 VDD sg13_hv_pmos w=385u l=0.5u ng=35 m=1
 * and the in-band noise went from 24.4 to 30.1 uV at tt (21.0 with the first cut), for a tail 15 % smaller
 XM1 nd INN ntail ntail sg13_hv_pmos w=200u l=1u ng=10 m=1
 XM2 x1 INP ntail ntail sg13_hv_pmos w=200u l=1u ng=10 m=1
-* --- NMOS cascodes at VBNC: 17.5 NMOS cascode units (6u/1u, gm/ID ~10, L=1) at 175 uA, so n1 = n2 sit at the
-* rv_bias source unit's Vds (Vdsat + ~0.18 V)
-XM3C nd VBNC n1 VSS sg13_hv_nmos w=105u l=1u ng=18 m=1
-XM4C x1 VBNC n2 VSS sg13_hv_nmos w=105u l=1u ng=18 m=1
+* --- NMOS cascodes at VBNC: 17.5 NMOS cascode units (12u/1u, gm/ID ~13, L=1) at 175 uA, so n1 = n2 sit at the
+* rv_bias source unit's Vds; twice the first width: the lower Vdsat gave the M3 + M3C headroom 35 mV more at ff, 125 C
+* (review R18)
+XM3C nd VBNC n1 VSS sg13_hv_nmos w=210u l=1u ng=36 m=1
+XM4C x1 VBNC n2 VSS sg13_hv_nmos w=210u l=1u ng=36 m=1
 * --- mirror (low-voltage cascode, gates on nd): 17.5 NMOS source units (4u/2u, gm/ID 6, L=2: 2.5 uA/um) at
 * 175 uA; low gm/ID and W*L = 140 um2 keep its flicker at (6/10)^2 x 4.9e-10/140 = 1.3e-12 V2/Hz at 1 Hz,
 * input-referred
