@@ -13,8 +13,10 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
-# the Python with the klayout module (the kit's PCells)
+# the layout scripts draw with gdstk under $(PYTHON); the kit's PCells are made one at a time by $(PYTHON_EXE), the
+# Python with KLayout's module (layout/kitcell.py), which also runs the kit's KLayout decks and the pictures
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 JOBS ?= $(shell nproc)
 CONFIG := signoff/ramvox.toml
 # the benches that `make run` simulates at tt (every row's bench but the ff_cold-only stress benches)
@@ -49,7 +51,7 @@ crossings: tools all build/layout/rv_caparray.gds
 
 isonmos: tools
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/rv_isonmos.py build/layout/rv_isonmos.gds
+	$(PYTHON) layout/rv_isonmos.py build/layout/rv_isonmos.gds
 	@echo "== the kit's KLayout LVS of the same cell (the stand-in while signoff cannot read isolbox; signoff/pending R6)"
 	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/layout/rv_isonmos.gds \
 	  --netlist=layout/rv_isonmos_kit.cdl --topcell=rv_isonmos --run_dir=build/layout/kit_lvs --ignore_top_ports_mismatch \
@@ -64,7 +66,7 @@ isonmos: tools
 KIT_KL := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 bsw: tools
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/rv_bsw.py build/layout/rv_bsw.gds
+	$(PYTHON) layout/rv_bsw.py build/layout/rv_bsw.gds
 	@echo "== the kit's KLayout DRC of rv_bsw (build/layout/kit_drc_bsw.log)"
 	rm -rf build/layout/kit_drc_bsw
 	$(PYTHON_EXE) $(KIT_KL)/drc/run_drc.py --path=build/layout/rv_bsw.gds --topcell=rv_bsw --run_dir=build/layout/kit_drc_bsw \
@@ -83,9 +85,9 @@ bsw: tools
 bsw-png: bsw
 	$(PYTHON_EXE) layout/rv_bsw_png.py build/layout/rv_bsw.gds doc/rv_bsw.png
 
-build/layout/rv_caparray.gds: layout/rv_caparray.py
+build/layout/rv_caparray.gds: layout/rv_caparray.py layout/kitcell.py
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/rv_caparray.py $@
+	$(PYTHON) layout/rv_caparray.py $@
 
 caparray: tools build/layout/rv_caparray.gds
 	signoff run signoff/rv_caparray.toml

@@ -11,15 +11,17 @@ Wiring: Metal1 in the devices, Metal2 across, Metal3 up and down (G, VDD, EN, EN
 OUT (Metal2), VSS (Metal1), ENB (Metal3) at the bottom; IN, VDD (Metal2) on the left; EN (Metal3) at the top.
 The kit's KLayout DRC and LVS judge it (make bsw, against layout/rv_bsw_kit.cdl): signoff can't read the isolbox.
 
-Usage: $PYTHON_EXE layout/rv_bsw.py OUT.gds   (the GDS goes under build/, never into git)
+Usage: python3 layout/rv_bsw.py OUT.gds   (gdstk; the GDS goes under build/, never into git)
+The kit's PCells come one at a time through $PYTHON_EXE's klayout module (layout/kitcell.py); gdstk places them and
+draws the rest.
 """
 import os
 import sys
 
-KLP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [KLP, os.path.join(KLP, "pycell4klayout-api", "source", "python")]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kitcell import kitcell  # noqa: E402
 
 # XISO and XMS: layout/rv_isonmos.py's numbers (inner p-well LI x WI, ring width, NMOS Activ origin OX, OY)
 LI, WI, RING, OX, OY = 4.8, 7.0, 1.05, 2.0, 1.2
@@ -39,27 +41,21 @@ X_EN, X_ENB, X_G, X_VDD = X1 + 0.64, X1 + DP + 0.64, 10.0, X1 + 3 * DP + 0.64
 # Metal2 lines (y centres): G under N1, VDD under the n-wells, Q and G across the PMOS, CBT above them
 Y_GB, Y_VDD, Y_Q, Y_GT, Y_CBT = 0.2, 9.2, 10.25, 12.95, 14.4
 
-ly = pya.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("rv_bsw")
-L = {n: ly.layer(*ld) for n, ld in {
+lib = gdstk.Library(unit=1e-6, precision=1e-9)
+top = lib.new_cell("rv_bsw")
+L = {n: ld for n, ld in {
     "act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
     "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0),
     "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}.items()}
 
 
-def um(x):
-    return int(round(x * 1000))
-
-
 def rect(name, x1, y1, x2, y2):
-    top.shapes(L[name]).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+    top.add(gdstk.rectangle((x1, y1), (x2, y2), layer=L[name][0], datatype=L[name][1]))
 
 
 def place(name, params, x, y):
     """One kit PCell, placed with its origin at (x, y)."""
-    cell = ly.create_cell(name, "SG13_dev", params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+    top.add(gdstk.Reference(kitcell(name, params), (x, y)))
 
 
 def via(n, x, y):
@@ -111,8 +107,8 @@ def label(text, metal, x1, y1, x2, y2):
     """A port: its metal, pin (n/2) and text (n/25), the layers the kit's LVS reads as ports."""
     num = {"m1": 8, "m2": 10, "m3": 30}[metal]
     rect(metal, x1, y1, x2, y2)
-    top.shapes(ly.layer(num, 2)).insert(pya.Box(um(x1), um(y1), um(x2), um(y2)))
-    top.shapes(ly.layer(num, 25)).insert(pya.Text(text, pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
+    top.add(gdstk.rectangle((x1, y1), (x2, y2), layer=num, datatype=2))
+    top.add(gdstk.Label(text, ((x1 + x2) / 2, (y1 + y2) / 2), layer=num, texttype=25))
 
 
 def ntap(x, y1, y2):
@@ -273,7 +269,9 @@ for dx in (-0.25, 0.25):
     for dy in (-0.25, 0.25):
         via(4, CX + dx, T_CBB + dy)
 
-top.flatten(True)
-ly.write(sys.argv[1])
-bb = top.bbox()
-print(f"wrote {sys.argv[1]}: {bb.width() / 1000:.2f} x {bb.height() / 1000:.2f} um = {bb.area() / 1e6:.1f} um2")
+top.flatten()
+out = gdstk.Library(unit=1e-6, precision=1e-9)
+out.add(top)
+out.write_gds(sys.argv[1])
+(x1, y1), (x2, y2) = top.bounding_box()
+print(f"wrote {sys.argv[1]}: {x2 - x1:.2f} x {y2 - y1:.2f} um = {(x2 - x1) * (y2 - y1):.1f} um2")

@@ -25,8 +25,9 @@ Wiring, drawn so that every unit has the same coupling from its bottom plate to 
 - VSS: the dummies' Metal5 and TopMetal1 joined by straps to their dummy neighbours, with a TopVia1 in each such
   gap (top plate to bottom plate); a substrate tap (ptap1) under the corner dummy (0, 0), stacked up to it.
 
-Usage: $PYTHON_EXE layout/rv_caparray.py OUT.gds   (the GDS goes under build/layout/, never into git)
-Coordinates in um; the origin is the MIM corner of place (0, 0).
+Usage: python3 layout/rv_caparray.py OUT.gds   (gdstk; the GDS goes under build/layout/, never into git)
+The kit's PCells (cmim, ptap1) come one at a time through $PYTHON_EXE's klayout module (layout/kitcell.py); gdstk
+places them and draws the rest. Coordinates in um; the origin is the MIM corner of place (0, 0).
 """
 import math
 import os
@@ -83,23 +84,19 @@ def worst_run(units=UNITS):
 
 
 def draw(path):
-    klp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-    sys.path[:0] = [klp, os.path.join(klp, "pycell4klayout-api", "source", "python")]
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
+    import gdstk
 
-    ly = pya.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("rv_caparray")
-    M = {1: ly.layer(8, 0), 2: ly.layer(10, 0), 3: ly.layer(30, 0), 4: ly.layer(50, 0), 5: ly.layer(67, 0)}
-    V = {1: ly.layer(19, 0), 2: ly.layer(29, 0), 3: ly.layer(49, 0), 4: ly.layer(66, 0)}  # the via above Metal n
-    TV1, TM1, TV2, TM2 = ly.layer(125, 0), ly.layer(126, 0), ly.layer(133, 0), ly.layer(134, 0)
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    from kitcell import kitcell
 
-    def um(x):
-        return int(round(x * 1000))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = lib.new_cell("rv_caparray")
+    M = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+    V = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}  # the via above Metal n
+    TV1, TM1, TV2, TM2 = (125, 0), (126, 0), (133, 0), (134, 0)
 
     def rect(li, x1, y1, x2, y2):
-        top.shapes(li).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+        top.add(gdstk.rectangle((x1, y1), (x2, y2), layer=li[0], datatype=li[1]))
 
     def via_row(li, x1, x2, yc):
         x = x1
@@ -108,12 +105,11 @@ def draw(path):
             x += 0.5
 
     def label(text, layer, x1, y1, x2, y2):
-        rect(ly.layer(layer, 2), x1, y1, x2, y2)
-        top.shapes(ly.layer(layer, 25)).insert(pya.Text(text, pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
+        rect((layer, 2), x1, y1, x2, y2)
+        top.add(gdstk.Label(text, ((x1 + x2) / 2, (y1 + y2) / 2), layer=layer, texttype=25))
 
     def place(name, params, x, y):
-        cell = ly.create_cell(name, "SG13_dev", params)
-        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+        top.add(gdstk.Reference(kitcell(name, params), (x, y)))
 
     grid = placement()
     for c, r in grid:
@@ -183,10 +179,12 @@ def draw(path):
     # VSS: on the Metal5 of dummy (2, 0) at the bottom edge
     label("VSS", 67, 2 * P + 4.0, lo, 2 * P + 6.0, lo + 1.0)
 
-    top.flatten(True)
-    ly.write(path)
-    bb = top.bbox()
-    print(f"wrote {path}: {bb.width() / 1000:.2f} x {bb.height() / 1000:.2f} um = {bb.area() / 1e6:.1f} um2")
+    top.flatten()
+    out = gdstk.Library(unit=1e-6, precision=1e-9)
+    out.add(top)
+    out.write_gds(path)
+    (x1, y1), (x2, y2) = top.bounding_box()
+    print(f"wrote {path}: {x2 - x1:.2f} x {y2 - y1:.2f} um = {(x2 - x1) * (y2 - y1):.1f} um2")
 
 
 if __name__ == "__main__":

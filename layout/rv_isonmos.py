@@ -9,18 +9,19 @@ bulk apart from the substrate before anything larger is drawn. The netlist that 
     XM1 D G S S sg13_hv_nmos w=10u l=0.45u ng=2 m=1
     XISO S NW VSS isolbox l=6.9u w=9.1u
 
-Usage: $PYTHON_EXE layout/rv_isonmos.py OUT.gds   (the GDS goes under build/, never into git)
+Usage: python3 layout/rv_isonmos.py OUT.gds   (gdstk; the GDS goes under build/, never into git)
 
-The kit's PCells come through the klayout module, one at a time. Coordinates are in um; the origin is the inner
-corner of the isolbox's NWell ring, so the isolated p-well is [0, LI] x [0, WI].
+The kit's PCells come one at a time through $PYTHON_EXE's klayout module (layout/kitcell.py); gdstk places them and
+draws the rest. Coordinates are in um; the origin is the inner corner of the isolbox's NWell ring, so the isolated
+p-well is [0, LI] x [0, WI].
 """
 import os
 import sys
 
-KLP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [KLP, os.path.join(KLP, "pycell4klayout-api", "source", "python")]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kitcell import kitcell  # noqa: E402
 
 # inner p-well of the isolbox: every Activ in it 1.24 inside nBuLay (nmosi.b; the PCell's nBuLay reaches 0.65 past
 # the ring's inner edge), NMOS n+ Activ 0.62 from NWell (NW.d1), ThickGateOx 0.27 from the ring's Activ (TGO.b)
@@ -29,36 +30,31 @@ RING = 1.05  # the isolbox PCell's well width
 # NMOS Activ origin: room on the left for the bulk tap (tap to TGO 0.27, TGO over Activ 0.27), below for the gate
 OX, OY = 2.0, 1.2
 
-ly = pya.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("rv_isonmos")
+lib = gdstk.Library(unit=1e-6, precision=1e-9)
+top = lib.new_cell("rv_isonmos")
 
 
 def layer(n, d):
-    return ly.layer(n, d)
+    return (n, d)
 
 
 ACTIV, GATPOLY, CONT, METAL1 = layer(1, 0), layer(5, 0), layer(6, 0), layer(8, 0)
 PSD, TGO, M1TXT, M1PIN = layer(14, 0), layer(44, 0), layer(8, 25), layer(8, 2)
 
 
-def um(x):
-    return int(round(x * 1000))
-
-
 def rect(li, x1, y1, x2, y2):
-    top.shapes(li).insert(pya.Box(um(x1), um(y1), um(x2), um(y2)))
+    top.add(gdstk.rectangle((x1, y1), (x2, y2), layer=li[0], datatype=li[1]))
 
 
 def place(name, params, x, y):
     """One kit PCell, placed with its origin at (x, y)."""
-    cell = ly.create_cell(name, "SG13_dev", params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+    cell = kitcell(name, params)
+    top.add(gdstk.Reference(cell, (x, y)))
     return cell
 
 
 def label(text, x, y):
-    top.shapes(M1TXT).insert(pya.Text(text, pya.Trans(um(x), um(y))))
+    top.add(gdstk.Label(text, (x, y), layer=M1TXT[0], texttype=M1TXT[1]))
     rect(M1PIN, x - 0.07, y - 0.07, x + 0.07, y + 0.07)
 
 
@@ -99,6 +95,9 @@ label("S", TXC, OY + 5.5)
 label("NW", -0.54, WI / 2)
 label("VSS", LI + RING + 2.0, 2.5)
 
-top.flatten(True)
-ly.write(sys.argv[1])
-print(f"wrote {sys.argv[1]}: {top.bbox().width() / 1000:.2f} x {top.bbox().height() / 1000:.2f} um")
+top.flatten()
+out = gdstk.Library(unit=1e-6, precision=1e-9)
+out.add(top)
+out.write_gds(sys.argv[1])
+(x1, y1), (x2, y2) = top.bounding_box()
+print(f"wrote {sys.argv[1]}: {x2 - x1:.2f} x {y2 - y1:.2f} um")
