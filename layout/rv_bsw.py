@@ -163,8 +163,9 @@ rect("m2", OX + 2.0, Y_GB - 0.15, OX + 2.45, OY - 0.42)
 via(1, XA3 + 1.03, WI + 0.54)
 vline("m2", XA3 + 1.03, WI + 0.35, Y_VDD, 0.4)
 
-# ---- N1: XM2 (IN | G | CBB), XM1 (CBB | ENB | VSS), XM9 (VSS | ENB | NPD), XM8 (NPD | VDD | G); gate pads below
-for k in range(4):
+# ---- N1: XM2 (IN | G | CBB), a free place, XM9 (VSS | ENB | NPD), XM8 (NPD | VDD | G); gate pads below. The
+# free place's gate pad is ENB's, on the poly bar to XM9's gate
+for k in (0, 2, 3):
     place("nmosHV", {"w": "2u", "l": "0.6u", "ng": 1}, X1 + k * DP, Y1)
 S = [X1 + 0.15 + k * DP for k in range(5)]  # strip centres: IN CBB VSS NPD G (N2 above: Q CBB Q)
 GX = [X1 + 0.64 + k * DP for k in range(4)]  # gate centres: G ENB ENB VDD (N2: EN G)
@@ -259,6 +260,77 @@ rect("m2", CX - 2.2, CAP - 1.4, CX - 1.2, Y_CBT + 0.15)
 via_block((2, 3, 4), CX - 1.7, CAP - 0.9)
 rect("tv1", CX - 1.91, CAP - 1.11, CX - 1.49, CAP - 0.69)
 rect("tm1", CX - 2.4, CAP - 1.71, CX + 0.2, CAP - 0.07)  # the tab: TopMetal1 1.64 wide (TM1.a) from the top plate
+
+# ---- right of CB: XM1 (CBB | ENB | NM1) and XM1D (NM1 | GLO | VSS) in one row with a VSS tap; above them XM12
+# (GLO | GS | VSS), XM10 (GS | VDD | G) and XM11 (VDD | GS | GLO) in an n-well on VDD with its tap. CBB from CB's
+# bottom plate at its right rim, VSS and ENB along the bottom edge, G (Metal3) and VDD (Metal4) along the top
+XR, YA, YB12, YB10, YB11 = 28.4, 1.0, 6.6, 8.3, 10.6
+XRT = XR + DP + 1.78  # the VSS tap's Activ, 0.5 from XM1D's
+place("nmosHV", {"w": "4u", "l": "0.6u", "ng": 1}, XR, YA)
+place("nmosHV", {"w": "4u", "l": "0.6u", "ng": 1}, XR + DP, YA)
+place("nmosHV", {"w": "0.5u", "l": "2u", "ng": 1}, XR, YB12)
+place("nmosHV", {"w": "0.5u", "l": "0.6u", "ng": 1}, XR, YB10)
+place("pmosHV", {"w": "2u", "l": "0.5u", "ng": 1}, XR, YB11)
+rect("tgo", XR - 0.27, YA - 0.8, XRT + 0.57, YB11 - 0.6)  # one ThickGateOx over the NMOS and the tap, on to XM11's
+# CBB: a stack at CB's right rim (as at its left), Metal2 to XM1's left strip
+rect("m2", CX + CAP - 0.4, T_CBB - 0.4, CX + CAP + 0.4, T_CBB + 0.4)
+via_block((2, 3), CX + CAP, T_CBB)
+for dx in (-0.25, 0.25):
+    for dy in (-0.25, 0.25):
+        via(4, CX + CAP + dx, T_CBB + dy)
+m1via(XR + 0.15, T_CBB)
+hline("m2", CX + CAP, XR + 0.3, T_CBB)
+# ENB: XM1's gate pad, a stack, Metal3 down and along the bottom edge to the ENB spine
+ya = gate_pad(XR + 0.64, YA, True, 0.6)
+stack(XR + 0.64, ya)
+vline("m3", XR + 0.64, BOT + 0.1, ya + 0.2)
+hline("m3", X_ENB - 0.15, XR + 0.79, BOT + 0.25)
+# VSS: the tap beside XM1D's VSS strip, joined above the row and to XM12's VSS strip; Metal2 along the bottom edge
+rect("act", XRT, YA, XRT + 0.3, YA + 4.0)
+rect("psd", XRT - 0.03, YA - 0.03, XRT + 0.33, YA + 4.03)
+for k in range(10):
+    rect("cont", XRT + 0.07, YA + 0.16 + k * 0.4, XRT + 0.23, YA + 0.32 + k * 0.4)
+rect("m1", XRT, BOT + 0.1, XRT + 0.3, YB12 + 0.5)
+rect("m1", XR + 2 * DP + 0.07, YA + 3.7, XRT + 0.3, YA + 4.3)
+rect("m1", XR + 2.45, YB12, XRT + 0.3, YB12 + 0.5)
+via(1, TAPX + 0.15, BOT + 0.25)
+via(1, XRT + 0.15, BOT + 0.25)
+hline("m2", TAPX, XRT + 0.3, BOT + 0.25)
+# GLO: XM1D's gate pad, Metal2 up past XM12's left strip to XM11's right strip
+via(1, XR + DP + 0.64, gate_pad(XR + DP + 0.64, YA, True, 0.6))
+vline("m2", XR + DP + 0.64, ya - 0.2, YB11 + 0.45)
+m1via(XR + 0.15, YB12 + 0.25)
+hline("m2", XR - 0.05, XR + DP + 0.79, YB12 + 0.25)
+m1via(XR + 1.03, YB11 + 0.3)
+hline("m2", XR + 0.88, XR + DP + 0.79, YB11 + 0.3)
+# GS: XM10's left strip, down to XM12's gate pad (above it) and up to XM11's gate pad (below it)
+y12 = gate_pad(XR + 1.34, YB12 + 0.5, False, 0.6)
+y11 = gate_pad(XR + 0.59, YB11, True, 0.5)
+vline("m1", XR + 0.15, y12 - 0.15, y11 + 0.15, 0.16)
+rect("m1", XR + 0.07, y12 - 0.15, XR + 1.49, y12 + 0.15)
+rect("m1", XR + 0.07, y11 - 0.15, XR + 0.74, y11 + 0.15)
+# G: XM10's right strip, Metal1 out to a stack, Metal3 up to the top edge and along it to the G spine
+rect("m1", XR + 1.05, YB10 + 0.1, XR + 2.6, YB10 + 0.4)
+stack(XR + 2.4, YB10 + 0.25)
+vline("m3", XR + 2.4, YB10 + 0.05, Y_GT + 3.3)
+vline("m3", X_G, Y_GT, Y_GT + 3.3)
+hline("m3", X_G - 0.15, XR + 2.55, Y_GT + 3.15)
+# VDD: XM10's gate pad (above it) and XM11's left strip and tap; Metal4 along the top from a stack on XM5's tap
+yv = gate_pad(XR + 0.64, YB10 + 0.5, False, 0.6)
+via(1, XR + 0.64, yv)
+hline("m2", XR - 0.55, XR + 0.84, yv, 0.4)
+ntap(XR - 0.55, YB11, YB11 + 2.0)
+rect("m1", XR - 0.55, YB11, XR + 0.23, YB11 + 2.0)
+rect("nwell", XR - 1.17, YB11 - 0.62, XR + 1.8, YB11 + 2.62)
+rect("tgo", XR - 1.17, YB11 - 0.62, XR + 1.8, YB11 + 2.62)
+stack(XR - 0.4, YB11 + 0.4)
+vline("m2", XR - 0.4, yv - 0.2, YB11 + 0.6, 0.3)
+stack(XA5 + 1.58, YP + 0.7)
+vline("m3", XA5 + 1.58, YP + 0.5, Y_GT + 2.7)
+vline("m3", XR - 0.4, YB11 + 0.2, Y_GT + 2.7)
+for xv in (XA5 + 1.58, XR - 0.4):
+    via(3, xv, Y_GT + 2.55)
+hline("m4", XA5 + 1.43, XR - 0.25, Y_GT + 2.55)
 
 # ---- CB: cap_cmim 14 x 14, top plate (MIM, TopMetal1) on CBT; bottom plate (Metal5) on CBB through a stack at
 # its lower left rim, from N1's CBB track

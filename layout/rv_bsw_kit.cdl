@@ -6,7 +6,11 @@
 MMS OUT G IN IN sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 DISO IN nbl VSS isolbox l=6.9u w=9.1u
 CCB CBT CBB cap_cmim w=14u l=14u m=1
-MM1 CBB ENB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+MM1 CBB ENB NM1 VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1
+MM1D NM1 GLO VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1
+MM10 G VDD GS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1
+MM11 GLO GS VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+MM12 GLO GS VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 MM2 CBB G IN VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 MM3 VDD G CBT CBT sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 MM4 G Q CBT CBT sg13_hv_pmos w=4u l=0.5u ng=1 m=1
