@@ -9,7 +9,9 @@
 # ranges, signoff/crossings.toml, outside CI; record in doc/crossings.md); isonmos (review R6: one isolated-p-well
 # NMOS drawn alone and judged by signoff/rv_isonmos.toml, outside CI); caparray (the unit-capacitor array drawn,
 # judged by signoff/rv_caparray.toml; make test runs it) and caparray-png (its picture doc/rv_caparray.png); bsw
-# (the bootstrapped switch drawn, judged by the kit's KLayout DRC and LVS, R6; outside CI) and bsw-png (doc/rv_bsw.png).
+# (the bootstrapped switch drawn, judged by the kit's KLayout DRC and LVS and by signoff/rv_bsw.toml; make test runs
+# it) and bsw-png (doc/rv_bsw.png). make run and make test first build rv_bsw's extracted netlist, which every bench
+# simulates.
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -19,6 +21,10 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 JOBS ?= $(shell nproc)
 CONFIG := signoff/ramvox.toml
+KIT_KL := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+# rv_bsw's extracted netlist with its isolbox, which ramvox.toml simulates (the bsw part below), and the kit's LVS
+BSW_EXT := build/layout/rv_bsw_ext.spice
+KIT_LVS_BSW := build/layout/kit_lvs_bsw/rv_bsw_extracted.cir
 # the benches that `make run` simulates at tt (every row's bench but the ff_cold-only stress benches)
 RUN_BENCHES ?= settle ron pm noise idd levels tone hold startup clk ota rcf dwa
 
@@ -41,12 +47,12 @@ build/cases/tgrid.inc: py/tgrid.py
 build/cases/settle.dsrc build/cases/settle_clk.inc &: tests/cases/settle_step.codes py/stim.py py/dsrc.py py/tgrid.py
 	$(PYTHON) py/stim.py tests/cases/settle_step.codes build/cases/settle --hold 2e-6
 
-run: tools all build/layout/rv_caparray.gds
+run: tools all build/layout/rv_caparray.gds $(BSW_EXT)
 	signoff sim $(CONFIG) $(RUN_BENCHES) --corner tt -j $(JOBS) --out build/signoff/run
 	@echo "== the table signoff wrote (build/signoff/run/spec/table.md)"
 	cat build/signoff/run/spec/table.md
 
-crossings: tools all build/layout/rv_caparray.gds
+crossings: tools all build/layout/rv_caparray.gds $(BSW_EXT)
 	$(PYTHON) py/crossings.py --together --jobs 2
 
 isonmos: tools
@@ -60,29 +66,42 @@ isonmos: tools
 	@echo "== signoff run signoff/rv_isonmos.toml (its LVS fails on isolbox: a tool item, signoff/pending R6)"
 	signoff run signoff/rv_isonmos.toml
 
-# rv_bsw drawn (issue 6, section 5; layout/rv_bsw.py). Signoff's LVS and extraction can't read its isolbox (R6), so
-# the kit's KLayout decks judge it: DRC (main and maximal rule sets; density is a finished tile's, antennas aside)
-# with no violation, and LVS against layout/rv_bsw_kit.cdl with 'Netlists match' (run_lvs.py exits 0 either way)
-KIT_KL := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
-bsw: tools
+# rv_bsw drawn (layout/rv_bsw.py). Signoff's LVS can't compare its isolbox (R6), so the kit's KLayout LVS against
+# layout/rv_bsw_kit.cdl stands in ('Netlists match'; run_lvs.py exits 0 either way); signoff's extraction takes the
+# netlist that layout/bsw_extracted.py makes: Magic's extraction against spice/rv_bsw.sp without XISO, plus the
+# XISO line, whose l and w it checks against the isolated p-well that the kit's LVS extracts
+
+build/layout/rv_bsw.gds: layout/rv_bsw.py layout/kitcell.py
 	mkdir -p build/layout
-	$(PYTHON) layout/rv_bsw.py build/layout/rv_bsw.gds
+	$(PYTHON) layout/rv_bsw.py $@
+
+$(KIT_LVS_BSW): build/layout/rv_bsw.gds layout/rv_bsw_kit.cdl
+	@echo "== the kit's KLayout LVS of rv_bsw against layout/rv_bsw_kit.cdl (build/layout/kit_lvs_bsw.log)"
+	rm -rf build/layout/kit_lvs_bsw
+	$(PYTHON_EXE) $(KIT_KL)/lvs/run_lvs.py --layout=build/layout/rv_bsw.gds --netlist=layout/rv_bsw_kit.cdl --topcell=rv_bsw \
+	  --run_dir=build/layout/kit_lvs_bsw > build/layout/kit_lvs_bsw.log 2>&1 || { tail -20 build/layout/kit_lvs_bsw.log; exit 1; }
+	grep -q 'Congratulations! Netlists match' build/layout/kit_lvs_bsw.log || \
+	  { tail -20 build/layout/kit_lvs_bsw.log; rm -f $@; exit 1; }
+	@echo "kit LVS: netlists match"
+
+$(BSW_EXT): build/layout/rv_bsw.gds $(KIT_LVS_BSW) spice/rv_bsw.sp layout/bsw_extracted.py layout/rv_bsw_extract.toml
+	$(PYTHON) layout/bsw_extracted.py noiso spice/rv_bsw.sp build/layout/rv_bsw_noiso.sp
+	signoff extract layout/rv_bsw_extract.toml rv_bsw
+	$(PYTHON) layout/bsw_extracted.py merge spice/rv_bsw.sp build/extracted/rv_bsw.spice $(KIT_LVS_BSW) $@
+
+# the kit's KLayout DRC (main and maximal rule sets; density is a finished tile's, antennas aside) with no violation,
+# then signoff/rv_bsw.toml: its DRC, its extraction (the netlist above) and its row; its LVS fails on the isolbox
+bsw: tools $(BSW_EXT)
 	@echo "== the kit's KLayout DRC of rv_bsw (build/layout/kit_drc_bsw.log)"
 	rm -rf build/layout/kit_drc_bsw
 	$(PYTHON_EXE) $(KIT_KL)/drc/run_drc.py --path=build/layout/rv_bsw.gds --topcell=rv_bsw --run_dir=build/layout/kit_drc_bsw \
 	  --mp=1 --no_density > build/layout/kit_drc_bsw.log 2>&1 || { grep -E 'error\(s\)' build/layout/kit_drc_bsw.log | \
 	  grep -v ': 0 error'; tail -3 build/layout/kit_drc_bsw.log; exit 1; }
 	@echo "kit DRC: $$(grep -o '<item>' build/layout/kit_drc_bsw/rv_bsw_rv_bsw_full.lyrdb | wc -l) violations"
-	@echo "== the kit's KLayout LVS of rv_bsw against layout/rv_bsw_kit.cdl (build/layout/kit_lvs_bsw.log)"
-	rm -rf build/layout/kit_lvs_bsw
-	$(PYTHON_EXE) $(KIT_KL)/lvs/run_lvs.py --layout=build/layout/rv_bsw.gds --netlist=layout/rv_bsw_kit.cdl --topcell=rv_bsw \
-	  --run_dir=build/layout/kit_lvs_bsw > build/layout/kit_lvs_bsw.log 2>&1 || { tail -20 build/layout/kit_lvs_bsw.log; exit 1; }
-	grep -q 'Congratulations! Netlists match' build/layout/kit_lvs_bsw.log || { tail -20 build/layout/kit_lvs_bsw.log; exit 1; }
-	@echo "kit LVS: netlists match"
-	@echo "== signoff's own DRC of the same GDS (signoff/rv_bsw.toml --only drc; its LVS stops at the isolbox, R6)"
-	signoff run signoff/rv_bsw.toml --only drc
+	@echo "== signoff run signoff/rv_bsw.toml (its LVS can't compare the isolbox: signoff/pending rv_bsw:lvs)"
+	signoff run signoff/rv_bsw.toml
 
-bsw-png: bsw
+bsw-png: build/layout/rv_bsw.gds
 	$(PYTHON_EXE) layout/rv_bsw_png.py build/layout/rv_bsw.gds doc/rv_bsw.png
 
 build/layout/rv_caparray.gds: layout/rv_caparray.py layout/kitcell.py
@@ -98,7 +117,7 @@ caparray-png: build/layout/rv_caparray.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: tools all pytest dwa-bench caparray
+test: tools all pytest dwa-bench caparray bsw
 	@echo "== pending (signoff/pending): what is not met or not built yet"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG) (its last line is the verdict; only SIGNOFF PASS is signed off)"

@@ -1,12 +1,28 @@
 #!/usr/bin/env python3
 """gds_png: a small picture of a drawn cell through KLayout's LayoutView in batch (layout/rv_caparray_png.py and
-layout/rv_bsw_png.py give it their layers)."""
+layout/rv_bsw_png.py give it their layers); the PNG names its generator in tEXt chunks (Software, Source)."""
+import struct
+import zlib
+
 import klayout.lay as lay
 
 
-def save_png(gds, png, layers, width, height, text=None):
+def add_text(png, chunks):
+    """Insert a tEXt chunk for each (keyword, text) right after the PNG's IHDR chunk."""
+    data = open(png, "rb").read()
+    if data[:8] != b"\x89PNG\r\n\x1a\n" or data[12:16] != b"IHDR":
+        raise SystemExit(f"gds_png: {png} is not a PNG with IHDR first")
+    end = 8 + 8 + struct.unpack(">I", data[8:12])[0] + 4
+    extra = b""
+    for key, text in chunks:
+        body = b"tEXt" + key.encode("latin-1") + b"\0" + text.encode("latin-1")
+        extra += struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body) & 0xFFFFFFFF)
+    open(png, "wb").write(data[:end] + extra + data[end:])
+
+
+def save_png(gds, png, layers, width, height, text=None, source=""):
     """layers: (layer, datatype, colour, dither pattern) each, drawn in that order; text: extra LayoutView settings
-    for the labels ({name: value}), or None for KLayout's."""
+    for the labels ({name: value}), or None for KLayout's; source: the commands that made the GDS and the PNG."""
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.clear_layers()
@@ -22,4 +38,5 @@ def save_png(gds, png, layers, width, height, text=None):
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, width, height)
+    add_text(png, [("Software", "KLayout LayoutView (layout/gds_png.py)"), ("Source", source)])
     print(f"wrote {png}")
