@@ -58,12 +58,12 @@ crossings: tools all build/layout/rv_caparray.gds $(BSW_EXT)
 isonmos: tools
 	mkdir -p build/layout
 	$(PYTHON) layout/rv_isonmos.py build/layout/rv_isonmos.gds
-	@echo "== the kit's KLayout LVS of the same cell (the stand-in while signoff cannot read isolbox; signoff/pending R6)"
+	@echo "== the kit's KLayout LVS of the same cell (the stand-in: signoff cannot compare isolbox)"
 	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/layout/rv_isonmos.gds \
 	  --netlist=layout/rv_isonmos_kit.cdl --topcell=rv_isonmos --run_dir=build/layout/kit_lvs --ignore_top_ports_mismatch \
 	  > build/layout/kit_lvs.log 2>&1 || { tail -20 build/layout/kit_lvs.log; exit 1; }
 	grep -q 'Netlists match' build/layout/kit_lvs.log
-	@echo "== signoff run signoff/rv_isonmos.toml (its LVS fails on isolbox: a tool item, signoff/pending R6)"
+	@echo "== signoff run signoff/rv_isonmos.toml (its LVS and extraction fail on isolbox: a tool item)"
 	signoff run signoff/rv_isonmos.toml
 
 # rv_bsw drawn (layout/rv_bsw.py). Signoff's LVS can't compare its isolbox (R6), so the kit's KLayout LVS against

@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
-"""rv_bsw: the bootstrapped switch drawn (spice/rv_bsw.sp; issue 6, section 5), its 11 devices from the kit's PCells.
+"""rv_bsw: the bootstrapped switch drawn (spice/rv_bsw.sp), its 15 devices from the kit's PCells.
 
 Placement (x right, y up, um; the origin is the inner corner of XISO's NWell ring, as in layout/rv_isonmos.py):
 - XMS in its isolbox XISO at the lower left, with layout/rv_isonmos.py's numbers (review R6);
-- the substrate NMOS right of it, in two rows of shared diffusion: N1 = XM2 XM1 XM9 XM8 (w 2; strips IN CBB VSS NPD
-  G) and N2 = XM6 XM7 (w 1; strips Q CBB Q) above N1's CBB strip, with a p+ tap (VSS) between N1 and the ring;
+- the substrate NMOS right of it, in two rows of shared diffusion: N1 = XM2, a free place, XM9 XM8 (w 2; strips
+  IN CBB | VSS NPD G) and N2 = XM6 XM7 (w 1; strips Q CBB Q) above N1's CBB strip, with a p+ tap (VSS) between N1
+  and the ring;
 - the PMOS above: XM4 and XM3 in one n-well on CBT with its tap between them, XM5 in its own n-well on VDD above N2;
-- CB to the right, clear of the devices: nothing under its Metal5 bottom plate but its own vias.
-Wiring: Metal1 in the devices, Metal2 across, Metal3 up and down (G, VDD, EN, ENB). Ports on the cell's edges:
-OUT (Metal2), VSS (Metal1), ENB (Metal3) at the bottom; IN, VDD (Metal2) on the left; EN (Metal3) at the top.
-The kit's KLayout DRC and LVS judge it (make bsw, against layout/rv_bsw_kit.cdl): signoff can't read the isolbox.
+- CB to the right, clear of the devices: nothing under its Metal5 bottom plate but its own vias;
+- right of CB the break-before-make parts (review R19): XM1 XM1D (w 4; strips CBB NM1 VSS) with a VSS tap, XM12,
+  XM10, and XM11 in an n-well on VDD with its tap.
+Wiring: Metal1 in the devices, Metal2 across, Metal3 up and down (G, VDD, EN, ENB); along the top edge G (Metal3)
+and VDD (Metal4), along the bottom edge VSS (Metal2) and ENB (Metal3). Ports: OUT (Metal2), VSS (Metal1), ENB
+(Metal3) at the bottom; IN, VDD (Metal2) on the left; EN (Metal3) above XM5.
+The kit's KLayout DRC and LVS judge it (make bsw, against layout/rv_bsw_kit.cdl), and signoff/rv_bsw.toml: its
+LVS can't compare the isolbox, its extraction takes layout/bsw_extracted.py's netlist.
 
 Usage: python3 layout/rv_bsw.py OUT.gds   (gdstk; the GDS goes under build/, never into git)
 The kit's PCells come one at a time through $PYTHON_EXE's klayout module (layout/kitcell.py); gdstk places them and

@@ -1,6 +1,6 @@
 * rv_bsw for the kit's KLayout LVS (make bsw), in its deck's form: the devices of spice/rv_bsw.sp, the isolbox as a
 * D element (S I Bn). Its I terminal (nBuLay) is on its own net nbl: the kit's deck connects nBuLay to nothing but
-* that terminal, not to the ring's NWell tie, which is drawn on VDD (signoff/pending R6). The substrate taps are
+* that terminal, not to the ring's NWell tie, which is drawn on VDD and not checked by that deck. The substrate taps are
 * plain p+ Activ on VSS, not ptap1 PCells, so VSS is the substrate itself here.
 .subckt rv_bsw VDD VSS IN OUT EN ENB
 MMS OUT G IN IN sg13_hv_nmos w=10u l=0.45u ng=2 m=1
