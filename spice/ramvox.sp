@@ -1,11 +1,3 @@
-* ramvox: the reconstruction stage (doc/design.md, "Signal path"). Decks .include this file; signoff
-* supplies the leaf blocks (rv_bias, rv_ota, rv_clkgen with rv_ls, rv_bsw, rv_array, rv_caparray, rv_rcf).
-* Bench references: VREFP = 2.65 V, VREFN = 0.65 V, VCMI = 1.1 V; IBIAS takes 10 uA from the bench.
-* OUT is the op-amp's output (brought out for benches); AOUT is the RC filter's output (a 40 kOhm source).
-
-* ramvox_core: everything but the clock generator, with the op-amp's output pin (A) apart from the network's
-* OUT (B) and the phases as ports, so that the loop-gain and noise decks can hold a phase and inject at the
-* op-amp's output (design-review F3). ramvox below joins A and B and adds rv_clkgen.
 .subckt ramvox_core VDD VDDD VSS IBIAS VCMI VREFP VREFN A B X BUSP BUSN
 + P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 AOUT
 XBIAS VDD VSS IBIAS VBL VBNC VBP VBPC rv_bias

@@ -1,18 +1,3 @@
-* rv_array: the 14-unit direct-charge-transfer capacitor array with its switches and unit logic
-* (doc/design.md, "Signal path" and "One period"; design review F1, F2, F6; second review case 2).
-*
-* Plates: every unit's top plate (MIM) is the common plate B; its bottom plate (Metal5) is a[i] (node A in the
-* unit). phi1: S_CM holds B at VCMI, S_P/S_N drive the buses to VREFP/VREFN and each unit's plate follows its
-* data bit through MP[i] (to BUSP) or MN[i] (to BUSN). phi2: S_X joins B to X; BS_P/BS_N (rv_bsw, outside this
-* block) join the buses to OUT. At P2 each unit first stays on the bus it sampled from; P2D, 2.5 ns after P2,
-* turns its other switch on as well (second review, case 2: a unit on the far bus would drag the bus past OUT
-* and over-drive the bootstrapped gate) and opens the data latch (review F2: the data bit may change only then).
-* RSTH opens the latch too, so the units start from the DWA's cleared state (review F6).
-*
-* The unit capacitors are the drawn cell rv_caparray, on B and A0..A13 in the top cell. The estimated wire load
-* on B (doc/design.md, "Blocks and ports") stands until the core is drawn; X and the buses carry theirs there.
-
-* ---- small logic cells (VDD domain, every device sees the full supply: NMOS L 0.6 um, PMOS L 0.5 um) ----
 .subckt rv_array_inv A Y VDD VSS wn=1u wp=2u
 * PMOS twice the NMOS width for roughly equal edges (hole mobility about half)
 XMN Y A VSS VSS sg13_hv_nmos w={wn} l=0.6u ng=1 m=1

@@ -1,28 +1,3 @@
-* rv_bias: cascode bias distribution from a 10 uA bench current (architecture: rv_bias)
-*
-* The bench pushes 10 uA INTO IBIAS (IB VDD IBIAS 10u). IBIAS is a stacked NMOS diode input; plain
-* cascoded copies of it feed four branches, which make the four bias voltages: VBP and VBNC with low-voltage
-* (wide-swing) cascode diodes, VBPC with a weak diode, VBL (rv_ota's second-stage load, review R3) with a plain
-* PMOS diode. No loop runs through the branches, so there is no zero-current state and no start-up circuit:
-* VBNC depends on VBP/VBPC, which depend on IBIAS only, as does VBL.
-* VDD current 80 uA (VBP's diode at 20 uA, VBL's at 40 uA, two 10 uA branches), plus the bench's 10 uA input:
-* 90 uA. The former VBN branch (an NMOS source-unit bias that fed nothing, review R12) is gone; its port is VBL.
-* VBP's diode runs at 2 units (20 uA) to keep VBP's impedance low (~6 kOhm). VBL's diode runs at 4 units
-* (40 uA, ~3 kOhm): rv_ota's load couples OUT into VBL through its Cgd, and VBL's recovery from that kick
-* slowed the settling with 2 units (settle_up_ns 61 against 97 at ss_hot, benches/ota.sp).
-*
-* The unit devices each bias voltage is meant for (scale with ng or W at the same W/L per unit, same L):
-*   VBNC : gate of the NMOS cascode unit sg13_hv_nmos W/L = 12u/1u, 10 uA per unit (gm/ID ~13, L = 1), over an
-*          NMOS source unit 4u/2u (gm/ID 6, L = 2, 2.51 uA/um, Vdsat 0.27 V) whose gate is set elsewhere
-*          (rv_ota's mirror); its Vds is set to Vdsat + ~0.2 V
-*   VBP  : gate of the PMOS current-source unit  sg13_hv_pmos W/L = 6.5u/1u, 10 uA per unit
-*          (gm/ID 6, L = 1, tt table point: ID/W = 1.48 uA/um, |Vdsat| 0.23 V), source at VDD,
-*          its drain held by a cascode unit at VBPC
-*   VBPC : gate of the PMOS cascode unit sg13_hv_pmos W/L = 11u/0.5u, 10 uA per unit (gm/ID ~10, L = 0.5)
-*   VBL  : gate of the PMOS load unit sg13_hv_pmos W/L = 13.5u/1u, 10 uA per unit (gm/ID 8, L = 1, tt table
-*          point at |Vds| 0.35 V: ID/W = 0.743 uA/um, |Vdsat| 0.185 V), source at VDD, drain not cascoded
-*          (rv_ota's second-stage load: OUT up to 2.65 V leaves it 0.35 V at 3.0 V)
-* A copy of N units is W = N x unit W, same L (ng = N fingers).
 .subckt rv_bias VDD VSS IBIAS VBL VBNC VBP VBPC
 * --- input: IBIAS -> MI2 (diode) -> ni -> MI1 (diode) -> VSS
 * MI1: the NMOS unit (gm/ID 6, L=2: 4u/2u at 10 uA); its Vds = its Vgs, the same as its copies' MCx below

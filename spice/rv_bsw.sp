@@ -1,17 +1,3 @@
-* rv_bsw: bootstrapped NMOS switch between IN and OUT; its gate follows IN (architecture: rv_bsw, F5).
-* EN/ENB are 0/VDD logic (P2 and P2B). While EN is low the gate G is held at VSS through a cascoded pull-down
-* and the boost capacitor CB (plates CBT top, CBB bottom) is charged to VDD. While EN is high CBB is tied to IN
-* and CBT to G, so G = IN + VB with VB = VDD * CB / (CB + Cpar) - (Cpar/(CB+Cpar)) * IN. CB is sized so that
-* VB stays below 3.3 V (the kit's gate rating) at VDD = 3.6 V, ff_cold, IN = 0.65 V.
-* Inner nodes (for decks that hold the gate with a source): xNAME.G (switch gate), xNAME.CBT (boost cap top
-* plate), xNAME.CBB (boost cap bottom plate), xNAME.Q (gate of the top-plate PMOS), xNAME.NPD (pull-down cascode).
-* The main switch's bulk is on IN (an isolated p-well on nBuLay): with VGS and VBS both fixed by the bootstrap
-* the body effect is gone, which the 20 % Ron-variation target needs at 3.0 V. In the stage IN is always the
-* lower terminal when the switch is off (BS_P: OUT <= BUSP = VREFP; BS_N: BUSN = VREFN <= OUT), so the
-* bulk-to-OUT junction stays reverse-biased. The p-well is the kit's isolbox (XISO, review R6): its NWell ring
-* and nBuLay on VDD, above every node the p-well sees (IN <= VREFP = 2.65 V), over the VSS substrate; the
-* simulations carry its junctions (25 to 36 fF from IN to VDD at 3.0 V, IN 0.65 to 2.65 V). One such NMOS is
-* drawn alone in layout/rv_isonmos.py, which gives the isolbox's size.
 .subckt rv_bsw VDD VSS IN OUT EN ENB
 * main switch: sees at most VB gate-to-channel and 2.0 V across when off, so the short hv length 0.45 um;
 * W = 10 um gives Ron ~ 150-250 Ohm over the corners (target <= 500 Ohm) with a small gate load on CB

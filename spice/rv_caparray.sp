@@ -1,10 +1,3 @@
-* rv_caparray: rv_array's 14 unit capacitors with their dummies, the drawn leaf cell (issue 6, section 5;
-* layout/rv_caparray.py draws it). Top plates (MIM, PLUS) on the common node B; each unit's bottom plate (Metal5)
-* on its own port U0..U13, which rv_array's unit i drives as its plate a[i]. CH stays in rv_array: it is one
-* device between X and OUT, needs no matching to the units, and would only make this cell larger.
-*
-* Placement (layout/rv_caparray.py): a 4 x 4 core of the 14 units and 2 dummies at two opposite corners, in a
-* full ring of 20 dummies (6 x 6 places, 13 um pitch).
 .subckt rv_caparray B U0 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 VSS
 * Cu: 10 x 10 um cap_cmim, 151.6 fF (1.5 fF/um2 + 40 aF/um): Cin = 14 Cu = 2.12 pF sets p = CH/(CH + Cin) = 1/3
 * (doc/design.md); kit mismatch 1 %/sqrt(100 um2) = 0.10 % a unit. Each unit its own instance (its own draw)

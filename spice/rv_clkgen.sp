@@ -1,15 +1,3 @@
-* rv_clkgen: two-phase non-overlapping clock generator with early phases (architecture: rv_clkgen, F2, F7).
-* CLK and RST are 0/VDDD inputs; every output is 0/VDD with its complement. CLK low = phi1, CLK high = phi2.
-* Structure: rv_ls shifts CLK (CKH, CKHB) and RST (RSH, RSHB). Each phase x has a 4-input NOR (request, RSH, and
-* the other phase's late output P and its inverted complement, so phase x starts only when both P and PB of the
-* other phase are off), a gap delay, the early output PxE/PxEB, an early-to-late delay, and the late output Px/PxB.
-* Each delay is an rppd/cap_cmim RC between two small inverters: R and C move +-10 % over the corners, so the
-* delay spreads far less than a gate delay (long-L inverters gave 2.1x from ff_cold to ss_hot and cost P2 width).
-* The end of a phase comes from the fast edge of the level shifter (its NMOS pull-down), so the level shifter's
-* rise/fall skew does not shorten the phases.
-* Every device sees the full supply: NMOS L >= 0.6 um, PMOS L >= 0.5 um. PMOS are 2.5x the NMOS width (hv hole
-* mobility) so the edges are about symmetric. Inner nets: A1/A2 (NOR outputs), E1I/E2I (early, internal),
-* L1I/L2I (late, internal), F1/F2 (inverted PxB for the feedback).
 .subckt rv_clkgen VDD VDDD VSS CLK RST P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH
 * ---- level shifters (the lead's rv_ls): CKH = CLK at VDD, CKHB its complement; RSH = RST at VDD
 XLSC VDD VDDD VSS CLK CKH CKHB rv_ls

@@ -1,6 +1,3 @@
-* rv_ls: level shifter from the 1.2 V logic domain (VDDD) to VDD, with both outputs buffered.
-* IN is 0/VDDD; OUT follows IN at 0/VDD, OUTB is its complement. Used by rv_clkgen (CLK, RST).
-* Cross-coupled PMOS load, NMOS pull-downs driven by IN and its VDDD inverse.
 .subckt rv_ls VDD VDDD VSS IN OUT OUTB
 * input inverter in the VDDD domain (sees at most 1.32 V, so the kit's short hv lengths are fine)
 XMI1 INB IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1

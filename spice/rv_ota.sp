@@ -1,19 +1,3 @@
-* rv_ota: two-stage Miller op-amp (architecture: rv_ota; design-review F8, R3, R13)
-*
-* PMOS input pair (input common mode VCMI = 1.1 V), first stage loaded by a low-voltage cascode NMOS
-* mirror (cascodes at VBNC), NMOS common-source second stage with a PMOS current-source load on its own
-* bias VBL (R3: not shared with the tail), Miller Cc = 4.00 pF (cap_cmim) with a nulling rppd Rz (0.70 kOhm).
-* Non-inverting input INP, inverting INN.
-* Bias: rv_bias units (see spice/rv_bias.sp): PMOS source unit 6.5u/1u and PMOS cascode unit 11u/0.5u,
-* 10 uA each; NMOS source unit 4u/2u and NMOS cascode unit 12u/1u, 10 uA each; the load's unit 13.5u/1u at VBL,
-* 10 uA. Unit counts may be fractional (W is the unit's W times the count; the finger count only splits W).
-* Currents (tt, nominal): tail 35 units = 350 uA (slew 350u/4.0p = 88 V/us), second stage 53 units = 530 uA.
-* Why this much (review R13): the RC filter (40 kOhm, 7 pF + 1 pF, tau ~ 320 ns) draws (OUT - AOUT)/40k from OUT
-* after every step, and OUT's closed-loop impedance is inductive, L = Cc/(beta gm1 gm7): the filter's decaying
-* current left OUT 253 uV from its held value at the end of a normal P2 after a full-scale step (tt) and set the
-* settling tail near 400 ns. Twice both currents (gm7 x2, gm1 x1.5 at the same pair W): 99 uV at tt (settle bench).
-* Sizes come from build/gmid tables (python3 py/gmid.py summary), tt, |Vds| = 0.8 V (load: 0.35 V), quoted as
-* (gm/ID, L).
 .subckt rv_ota VDD VSS INP INN OUT VBL VBNC VBP VBPC
 * --- tail: 35 PMOS source units (6.5u/1u each, gm/ID 6, L=1: 1.48 uA/um) = 350 uA; Vsd set by rv_bias
 XM0 nt0 VBP VDD VDD sg13_hv_pmos w=227.5u l=1u ng=35 m=1

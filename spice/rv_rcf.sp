@@ -1,4 +1,3 @@
-* rv_rcf: first-order output RC filter, R = 40 kOhm rppd, C = 7 pF cap_cmim (architecture: rv_rcf)
 .subckt rv_rcf IN OUT VSS
 * rppd 260 ohm/sq typ: 40 kOhm = 153.8 sq; w = 1 um keeps mismatch low and the body short (154 um)
 XR1 IN OUT VSS rppd w=1u l=153.8u b=0 m=1

@@ -65,6 +65,83 @@ drawn: their wiring comes from rv_caparray's extraction (5.3 to 7.7 fF to VSS a 
 20 fF estimate is gone; B's 100 fF stays for its route to S_CM and S_X, not drawn yet, and counts the 22.6 fF the
 extraction gives on B inside the array a second time.
 
+## Block notes
+
+Each leaf block in `spice/`, as its file implements it; the reason for each size stands beside the device.
+
+### ramvox (`spice/ramvox.sp`)
+
+ramvox: the reconstruction stage (doc/design.md, "Signal path"). Decks .include this file; signoff supplies the leaf blocks (rv_bias, rv_ota, rv_clkgen with rv_ls, rv_bsw, rv_array, rv_caparray, rv_rcf). Bench references: VREFP = 2.65 V, VREFN = 0.65 V, VCMI = 1.1 V; IBIAS takes 10 uA from the bench. OUT is the op-amp's output (brought out for benches); AOUT is the RC filter's output (a 40 kOhm source).
+
+ramvox_core: everything but the clock generator, with the op-amp's output pin (A) apart from the network's OUT (B) and the phases as ports, so that the loop-gain and noise decks can hold a phase and inject at the op-amp's output (design-review F3). ramvox below joins A and B and adds rv_clkgen.
+
+### rv_array (`spice/rv_array.sp`)
+
+rv_array: the 14-unit direct-charge-transfer capacitor array with its switches and unit logic (doc/design.md, "Signal path" and "One period"; design review F1, F2, F6; second review case 2).
+
+Plates: every unit's top plate (MIM) is the common plate B; its bottom plate (Metal5) is a[i] (node A in the unit). phi1: S_CM holds B at VCMI, S_P/S_N drive the buses to VREFP/VREFN and each unit's plate follows its data bit through MP[i] (to BUSP) or MN[i] (to BUSN). phi2: S_X joins B to X; BS_P/BS_N (rv_bsw, outside this block) join the buses to OUT. At P2 each unit first stays on the bus it sampled from; P2D, 2.5 ns after P2, turns its other switch on as well (second review, case 2: a unit on the far bus would drag the bus past OUT and over-drive the bootstrapped gate) and opens the data latch (review F2: the data bit may change only then). RSTH opens the latch too, so the units start from the DWA's cleared state (review F6).
+
+The unit capacitors are the drawn cell rv_caparray, on B and A0..A13 in the top cell. The estimated wire load on B (doc/design.md, "Blocks and ports") stands until the core is drawn; X and the buses carry theirs there.
+
+### rv_caparray (`spice/rv_caparray.sp`)
+
+rv_caparray: rv_array's 14 unit capacitors with their dummies, the drawn leaf cell (layout/rv_caparray.py draws it). Top plates (MIM, PLUS) on the common node B; each unit's bottom plate (Metal5) on its own port U0..U13, which rv_array's unit i drives as its plate a[i]. CH stays in rv_array: it is one device between X and OUT, needs no matching to the units, and would only make this cell larger.
+
+Placement (layout/rv_caparray.py): a 4 x 4 core of the 14 units and 2 dummies at two opposite corners, in a full ring of 20 dummies (6 x 6 places, 13 um pitch).
+
+### rv_bsw (`spice/rv_bsw.sp`)
+
+rv_bsw: bootstrapped NMOS switch between IN and OUT; its gate follows IN. EN/ENB are 0/VDD logic (P2 and P2B). While EN is low the gate G is held at VSS through a cascoded pull-down and the boost capacitor CB (plates CBT top, CBB bottom) is charged to VDD. While EN is high CBB is tied to IN and CBT to G, so G = IN + VB with VB = VDD * CB / (CB + Cpar) - (Cpar/(CB+Cpar)) * IN. CB is sized so that VB stays below 3.3 V (the kit's gate rating) at VDD = 3.6 V, ff_cold, IN = 0.65 V. Inner nodes (for decks that hold the gate with a source): xNAME.G (switch gate), xNAME.CBT (boost cap top plate), xNAME.CBB (boost cap bottom plate), xNAME.Q (gate of the top-plate PMOS), xNAME.NPD (pull-down cascode). The main switch's bulk is on IN (an isolated p-well on nBuLay): with VGS and VBS both fixed by the bootstrap the body effect is gone, which the 20 % Ron-variation target needs at 3.0 V. In the stage IN is always the lower terminal when the switch is off (BS_P: OUT <= BUSP = VREFP; BS_N: BUSN = VREFN <= OUT), so the bulk-to-OUT junction stays reverse-biased. The p-well is the kit's isolbox (XISO, review R6): its NWell ring and nBuLay on VDD, above every node the p-well sees (IN <= VREFP = 2.65 V), over the VSS substrate; the simulations carry its junctions (25 to 36 fF from IN to VDD at 3.0 V, IN 0.65 to 2.65 V). One such NMOS is drawn alone in layout/rv_isonmos.py, which gives the isolbox's size.
+
+The switch breaks before it makes at its turn-off (review R19): CB's bottom-plate pull-down is XM1 (gate ENB) in series with XM1D, whose gate GLO rises only when G, sensed through the cascode XM10 below VDD - Vth, has fallen near IN + Vth, so that XM2 (CBB to IN) is off before CBB is pulled to VSS. Before, the two overlapped and pulled IN (BUSN) down with CB's bottom plate.
+
+### rv_ota (`spice/rv_ota.sp`)
+
+rv_ota: two-stage Miller op-amp 
+
+PMOS input pair (input common mode VCMI = 1.1 V), first stage loaded by a low-voltage cascode NMOS mirror (cascodes at VBNC), NMOS common-source second stage with a PMOS current-source load on its own bias VBL (R3: not shared with the tail), Miller Cc = 4.00 pF (cap_cmim) with a nulling rppd Rz (0.70 kOhm). Non-inverting input INP, inverting INN. Bias: rv_bias units (see spice/rv_bias.sp): PMOS source unit 6.5u/1u and PMOS cascode unit 11u/0.5u, 10 uA each; NMOS source unit 4u/2u and NMOS cascode unit 12u/1u, 10 uA each; the load's unit 13.5u/1u at VBL, 10 uA. Unit counts may be fractional (W is the unit's W times the count; the finger count only splits W). Currents (tt, nominal): tail 35 units = 350 uA (slew 350u/4.0p = 88 V/us), second stage 53 units = 530 uA. Why this much (review R13): the RC filter (40 kOhm, 7 pF + 1 pF, tau ~ 320 ns) draws (OUT - AOUT)/40k from OUT after every step, and OUT's closed-loop impedance is inductive, L = Cc/(beta gm1 gm7): the filter's decaying current left OUT 253 uV from its held value at the end of a normal P2 after a full-scale step (tt) and set the settling tail near 400 ns. Twice both currents (gm7 x2, gm1 x1.5 at the same pair W): 99 uV at tt (settle bench). Sizes come from build/gmid tables (python3 py/gmid.py summary), tt, |Vds| = 0.8 V (load: 0.35 V), quoted as (gm/ID, L).
+
+### rv_bias (`spice/rv_bias.sp`)
+
+rv_bias: cascode bias distribution from a 10 uA bench current 
+
+The bench pushes 10 uA INTO IBIAS (IB VDD IBIAS 10u). IBIAS is a stacked NMOS diode input; plain cascoded copies of it feed four branches, which make the four bias voltages: VBP and VBNC with low-voltage (wide-swing) cascode diodes, VBPC with a weak diode, VBL (rv_ota's second-stage load, review R3) with a plain PMOS diode. No loop runs through the branches, so there is no zero-current state and no start-up circuit: VBNC depends on VBP/VBPC, which depend on IBIAS only, as does VBL. VDD current 80 uA (VBP's diode at 20 uA, VBL's at 40 uA, two 10 uA branches), plus the bench's 10 uA input: 90 uA. The former VBN branch (an NMOS source-unit bias that fed nothing, review R12) is gone; its port is VBL. VBP's diode runs at 2 units (20 uA) to keep VBP's impedance low (~6 kOhm). VBL's diode runs at 4 units (40 uA, ~3 kOhm): rv_ota's load couples OUT into VBL through its Cgd, and VBL's recovery from that kick slowed the settling with 2 units (settle_up_ns 61 against 97 at ss_hot, benches/ota.sp).
+
+The unit devices each bias voltage is meant for (scale with ng or W at the same W/L per unit, same L): VBNC : gate of the NMOS cascode unit sg13_hv_nmos W/L = 12u/1u, 10 uA per unit (gm/ID ~13, L = 1), over an NMOS source unit 4u/2u (gm/ID 6, L = 2, 2.51 uA/um, Vdsat 0.27 V) whose gate is set elsewhere (rv_ota's mirror); its Vds is set to Vdsat + ~0.2 V VBP : gate of the PMOS current-source unit sg13_hv_pmos W/L = 6.5u/1u, 10 uA per unit (gm/ID 6, L = 1, tt table point: ID/W = 1.48 uA/um, |Vdsat| 0.23 V), source at VDD, its drain held by a cascode unit at VBPC VBPC : gate of the PMOS cascode unit sg13_hv_pmos W/L = 11u/0.5u, 10 uA per unit (gm/ID ~10, L = 0.5) VBL : gate of the PMOS load unit sg13_hv_pmos W/L = 13.5u/1u, 10 uA per unit (gm/ID 8, L = 1, tt table point at |Vds| 0.35 V: ID/W = 0.743 uA/um, |Vdsat| 0.185 V), source at VDD, drain not cascoded (rv_ota's second-stage load: OUT up to 2.65 V leaves it 0.35 V at 3.0 V) A copy of N units is W = N x unit W, same L (ng = N fingers).
+
+### rv_clkgen (`spice/rv_clkgen.sp`)
+
+rv_clkgen: two-phase non-overlapping clock generator with early phases . CLK and RST are 0/VDDD inputs; every output is 0/VDD with its complement. CLK low = phi1, CLK high = phi2. Structure: rv_ls shifts CLK (CKH, CKHB) and RST (RSH, RSHB). Each phase x has a 4-input NOR (request, RSH, and the other phase's late output P and its inverted complement, so phase x starts only when both P and PB of the other phase are off), a gap delay, the early output PxE/PxEB, an early-to-late delay, and the late output Px/PxB. Each delay is an rppd/cap_cmim RC between two small inverters: R and C move +-10 % over the corners, so the delay spreads far less than a gate delay (long-L inverters gave 2.1x from ff_cold to ss_hot and cost P2 width). The end of a phase comes from the fast edge of the level shifter (its NMOS pull-down), so the level shifter's rise/fall skew does not shorten the phases. Every device sees the full supply: NMOS L >= 0.6 um, PMOS L >= 0.5 um. PMOS are 2.5x the NMOS width (hv hole mobility) so the edges are about symmetric. Inner nets: A1/A2 (NOR outputs), E1I/E2I (early, internal), L1I/L2I (late, internal), F1/F2 (inverted PxB for the feedback).
+
+### rv_ls (`spice/rv_ls.sp`)
+
+rv_ls: level shifter from the 1.2 V logic domain (VDDD) to VDD, with both outputs buffered. IN is 0/VDDD; OUT follows IN at 0/VDD, OUTB is its complement. Used by rv_clkgen (CLK, RST). Cross-coupled PMOS load, NMOS pull-downs driven by IN and its VDDD inverse.
+
+### rv_rcf (`spice/rv_rcf.sp`)
+
+rv_rcf: first-order output RC filter, R = 40 kOhm rppd, C = 7 pF cap_cmim 
+
+## Op-amp current (review R20)
+
+The op-amp takes about 0.88 mA of the stage's 1.02 mA at tt. Its currents were doubled against the first cut
+(tail 175 to 350 uA, second stage 265 to 530 uA) for the tail that the RC filter's current leaves at the end of a
+transfer, L = Cc / (beta gm1 gm7). We tried spending current only in the second stage, the tail back at 18 units
+(180 uA) with the second stage kept at 530 uA, in the op-amp bench (`signoff sim signoff/ramvox.toml ota --corner
+C`, the variant in a scratch copy of rv_ota, 2026-12-23, on the circuit of commit 13cf856):
+
+| op-amp bench | tail 350 uA (kept) tt | ss_hot | tail 180 uA tt | ss_hot |
+|---|---|---|---|---|
+| tail 165 ns after a full-scale step (uV) | 98 | 165 | 156 | 264 |
+| settling to 0.5 mV (ns) | 54 | 68 | 73 | 94 |
+| slew (V/us) | 76.8 | 66.5 | 40.0 | 35.6 |
+| smallest Vds - Vdsat (V) | 0.134 | 0.123 | 0.134 | 0.059 (the tail source) |
+
+The variant saves 170 uA but doubles the tail at ss_hot, past the p2end_err row's 250 uV in the stage's budget,
+and loses the tail source's headroom at ss_hot. We keep both currents: the stage is at 1.02 of 1.2 mA. What tail
+remains is linear in the step (`ota.tail_lin` 0.96 to 0.98 at the four corners and five crossings, the same runs),
+so the real-number model can carry it as a term proportional to the step; row p2end_err keeps it under a quarter of
+level_err's 1 mV.
+
 ## Noise budget
 
 In-band, 20 Hz to 20 kHz, OSR = fs / 40 kHz = 70.6 (F11). The sampled terms are computed by
@@ -77,7 +154,7 @@ In-band, 20 Hz to 20 kHz, OSR = fs / 40 kHz = 70.6 (F11). The sampled terms are 
 | phi2 op-amp noise, frozen on CH | 1.6 kT/Cc (1 + CH/Cin)^2 / OSR, Cc = 4 pF |
 | continuous (op-amp flicker and thermal, the filter's resistor, bias) | .noise at AOUT in each phase's state |
 
-The figures (README): 21.0 uV rms at tt and 25.7 uV at ss_hot against 40 (stretch 25 at tt).
+The figures are in the README's results table (row noise, against 40 uV at ss_hot; stretch row noise_typ, 25 uV at tt).
 
 ## Simulation of the whole stage
 
