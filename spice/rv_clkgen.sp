@@ -1,5 +1,5 @@
 .subckt rv_clkgen VDD VDDD VSS CLK RST P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH
-* ---- level shifters (the lead's rv_ls): CKH = CLK at VDD, CKHB its complement; RSH = RST at VDD
+* ---- level shifters (rv_ls): CKH = CLK at VDD, CKHB its complement; RSH = RST at VDD
 XLSC VDD VDDD VSS CLK CKH CKHB rv_ls
 XLSR VDD VDDD VSS RST RSH RSHB rv_ls
 * RSTH buffer: drives the array's reset switch gates (~50 fF)

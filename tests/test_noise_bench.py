@@ -155,7 +155,7 @@ def test_array_instance_of_the_stage():
 
 
 def test_combine_budget():
-    # the budget of the plan at 300 K: 5.4, 9.1 and 7.3 uV with v2 = 1.6 kT/Cc; the larger continuous
+    # the noise budget at 300 K: 5.4, 9.1 and 7.3 uV with v2 = 1.6 kT/Cc; the larger continuous
     # figure is taken and all four add as squares
     temp_c = 300.0 - 273.15
     v_ch = math.sqrt(1.6 * rvmeas.K_BOLTZMANN * 300.0 / 4e-12)
