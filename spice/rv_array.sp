@@ -98,7 +98,12 @@ XSX B P2E X VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
 * S_P: VREFP to BUSP in P1 (gate P1B). Charges up to 14 units (2.4 pF): W/L = 40, ~400 Ohm, 1 ns
 XSP BUSP P1B VREFP VDD sg13_hv_pmos w=20u l=0.5u ng=4 m=1
 * S_N: VREFN to BUSN in P1. Same duty on the other bus: W/L = 17, ~300 Ohm
-XSN BUSN P1 VREFN VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
+XSN BUSN SNG VREFN VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
+* S_N's gate SNG = not(P12B delayed or P2): it opens two inverters after the units' MN, so BUSN is still held
+* at VREFN while their gate charge leaves (review R19), and at once when P2 rises
+XSD1 P12B SND1 VDD VSS rv_array_inv
+XSD2 SND1 SND2 VDD VSS rv_array_inv
+XSNG SND2 P2 SNG VDD VSS rv_array_nor2
 * S_RST: X to OUT while RSTH; the op-amp then follows VCMI. Only DC matters: W/L = 3.3
 XSRST X RSTH OUT VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 * bus resets while RSTH: with S_P, S_N, BS_P and BS_N all off in reset the buses floated on junctions alone (the
