@@ -228,7 +228,7 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   read low by up to about 0.7 ns (on the safe side); the clock and mismatch benches that judge timing run at
   reltol 1e-4 (the clock bench trap, the mismatch clock bench gear).
 
-## The unit-charge mismatch bench read charges that were not the units' (issue 6, section 4)
+## The unit-charge mismatch bench read charges that were not the units'
 - **What failed:** the first cuts of `benches/mc_units.sp` gave unit charges that differed by more than the kit's
   mismatch with every unit identical.
 - **Causes and fixes:** (1) with the data changing 1 ns after CLK rises, a select edge inside the sampling window
@@ -241,7 +241,7 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   "timestep too small" at rv_bsw's isolbox diode (clean-clone run of 5a1bb01, 2026-12-23); the bench is back to
   ideal data edges and the default trtol, as its 20 seeds first ran (R8 pending).
 
-## CI over its time (issue 6, section 1)
+## CI over its time
 - **What failed:** the clean-clone CI run of 720a27c took 3035 s (50.6 minutes; 45 asked) on 8 cores, and that of
   5a1bb01 2787 s at about 380 CPU-minutes (about 200 asked).
 - **Cause** (each run's wall time in the run folders of 720a27c's CI, under its load of eight runs): the levels bench
@@ -273,3 +273,34 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   at 1e-3 again. The stress bench, given the same resets, still stops at its first step at ss_hot (t = 0.5 ps,
   at busp): that stop is not the floating bus (pending R8).
 
+
+## The op-amp's NMOS cascodes lost their headroom when hot (review R18)
+- **What failed:** in the op-amp bench at ff, 3.0 V, 125 C, M3C and M4C kept 0.062 and 0.060 V of Vds - Vdsat
+  (0.048 V over the swing) against the 0.1 V of opamp_headroom, while M3 and M4 had 0.227 V (`signoff sim
+  signoff/crossings.toml ota --corner x_ff_hot_3v0`, 2026-12-23).
+- **Cause:** VBNC came from a 0.28/1 um NMOS diode in strong inversion, whose Vgs falls with temperature less than
+  that of the cascodes near threshold: M3's Vds rose from 0.115 V (ff_cold) to 0.227 V (ff, 125 C), taking the
+  cascodes' share of a headroom sum that itself shrinks when hot (Vth falls). A fixed shift of VBNC could not serve
+  both ends: 80 mV lower left M3 0.035 V at ff_cold.
+- **Fix:** a replica stack for VBNC: one cascode unit's diode over the source unit's Vds, made by a triode NMOS
+  (Vds rising with temperature, 0.5u/1u alone: M3 0.037 V at ff_cold, 0.132 V hot) in series with rppd (Vds
+  falling against Vdsat, 0.5u x 80u alone: 0.119 V cold, 0.051 V hot); 1.25u/1u with 0.5u x 44u. The cascodes
+  twice as wide (Vdsat lower, the sum 35 mV larger at ff, 125 C). Smallest Vds - Vdsat of the op-amp bench:
+  0.127 V at ff, 3.0 V, 125 C, at least 0.120 V at the four corners and the five crossings (same command,
+  2026-12-23).
+
+## BUSN and the unit plates were pulled below VSS (review R19)
+- **What failed:** converting code 0 at ff_cold, BUSN fell to -0.059 V at the end of phi2 and to -0.013 V at the
+  end of phi1 (a scratch stage deck and then `signoff sim signoff/ramvox.toml bus --corner ff_cold`, 2026-12-23).
+- **Cause, end of phi2:** rv_bsw's CB bottom-plate pull-down XM1 turned on with P2B while XM2 (CBB to IN) was still
+  on, so CBB and IN were pulled down together until G fell (0.18 V of BUSN's fall).
+- **Cause, end of phi1:** S_N opened with P1, before the units' MN opened; the 14 MN gates' charge then landed on
+  the floating BUSN and plates (about 0.6 V).
+- **Fix, first attempt:** rv_bsw breaks before it makes: XM1 in series with XM1D, gated by GLO, which rises only
+  when G (sensed through the cascode XM10) is near IN + Vth. The end-of-phi2 low went to +0.089 V at ff_cold; the
+  end-of-phi1 low stayed -0.013 V. What is left of the phi2 end comes from CB's top plate, which G's pull-down
+  drags through XM4 while XM2 is on.
+- **Fix, second attempt:** S_N's gate is not(P12B delayed by two inverters, or P2), so S_N opens after the units'
+  MN and BUSN stays at VREFN while their charge leaves; P2 still turns it off at once. Row bus_low: 0.375 /
+  0.396 / 0.408 / 0.292 V at tt / ss_hot / ss_cold / ff_cold, S_N off at least 4.8 ns before P2 rises (ff_cold;
+  same bench, 2026-12-23).
