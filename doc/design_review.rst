@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-Every finding of the design review of the plan (F1 to F11), the two cases of its second review and the findings
-of the review of the first cut (R1 to R13): the failing case, its severity (B: a specification row fails or
+Every finding of the first design review (F1 to F11), the two cases of its second review, the findings
+of the review of the first cut (R1 to R13) and of the review of the corners work (R14 to R22): the failing case, its severity (B: a specification row fails or
 cannot be measured; M: margin or a rule of the benches; L: documents and records), the fix or the reason for
 none, and the test or run that covers it. Results name their run; "stage runs of 2026-12-22" are
 ``signoff sim signoff/ramvox.toml BENCHES --corner C`` at the commit that adds this file, schematic with
@@ -57,7 +57,7 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
      - B
      - PMOS input pair at VCMI = 1.1 V.
      - Row ``opamp_headroom`` (``benches/ota.sp``); judged at OUT = 1.1 V only: see R3.
-   * - F9 the stretch SNDR failed on the plan's own budget
+   * - F9 the stretch SNDR failed on the first budget
      - B
      - Judged on the real-number model, not built yet.
      - Pending (``signoff/pending``: ``sndr``, ``review-F9``).
@@ -173,3 +173,25 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
        the rest is linear in the step to about 5 % (``ota.tail_lin``), for the model.
      - Row ``p2end_err`` (<= 250 uV, every corner): 98.8 / 122.2 / 70.0 / 89.5 uV at tt / ss_hot / ss_cold /
        ff_cold against 252.9 uV before at tt (``signoff sim signoff/ramvox.toml settle --corner C``, 2026-12-23).
+   * - R18 op-amp headroom at ff and 125 C lost in the NMOS cascodes
+     - M
+     - VBNC from a replica stack in rv_bias (one cascode unit's diode over a triode NMOS and rppd in series,
+       whose temperature drifts cancel) and rv_ota's NMOS cascodes twice as wide (``doc/failures.md``).
+     - ``signoff sim signoff/crossings.toml ota --corner C`` (2026-12-23): smallest Vds - Vdsat 0.127 V at ff,
+       3.0 V, 125 C (0.048 V before), at least 0.120 V at the four corners and the five crossings; the hot fast
+       crossing is kept in ``make crossings``' record (``doc/crossings.md``).
+   * - R19 rv_bsw pulls its input below ground as it opens
+     - M
+     - rv_bsw breaks before it makes (XM1 in series with XM1D, whose gate rises only once G is near IN + Vth);
+       and S_N opens two inverters after the units' MN, so BUSN is held while their gate charge leaves at the end
+       of phi1 (``doc/failures.md``, two attempts).
+     - Row ``bus_low`` (``benches/bus.sp``, code 0, lowest BUSN and unit plate >= 0 V, every corner): 0.375 /
+       0.396 / 0.408 / 0.292 V at tt / ss_hot / ss_cold / ff_cold (``signoff sim signoff/ramvox.toml bus
+       --corner C``, 2026-12-23; -0.059 V at ff_cold before), S_N off at least 4.8 ns before P2 rises.
+   * - R20 the op-amp's doubled current buys little
+     - M
+     - Both currents kept: a tail back at 180 uA saves 170 uA but doubles the end-of-transfer tail at ss_hot
+       (264 against 165 uV) and leaves the tail source 0.059 V; the tail that remains is linear in the step
+       (``ota.tail_lin`` 0.96 to 0.98) for the model (``doc/design.md``, "Op-amp current").
+     - ``signoff sim signoff/ramvox.toml ota --corner tt,ss_hot`` on the circuit and on a scratch copy with the
+       smaller tail (2026-12-23).

@@ -160,3 +160,22 @@ The figures are in the README's results table (row noise, against 40 uV at ss_ho
 
 The stage transients use trap with KLU, a time-step grid after each clock edge (`py/tgrid.py`),
 `set xtrtol=7` and a `.save` of only the vectors their post-scripts read; why is in `doc/failures.md`.
+
+## Choices, each with its reason in the file named
+
+
+- The modulator uses its own coefficients (b1 = 1, a1 = 0.3125, a2 = 0.375, g1 = 0.0031738), not those of the
+  reference thesis's Table 3.1, which overload the 15-level quantizer at -1 dBFS (`py/modulator.py`,
+  `doc/failures.md`).
+- Each unit's level shifter and latch are one latching level shifter, open while P2D (2.5 ns after P2) or RSTH;
+  at P2 each unit first stays on the bus it sampled from (second review, case 2) (`spice/rv_array.sp`).
+- The levels bench holds each code 2 periods and takes its settled level through the charge-transfer recursion
+  from the level the code before left and its own two; with identical units a whole DWA rotation
+  waits for the mismatch runs (`py/stair.py`, `benches/levels_post.py`).
+- The conversion bench uses the modulator's -1 dBFS tone at fs/160 = 17.64 kHz: one whole in-band cycle is 160
+  clock periods, where a 1 kHz cycle is 2,822. It runs as four parts of 60 periods at once (`py/tone_bench.py`,
+  `benches/tone.sp`), each from reset with 12 codes of warm-up; the sine is fitted over all four, and where two
+  parts show the same two codes they must agree within 100 uV. The supply-current row uses the 1 kHz stream.
+- The op-amp runs at twice the first cut's currents (tail 350 uA, second stage 530 uA; slew 74.8 V/us at tt,
+  `benches/ota.sp`, 2026-12-23): the RC filter's current through its output impedance left a step-dependent tail
+  at the end of each transfer (review R13, `doc/failures.md`). The supply current at tt is about 1.02 mA of 1.2.

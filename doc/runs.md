@@ -1,0 +1,35 @@
+# Runs: CI history and cost
+
+The record of whole runs that made the README's figures before the current one, and the cost of a stage transient.
+The current run is named in the README's results table.
+
+## Clean-clone CI runs
+
+The clean-clone run of 0319213 (2026-12-23, empty HOME, 8 cores) took 40:02 (2402 s) wall, within the 45 minutes asked, and
+17,363 s of user CPU (289 minutes), over the about 200 CPU-minutes asked (`signoff/pending` ci-time). The run of
+2277c0d before it (settle at reltol 1e-4, no bus resets) took 42:06 and 308 CPU-minutes; the tone, as four parts
+of 60 periods at once, started 11 minutes into signoff (the rows' order) and took 20 minutes; the longest benches
+summed over their runs there were settle (2577 s), levels (2278 s), hold (2134 s), clk (2130 s), startup (1779 s)
+and the 20 unit-mismatch seeds (1558 s). Earlier runs: bbd6be5 52.3 minutes and 287 CPU-minutes (`SIGNOFF FAIL`:
+settle at tt stopped in the power-up at reltol 1e-3, `doc/failures.md`; two more jobs shared the machine),
+720a27c 50.6 minutes (`SIGNOFF OPEN`), 5a1bb01 46.5 minutes (`SIGNOFF FAIL`, ron and mc_units with logic buffers,
+since reverted).
+
+## Cost of a stage transient (benchmark)
+
+7.6 s of CPU a clock period at tt, against 17.3 s for the first cut: `/usr/bin/time signoff sim
+signoff/ramvox.toml startup --corner tt` took 183.2 s of user CPU for the startup bench's 24 periods (one run
+alone on the machine, 2026-12-22, commit bc84210). It was not measured alone again on this commit: the op-amp's
+doubled currents, the isolbox and the logic drivers changed the circuit since. Side by side on a loaded machine
+(2026-12-23), the startup bench with the kit's logic drivers took 330 s of CPU against 302 s without them
+(+9 %). With seven runs on the machine the levels bench at tt took 455 s of CPU for its 36 periods (12.6 s a
+period; `/usr/bin/time signoff sim signoff/ramvox.toml levels --corner tt`, scratch copy, 2026-12-23); under a
+full CI load (eight runs or more on eight cores) a stage bench takes 12 to 20 s a period.
+
+The whole-stage transients (tone, levels, startup, hold, idd, settle, stress_stage) use trap with KLU, a time-step
+grid after each clock edge (`py/tgrid.py`), `set xtrtol=7` and a `.save` of what their post-scripts read
+(`doc/failures.md`, review R1 and R2). Review R2 asks that no settled level move by more than 10 uV against a
+reltol = 1e-4 run: three recorded attempts on the earlier op-amp gave 16 to 42 uV, and on this circuit the levels
+at reltol 1e-3 lie 166 to 236 uV below a 1e-4 run (span 68 uV), a near-common shift whose cause is not found; the
+benches keep 1e-3 (settle 1e-4) and the item is pending (`R2-accuracy`). The tone runs as four parts of 60 periods
+at once (15.0 minutes at tt with seven runs on the machine, 2026-12-23).
