@@ -20,13 +20,12 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "py"))
-from stair import spans  # noqa: E402
+from stair import end_level, spans  # noqa: E402
 from wrdata import read_run, run_post  # noqa: E402
 
 T = 1 / 2.8224e6
 SETTLE = 0
 SAMPLES = 2
-SETTLED_V = 2e-6
 FIRST = 6          # period whose phi1 shows the level after code k[0]
 FLAT_V = 10e-3
 
@@ -43,15 +42,12 @@ def main():
         if times[-1] > t[-1]:
             raise ValueError(f"the run ends before code {k}'s samples ({times[-1]:g} s)")
         y1, y2, y3 = np.interp(times[-3:], t, out)
-        if abs(y3 - y2) < SETTLED_V:
-            levels[k] = float(y3)
-            continue
-        p = (y3 - y2) / (y2 - y1)
-        if not 0 < p < 0.8:
-            raise ValueError(f"code {k}: levels {y1:.6f}, {y2:.6f}, {y3:.6f} V do not follow a charge transfer "
-                             f"(p = {p:.3f})")
-        pmax = max(pmax, p)
-        levels[k] = float(y3 - (y3 - y2) ** 2 / ((y3 - y2) - (y2 - y1)))
+        try:
+            levels[k], p = end_level(y1, y2, y3)
+        except ValueError as e:
+            raise ValueError(f"code {k}: {e}") from None
+        if p is not None:
+            pmax = max(pmax, p)
     for k, v in levels.items():
         print(f"level_{k}_v = {v:.6f}")
     print(f"p_max = {pmax:.4f}")

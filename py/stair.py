@@ -12,6 +12,8 @@ pointer position gives the same level; the architecture's mean over one whole ro
 
     python3 py/stair.py OUT.codes [--settle N] [--samples M]   write the stream (first line names this generator)
     python3 py/stair.py --spans [--settle N] [--samples M]     print each code's first sampled index and count
+
+end_level(y1, y2, y3) is that end value (benches/levels_post.py, py/levels_accuracy.py).
 """
 import argparse
 import math
@@ -19,11 +21,24 @@ import sys
 
 CODES = range(15)
 UNITS = 14
+SETTLED_V = 2e-6   # below this last step a code has settled by itself
+P_MAX = 0.8        # a larger p is no charge transfer
 
 
 def rotation(k):
     """Periods of one full DWA rotation for a static code k (the pointer returns to where it started)."""
     return 1 if k % UNITS == 0 else UNITS // math.gcd(k, UNITS)
+
+
+def end_level(y1, y2, y3):
+    """(v, p): the end value of y[n] = p y[n-1] + (1 - p) v from three consecutive levels, and p; where
+    y3 - y2 is below SETTLED_V the code has settled by itself: (y3, None). ValueError for p outside 0..P_MAX."""
+    if abs(y3 - y2) < SETTLED_V:
+        return float(y3), None
+    p = (y3 - y2) / (y2 - y1) if y2 != y1 else math.inf
+    if not 0 < p < P_MAX:
+        raise ValueError(f"levels {y1:.6f}, {y2:.6f}, {y3:.6f} V do not follow a charge transfer (p = {p:.3f})")
+    return float(y3 - (y3 - y2) ** 2 / ((y3 - y2) - (y2 - y1))), float(p)
 
 
 def spans(settle, samples):
