@@ -9,7 +9,9 @@
 # ranges, signoff/crossings.toml, outside CI; record in doc/crossings.md); isonmos (review R6: one isolated-p-well
 # NMOS drawn alone and judged by signoff/rv_isonmos.toml, outside CI); caparray (the unit-capacitor array drawn,
 # judged by signoff/rv_caparray.toml; make test runs it) and caparray-png (its picture doc/rv_caparray.png); bsw
-# (the bootstrapped switch drawn, judged by the kit's KLayout DRC and LVS, R6; outside CI) and bsw-png (doc/rv_bsw.png).
+# (the bootstrapped switch drawn, judged by the kit's KLayout DRC and LVS, R6; outside CI) and bsw-png (doc/rv_bsw.png);
+# levels-accuracy (the levels bench's simulator control against reltol 1e-5 on a short deck at tt, review R14,
+# signoff/levels_accuracy.toml, outside CI; record in doc/levels_accuracy.md).
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -23,7 +25,7 @@ RUN_BENCHES ?= settle ron pm noise idd levels tone hold startup clk ota rcf dwa
 include mk/logic.mk
 include mk/gmid.mk
 
-.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png
+.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy
 
 all: dwa cases stim
 
@@ -46,6 +48,9 @@ run: tools all build/layout/rv_caparray.gds
 
 crossings: tools all build/layout/rv_caparray.gds
 	$(PYTHON) py/crossings.py --together --jobs 2
+
+levels-accuracy: tools all build/layout/rv_caparray.gds
+	$(PYTHON) py/levels_accuracy.py record --corner tt
 
 isonmos: tools
 	mkdir -p build/layout
