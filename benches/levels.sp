@@ -14,7 +14,10 @@ VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="$ROOT/build/cases/levels_stair.dsrc")
 .include $ROOT/benches/stage.inc
-.option method=trap reltol=1e-3 rshunt=1e10 gmin=1e-10 klu
+* 1 TOhm node shunts and the default gmin (10 GOhm with gmin 1e-10 raised every level by about 0.24 mV), reltol
+* 5e-5: on the short deck of make levels-accuracy (doc/levels_accuracy.md) every level lies within 10 uV of a
+* reltol 1e-5 run at tt, against 30 to 61 uV at 1e-4 and 0.25 to 0.47 mV at 1e-3 (2026-12-23)
+.option method=trap reltol=5e-5 rshunt=1e12 klu
 .save v(out)
 * 36 periods: 4 of reset, 2 to the first level, 30 code periods; steps up to 10 ns between the edges' grids (the
 * 2 ns default moved no level by 1 uV and cost 8 % more, tt, 2026-12-23)
