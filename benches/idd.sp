@@ -11,7 +11,9 @@ VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="$ROOT/build/cases/tone_m1dbfs_1k_short.dsrc")
 .include $ROOT/benches/stage.inc
-.option method=trap reltol=1e-3 rshunt=1e10 gmin=1e-10 klu
+* the levels bench's control (1 TOhm shunts, default gmin, reltol 5e-5): side by side at tt against reltol 1e-3, 10
+* GOhm and gmin 1e-10, idd 1.0213 mA against 1.0224 mA; 617 s of CPU against 266 s (2026-12-23)
+.option method=trap reltol=5e-5 rshunt=1e12 klu
 .save i(vdd) i(vddd) v(aout)
 .tran 2n {44*T}
 .control
