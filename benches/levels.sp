@@ -16,7 +16,7 @@ acode [C3 C2 C1 C0] rv_dwa_code
 .include $ROOT/benches/stage.inc
 * 1 TOhm node shunts and the default gmin (10 GOhm with gmin 1e-10 raised every level by about 0.24 mV), reltol
 * 5e-5: on the short deck of make levels-accuracy (doc/levels_accuracy.md) every level lies within 10 uV of a
-* reltol 1e-5 run at tt, against 30 to 61 uV at 1e-4 and 0.25 to 0.47 mV at 1e-3 (2026-12-23)
+* reltol 1e-5 run at tt, against 30 to 61 uV at 1e-4 and 0.28 to 0.54 mV at 1e-3 (2026-12-23)
 .option method=trap reltol=5e-5 rshunt=1e12 klu
 .save v(out)
 * 36 periods: 4 of reset, 2 to the first level, 30 code periods; steps up to 10 ns between the edges' grids (the
