@@ -195,3 +195,11 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
        (``ota.tail_lin`` 0.96 to 0.98) for the model (``doc/design.md``, "Op-amp current").
      - ``signoff sim signoff/ramvox.toml ota --corner tt,ss_hot`` on the circuit and on a scratch copy with the
        smaller tail (2026-12-23).
+   * - R14 the levels carry a simulator error of 0.2 to 0.4 mV
+     - B
+     - Levels, tone and idd at reltol 5e-5 with 1 TOhm shunts and default gmin (``doc/failures.md``). The gear
+       stop with ideal edges is characterised, not mended: no node whose change removes it was found (pending
+       ``R14-gear``); the stage decks run trap with the time-step grid.
+     - ``make levels-accuracy`` (tt, 2026-12-23, ``doc/levels_accuracy.md``): every level within 9.9 uV of a
+       reltol 1e-5 run (30 to 61 uV at 1e-4). Tone at tt side by side: converts -0.064 % against -0.070 %, the
+       parts' joins within 14.6 uV against 84.7 uV; idd 1.0213 against 1.0224 mA.

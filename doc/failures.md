@@ -304,3 +304,26 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   MN and BUSN stays at VREFN while their charge leaves; P2 still turns it off at once. Row bus_low: 0.375 /
   0.396 / 0.408 / 0.292 V at tt / ss_hot / ss_cold / ff_cold, S_N off at least 4.8 ns before P2 rises (ff_cold;
   same bench, 2026-12-23).
+
+## The levels carried a numerical shift of 0.2 to 0.5 mV (review R14)
+- **What failed:** the levels bench at reltol 1e-3 with 10 GOhm node shunts and gmin 1e-10 lay 166 to 236 uV below a
+  reltol 1e-4 run, a near-common shift whose cause was not found (the former pending R2-accuracy).
+- **Cause:** two numerical errors of opposite sign. At reltol 1e-3 the charge left on X as S_X opens pulls the
+  levels 0.28 to 0.54 mV below a reltol 1e-5 run (short deck 0, 0, 14, 14, 7, 7 at tt with 1 TOhm and default
+  gmin); the shunts' and gmin's leak pushes them about 0.24 mV up. The recursion's extrapolation carries both.
+- **Fix:** levels, tone and idd run with 1 TOhm shunts, default gmin and reltol 5e-5: within 9.9 uV of the 1e-5 run
+  at every phi1 sample and settled level (at 1e-4: 30 to 61 uV, over the 40 uV asked). `make levels-accuracy`
+  keeps the side by side and writes `doc/levels_accuracy.md`.
+
+## Gear stops at a late phase edge without the time-step grid (review R14)
+- **What failed:** a stage transient with 1 TOhm shunts, default gmin and ideal 1 ns edges under gear with ngspice's
+  own step control stopped at tt at 4T + 8.07 ns ("timestep too small", node ibias), while rv_clkgen's phase-1 late
+  edge switches; gear had grown its step to 0.53 ns there (scratch decks, 2026-12-23).
+- **Cause, as far as found:** the failed attempts' solutions are NaN; ibias and the isolbox diode are only the first
+  NaN node and device in matrix order (removing both isolboxes leaves the stop, named ibias). A large gear step
+  landing across the late edge does not converge. About half of the perturbations tried stop gear instead in the
+  power-up at VDD about 0.63 V, in the isolbox diodes.
+- **Not mended:** single-node changes (1 GOhm shunts on X, the buses or every logic stack node; 50 fF on the delay
+  or phase nodes; 5 pF more on IBIAS) only move the stop to a later late edge. Gear runs through with itl4=500,
+  with maxord=1, without xtrtol, or with the project's time-step grid (12 periods). Every stage deck uses trap with
+  the grid; pending R14-gear.
