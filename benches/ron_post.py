@@ -5,7 +5,8 @@ Ron, var_p_pct, var_n_pct, var_pct (the worse, rvmeas.ron_var_pct) and ron_max_o
 
 Fails (message, exit 1) on a missing, garbled, truncated or non-finite ron.dat (py/wrdata.py), a missing vector, a
 run that ends early, OUT off the deck's levels (0.65 to 2.65 V in steps of 0.25 V: a flat or missing OUT) and a
-Ron that is not positive (a bus that does not carry the test current through its switch) (review R5).
+Ron that is not positive (a bus that does not carry the test current through its switch) (review R5), and a Ron
+above 2 kOhm, four times the 500 Ohm that rv_bsw is sized for: a switch that does not close (review R16).
 Known-answer tests: tests/test_post_ron.py."""
 import os
 import sys
@@ -21,6 +22,7 @@ I_TEST = 50e-6
 LEVELS, PERIODS, RESET = 9, 2, 4
 MID_P2 = T / 2 + 88e-9
 OUT_FIRST, OUT_STEP, OUT_TOL = 0.65, 0.25, 0.01     # the deck's OUT levels (an ideal source)
+RON_MAX = 2e3            # Ohm: above it the switch is not on
 
 
 def sample_times():
@@ -54,6 +56,10 @@ def main():
             k = int(np.flatnonzero(r <= 0)[0])
             raise ValueError(f"{name}'s Ron at level {k} is {r[k]:.3f} Ohm: its bus is not above OUT by the test "
                              "current's drop")
+        if np.any(r > RON_MAX):
+            k = int(np.argmax(r))
+            raise ValueError(f"{name}'s Ron at level {k} is {r[k]:.1f} Ohm, above {RON_MAX:.0f} Ohm: the switch "
+                             "does not close")
     for k in range(LEVELS):
         print(f"ron_p_{k} = {rp[k]:.3f}")
         print(f"ron_n_{k} = {rn[k]:.3f}")

@@ -6,6 +6,16 @@ below 90 % of VDD; S_X's charge injection moves OUT from there on); the figure i
 rising (crossing vdd/2) to that time. Prints t_up_ns, t_down_ns and
 t_settle_ns (the worse). Exits non-zero when the data or either held phase is missing.
 
+Review R16: a stage that does not transfer leaves OUT flat, already inside its band, and would read 0 ns. Each
+held transfer must therefore move OUT by at least 80 % of the step it is expected to make, in its direction. The
+expected step comes from the deck's code stream (tests/cases/settle_step.codes, the held phases in the order of its
+code changes) and the nominal charge transfer of doc/design.md: a code step dk moves OUT by (1 - p) 2 V dk / 14 in
+its first transfer, p = CH / (CH + Cin) = 1/3, so 1.333 V for 0 to 14. Not the step of the held level itself
+(the end of the held phase): a dead stage's held level is where it started, and 80 % of its own zero step is zero.
+80 % leaves room for the corners' parasitics and the 2.7 mV that six periods of the old code leave unsettled
+(p^6 of 2 V), and fails a dead, stuck or reversed transfer, or one that moves a partial step. The 10/50/90 %
+levels of P2E come from SIGNOFF_VDD, which must be set (a missing supply value is an error, not the measured P2E).
+
 Review R13: a normal transfer phase ends long before the held one, while a slow tail may still be moving
 OUT. The script takes the length of a normal phi2 from the run's own P2E pulses shorter than 1 us (their
 median, each from P2E rising to 1 ns before P2E starts to fall, as for the held ones) and prints OUT's
@@ -19,8 +29,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "py"))
+from dsrc import read_codes  # noqa: E402
 from rvmeas import settle_time  # noqa: E402
-from wrdata import read_run, run_post  # noqa: E402
+from wrdata import read_run, run_post, supply_voltage  # noqa: E402
+
+CODES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases", "settle_step.codes")
+P = 1 / 3                 # CH / (CH + Cin), doc/design.md
+SWING = 2.0               # VREFP - VREFN
+LEVELS = 14
+MIN_STEP = 0.8            # the least part of its expected step that a held transfer must move OUT by
 
 
 def p2e_phases(t, p2e, vdd):
@@ -53,10 +70,21 @@ def normal_p2(t, p2e, vdd):
     return float(np.median(w)) if w else None
 
 
+def expected_steps(codes):
+    """The first transfer's step of OUT (V) after each code change of the stream, in order."""
+    return [(1 - P) * SWING * (b - a) / LEVELS for a, b in zip(codes, codes[1:]) if b != a]
+
+
 def main():
+    vdd = supply_voltage()
+    steps = expected_steps(read_codes(CODES))
+    if len(steps) != 2 or not (steps[0] > 0 > steps[1]):
+        raise ValueError(f"{CODES}: expected one step up and then one down, found steps {steps} V")
     d = read_run("settle.dat")
+    absent = [n for n in ("time", "v(out)", "v(xdut.p2e)") if n not in d]
+    if absent:
+        raise ValueError(f"settle.dat lacks {', '.join(absent)}")
     t, out, p2e = d["time"], d["v(out)"], d["v(xdut.p2e)"]
-    vdd = float(os.environ.get("SIGNOFF_VDD") or np.max(p2e))
     phases = held_phases(t, p2e, vdd)
     if len(phases) != 2:
         raise ValueError(f"expected 2 held transfer phases, found {len(phases)}")
@@ -64,18 +92,22 @@ def main():
     w_normal = normal_p2(t, p2e, vdd)
     worst = 0.0
     ends = []
-    for name, (t0, t_end) in zip(names, phases):
+    lines = []
+    for name, want, (t0, t_end) in zip(names, steps, phases):
         keep = t <= t_end
         tw = np.append(t[keep], t_end)
         ow = np.append(out[keep], np.interp(t_end, t, out))
         v_ref = ow[-1]
-        ts = settle_time(tw, ow, t0, v_ref, 0.5e-3) * 1e9
         step = v_ref - np.interp(t0, t, out)
-        print(f"{name} = {ts:.3f}")
-        print(f"{name[:-3]}_step_v = {step:.4f}")
+        if not step / want >= MIN_STEP:
+            raise ValueError(f"the held transfer at {t0 * 1e9:.1f} ns moves OUT by {step:+.4f} V, less than "
+                             f"{MIN_STEP:.0%} of its expected {want:+.4f} V: the stage does not transfer")
+        ts = settle_time(tw, ow, t0, v_ref, 0.5e-3) * 1e9
+        lines += [f"{name} = {ts:.3f}", f"{name[:-3]}_step_v = {step:.4f}"]
         worst = max(worst, ts)
         if w_normal is not None:
             ends.append(abs(np.interp(t0 + w_normal, t, out) - v_ref) * 1e6)
+    print("\n".join(lines))
     print(f"t_settle_ns = {worst:.3f}")
     if w_normal is None:
         print("settle_post: no normal phi2 (P2E pulse under 1 us) in the data: p2end figures not taken",

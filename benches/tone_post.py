@@ -21,7 +21,8 @@ and the script fails.
 Figures: AOUT is resampled on a uniform grid (16 points a period) and fitted with a sin + b cos + c at f0. Prints
 tone_amp_v, tone_dc_v, amp_err_pct (against 0.8913 V times the ideal chain's gain: modulator STF, DCT pole p = 1/3,
 zero-order hold, RC pole at the nominal 40 kOhm and 7 pF + 1 pF load), resid_db (rms residual over rms fitted sine)
-and join_uv.
+and join_uv. A fitted amplitude under half the expected one is a stage that does not convert (a flat AOUT) and
+fails the script (review R16), rather than printing a residual of a sine that is not there.
 """
 import math
 import os
@@ -93,6 +94,9 @@ def figures(runs):
     (a, b, c), resid = fit(np.concatenate(ts), np.concatenate(vs))
     amp = math.hypot(a, b)
     expect = 10 ** (-1 / 20) * ideal_gain(F0)
+    if not amp >= 0.5 * expect:
+        raise ValueError(f"AOUT's fitted tone is {amp:.4f} V, under half the expected {expect:.4f} V: the stage "
+                         "does not convert")
     return {"tone_amp_v": amp, "tone_dc_v": c, "amp_err_pct": (amp / expect - 1) * 100,
             "resid_db": 20 * math.log10(np.sqrt(np.mean(resid ** 2)) / (amp / math.sqrt(2))), "join_uv": join_uv}
 

@@ -85,3 +85,15 @@ def test_ron_missing_vector(tmp_path):
     write_wrdata(tmp_path / "ron.dat", d)
     r = run_post("ron_post.py", tmp_path)
     assert r.returncode != 0 and "ron.dat lacks v(busp)" in r.stderr
+
+
+@pytest.mark.parametrize("switch", ["p", "n"])
+def test_ron_switch_that_does_not_close(tmp_path, switch):
+    """Review R16: a switch that does not close leaves its bus far above OUT; a Ron above 2 kOhm fails (its
+    variation alone need not)."""
+    d = wave(SPREAD_A, SPREAD_B)
+    d[f"v(bus{switch})"] = d["v(out)"] + 50e-6 * 5e3           # 5 kOhm at every level: 0 % variation
+    write_wrdata(tmp_path / "ron.dat", d)
+    r = run_post("ron_post.py", tmp_path)
+    assert r.returncode != 0 and r.stdout == ""
+    assert f"BS_{switch.upper()}'s Ron at level 0 is 5000.0 Ohm" in r.stderr and "does not close" in r.stderr

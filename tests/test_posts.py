@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "py"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import hold_post  # noqa: E402
+import idd_post  # noqa: E402
 import levels_post  # noqa: E402
 import ron_post  # noqa: E402
 import settle_post  # noqa: E402
@@ -256,12 +257,34 @@ def test_idd_known(tmp_path):
     i_vdd = np.where((t % T) < T / 2, -0.4e-3, -0.6e-3)      # mean -0.5 mA over whole periods
     i_vdd[t < 14 * T] = -5e-3                                # start-up current, outside the window
     i_vddd = np.full_like(t, -2e-6)
-    write_wrdata(tmp_path / "idd.dat", {"time": t, "i(vdd)": i_vdd, "i(vddd)": i_vddd, "v(aout)": np.zeros_like(t)})
+    aout = np.full_like(t, idd_post.expected_aout(idd_post.stream()))
+    write_wrdata(tmp_path / "idd.dat", {"time": t, "i(vdd)": i_vdd, "i(vddd)": i_vddd, "v(aout)": aout})
     r = run_post("idd_post.py", tmp_path)
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
     assert f["idd_ma"] == pytest.approx(0.502, abs=2e-4)
     assert f["iddd_ma"] == pytest.approx(0.002, abs=1e-5)
+
+
+def test_idd_expected_aout():
+    """The deck's stream (tone_m1dbfs_1k_short) toggles 8 and 9 there: its mean level lies between theirs."""
+    want = idd_post.expected_aout(idd_post.stream())
+    assert 1.65 + 1 / 7 < want < 1.65 + 2 / 7
+    assert idd_post.expected_aout([7] * 40) == pytest.approx(1.65)
+    with pytest.raises(ValueError, match="fewer than"):
+        idd_post.expected_aout([7] * 30)
+
+
+@pytest.mark.parametrize("offset", [-0.55, 0.06, -0.06])
+def test_idd_stage_that_does_not_convert(tmp_path, offset):
+    """Review R16: a stage that does not convert draws less current and would pass idd; AOUT's mean must be within
+    50 mV of the level its codes give (at VCMI, 0.55 V away, or just past 50 mV either way it fails)."""
+    t = np.linspace(0, 44 * T, 44 * 100 + 1)
+    i_vdd = np.where((t % T) < T / 2, -0.4e-3, -0.6e-3)
+    aout = np.full_like(t, idd_post.expected_aout(idd_post.stream()) + offset)
+    write_wrdata(tmp_path / "idd.dat", {"time": t, "i(vdd)": i_vdd, "i(vddd)": np.full_like(t, -2e-6), "v(aout)": aout})
+    r = run_post("idd_post.py", tmp_path)
+    assert r.returncode != 0 and r.stdout == "" and "the stage does not convert" in r.stderr
 
 
 def test_idd_short_run(tmp_path):

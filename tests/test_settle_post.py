@@ -31,24 +31,27 @@ def run_post(folder):
     return posthelp_run("settle_post.py", folder, env={"SIGNOFF_VDD": str(VDD)})
 
 
-def wave(tail_up=300e-6, tail_dn=-200e-6, tau_fast=10e-9, tau_slow=400e-9, normal=True):
+def wave(tail_up=300e-6, tail_dn=-200e-6, tau_fast=10e-9, tau_slow=400e-9, normal=True, tau_dn=None, steps=None):
     """Normal phi2 pulses every period, two held ones (2 us) with full-scale steps; after each step OUT is
-    v1 + (v0 - v1 - a) exp(-t/tau_fast) + a exp(-t/tau_slow)."""
+    v1 + (v0 - v1 - a) exp(-t/tau) + a exp(-t/tau_slow), tau = tau_fast up and tau_dn (default tau_fast) down.
+    steps: the (up, down) steps of OUT (1.3 V each by default)."""
     t = np.arange(0, 9e-6, 0.25e-9)
     p2e = np.zeros_like(t)
     out = np.full_like(t, 0.65)
-    held = ((2e-6, 0.65, 1.95, tail_up), (5.5e-6, 1.95, 0.65, tail_dn))
+    up, dn = steps or (1.3, -1.3)
+    held = ((2e-6, 0.65, 0.65 + up, tail_up, tau_fast),
+            (5.5e-6, 0.65 + up, 0.65 + up + dn, tail_dn, tau_fast if tau_dn is None else tau_dn))
     if normal:
         for k in range(int(9e-6 / T_PERIOD)):
             t0 = k * T_PERIOD + 20e-9
-            if any(h0 - T_PERIOD < t0 < h0 + 2.2e-6 for h0, *_ in held):
+            if any(h[0] - T_PERIOD < t0 < h[0] + 2.2e-6 for h in held):
                 continue
             p2e[(t >= t0) & (t < t0 + W_NORMAL)] = VDD
-    for t0, v0, v1, a in held:
+    for t0, v0, v1, a, tau in held:
         p2e[(t >= t0) & (t < t0 + 2e-6)] = VDD
         s = t >= t0
         x = t[s] - t0
-        out[s] = v1 + (v0 - v1 - a) * np.exp(-x / tau_fast) + a * np.exp(-x / tau_slow)
+        out[s] = v1 + (v0 - v1 - a) * np.exp(-x / tau) + a * np.exp(-x / tau_slow)
     return t, p2e, out
 
 
@@ -109,3 +112,54 @@ def test_normal_p2_median():
     for t0, w in ((100e-9, 160e-9), (500e-9, 170e-9), (900e-9, 180e-9), (1300e-9, 1.5e-6)):
         p2e[(t >= t0) & (t < t0 + w)] = VDD
     assert settle_post.normal_p2(t, p2e, VDD) == pytest.approx(170e-9 - 1e-9, abs=1e-9)
+
+
+def settle_ns(step, tau):
+    """Time for |step| exp(-t/tau) to fall to 0.5 mV (no slow tail), counted from the vdd/2 crossing."""
+    return tau * math.log(abs(step) / 0.5e-3) * 1e9
+
+
+@pytest.mark.parametrize("tau_up, tau_dn", [(10e-9, 25e-9), (25e-9, 10e-9)])
+def test_settle_worse_of_unequal_steps(tmp_path, tau_up, tau_dn):
+    """Review R16: unequal up and down settling, in both orders; t_settle_ns is the worse (a min would fail one)."""
+    t, p2e, out = wave(tail_up=0.0, tail_dn=0.0, tau_fast=tau_up, tau_dn=tau_dn)
+    write_wrdata(tmp_path / "settle.dat", {"time": t, "v(out)": out, "v(xdut.p2e)": p2e})
+    r = run_post(tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["t_up_ns"] == pytest.approx(settle_ns(1.3, tau_up), abs=0.5)
+    assert f["t_down_ns"] == pytest.approx(settle_ns(1.3, tau_dn), abs=0.5)
+    assert f["t_settle_ns"] == pytest.approx(settle_ns(1.3, max(tau_up, tau_dn)), abs=0.5)
+    assert f["t_up_step_v"] == pytest.approx(1.3, abs=1e-3) and f["t_down_step_v"] == pytest.approx(-1.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("steps, which", [((0.0, 0.0), "+0.0000 V"),            # a dead stage: OUT flat
+                                          ((1.0, -1.0), "+1.0000 V"),           # 75 % of 1.333 V up
+                                          ((1.3, -1.0), "-1.0000 V"),           # the same down only
+                                          ((-1.3, 1.3), "-1.3000 V")])          # the wrong way
+def test_transfer_must_move_out(tmp_path, steps, which):
+    """Review R16: a held transfer that moves OUT by less than 80 % of its expected 1.333 V (a flat OUT sits in
+    its band at once and read 0 ns) fails with a message and prints no figure."""
+    t, p2e, out = wave(tail_up=0.0, tail_dn=0.0, steps=steps)
+    write_wrdata(tmp_path / "settle.dat", {"time": t, "v(out)": out, "v(xdut.p2e)": p2e})
+    r = run_post(tmp_path)
+    assert r.returncode != 0 and r.stdout == ""
+    assert f"moves OUT by {which}" in r.stderr and "does not transfer" in r.stderr
+
+
+def test_expected_steps():
+    assert settle_post.expected_steps([0, 0, 14, 14, 0]) == pytest.approx([4 / 3, -4 / 3])
+    assert settle_post.expected_steps([7, 7]) == []
+
+
+@pytest.mark.parametrize("value, msg", [(None, "SIGNOFF_VDD is not set"), ("", "SIGNOFF_VDD is not set"),
+                                        ("3.3V", "is not a number"), ("0", "is not a positive supply")])
+def test_needs_signoff_vdd(tmp_path, value, msg):
+    """Review R16: a missing or bad SIGNOFF_VDD fails; the script no longer takes P2E's measured top for it."""
+    t, p2e, out = wave()
+    write_wrdata(tmp_path / "settle.dat", {"time": t, "v(out)": out, "v(xdut.p2e)": p2e})
+    if value is None:
+        r = posthelp_run("settle_post.py", tmp_path, drop=("SIGNOFF_VDD",))
+    else:
+        r = posthelp_run("settle_post.py", tmp_path, env={"SIGNOFF_VDD": value})
+    assert r.returncode != 0 and r.stdout == "" and msg in r.stderr

@@ -127,3 +127,11 @@ def test_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(cmdbench.BenchError, match="SIGNOFF_CORNER is not set"):
         tone_bench.main()
+
+
+@pytest.mark.parametrize("amp_part", [0.0, 0.4])
+def test_flat_aout_fails(amp_part):
+    """Review R16: a stage that does not convert (AOUT flat, or a tone under half the expected) fails with a message,
+    not a -100 % figure and a residual of nothing."""
+    with pytest.raises(ValueError, match="does not convert"):
+        tone_post.figures(parts(expected_amp(0.0) * amp_part))
