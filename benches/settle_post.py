@@ -16,6 +16,11 @@ its first transfer, p = CH / (CH + Cin) = 1/3, so 1.333 V for 0 to 14. Not the s
 (p^6 of 2 V), and fails a dead, stuck or reversed transfer, or one that moves a partial step. The 10/50/90 %
 levels of P2E come from SIGNOFF_VDD, which must be set (a missing supply value is an error, not the measured P2E).
 
+The op-amp's slew on the stage's own transfer (review R21: a code step through the array, not a source on OUT):
+sr_up_vus, sr_down_vus and sr_vus (the smaller), 60 % of each held step over the time between OUT's 20 % and 80 %
+levels, each taken as the last time in the held phase that OUT is still short of it (the charge kick at the start
+of the transfer can cross 20 % first).
+
 Review R13: a normal transfer phase ends long before the held one, while a slow tail may still be moving
 OUT. The script takes the length of a normal phi2 from the run's own P2E pulses shorter than 1 us (their
 median, each from P2E rising to 1 ns before P2E starts to fall, as for the held ones) and prints OUT's
@@ -70,6 +75,25 @@ def normal_p2(t, p2e, vdd):
     return float(np.median(w)) if w else None
 
 
+def slew(t, v, t0, t_end):
+    """V/us: 60 % of the step from v(t0) to v(t_end) over the time from its 20 % to its 80 % level, each the last
+    time in [t0, t_end] that v is still short of it."""
+    m = (t >= t0) & (t <= t_end)
+    tw, vw = t[m], v[m]
+    v0, v1 = np.interp(t0, t, v), np.interp(t_end, t, v)
+    sign = np.sign(v1 - v0)
+
+    def last_short(frac):
+        short = np.flatnonzero(sign * (vw - (v0 + frac * (v1 - v0))) < 0)
+        if len(short) == 0 or short[-1] + 1 >= len(tw):
+            raise ValueError(f"OUT never passes {frac:.0%} of its step in the held phase at {t0 * 1e9:.1f} ns")
+        k = short[-1]
+        lev = v0 + frac * (v1 - v0)
+        return tw[k] + (lev - vw[k]) * (tw[k + 1] - tw[k]) / (vw[k + 1] - vw[k])
+
+    return 0.6 * abs(v1 - v0) / (last_short(0.8) - last_short(0.2)) * 1e-6
+
+
 def expected_steps(codes):
     """The first transfer's step of OUT (V) after each code change of the stream, in order."""
     return [(1 - P) * SWING * (b - a) / LEVELS for a, b in zip(codes, codes[1:]) if b != a]
@@ -92,7 +116,7 @@ def main():
     w_normal = normal_p2(t, p2e, vdd)
     worst = 0.0
     ends = []
-    lines = []
+    lines, rates = [], []
     for name, want, (t0, t_end) in zip(names, steps, phases):
         keep = t <= t_end
         tw = np.append(t[keep], t_end)
@@ -103,12 +127,16 @@ def main():
             raise ValueError(f"the held transfer at {t0 * 1e9:.1f} ns moves OUT by {step:+.4f} V, less than "
                              f"{MIN_STEP:.0%} of its expected {want:+.4f} V: the stage does not transfer")
         ts = settle_time(tw, ow, t0, v_ref, 0.5e-3) * 1e9
+        rates.append(slew(t, out, t0, t_end))
         lines += [f"{name} = {ts:.3f}", f"{name[:-3]}_step_v = {step:.4f}"]
         worst = max(worst, ts)
         if w_normal is not None:
             ends.append(abs(np.interp(t0 + w_normal, t, out) - v_ref) * 1e6)
     print("\n".join(lines))
     print(f"t_settle_ns = {worst:.3f}")
+    print(f"sr_up_vus = {rates[0]:.3f}")
+    print(f"sr_down_vus = {rates[1]:.3f}")
+    print(f"sr_vus = {min(rates):.3f}")
     if w_normal is None:
         print("settle_post: no normal phi2 (P2E pulse under 1 us) in the data: p2end figures not taken",
               file=sys.stderr)

@@ -1,55 +1,38 @@
-rv_bsw and rv_clkgen stress over a full-scale reversal (design review F5; run at ff_cold)
-* rv_clkgen (its loads estimated capacitors, the first cut's clock-bench loads) clocks both bootstrapped switches from P2/P2B, connected as in the
-* stage: BS_P between OUT (its IN: the gate follows OUT) and BUSP; BS_N between BUSN (its IN) and OUT. In phi1
-* the stage's own S_P and S_N (kit devices of rv_array's sizes, gates on P1B and P1: review R8) reset BUSP to
-* VREFP = 2.65 V and BUSN to VREFN = 0.65 V; as in the stage the bus resets hold them there during RST; each bus
-* has 1 pF.
-* OUT (the op-amp output: an ideal source through 200 Ohm, 1 pF on OUT) sits at 0.65 V, steps to 2.65 V in phi1 of
-* period 7 and back to 0.65 V in phi1 of period 9: the full-scale reversal, both ways, with BUSP starting at 2.65 V
-* and OUT at 0.65 V. Supplies ramp from 0 in 20 ns (uic); RST is released after 4 periods; 10 periods in all.
-* Every node is written to stress.raw; benches/stress_post.py takes each MOS device's terminals from the netlist
-* and prints the largest |Vgs|, |Vgd|, |Vds| (from 60 ns on), per block and overall, and vg_boot_max.
-.param T = 354.308n
-VSS vss 0 0
-VDD vdd 0 PWL(0 0 20n {vdd})
-VDDD vddd 0 PWL(0 0 20n {vddd})
-VCLK clki 0 PULSE(0 {vddd} {T/2} 0.2n 0.2n {T/2-0.2n} {T})
-VRST rsti 0 PWL(0 0 20n {vddd} {4*T} {vddd} {4*T+0.2n} 0)
-* CLK and RST through the kit's buffers on VDDD, as in the stage benches (review R8)
-XBCLK clk clki vddd vss sg13g2_buf_4
-XBRST rst rsti vddd vss sg13g2_buf_2
-XCK vdd vddd vss clk rst p1e p1eb p1 p1b p2e p2eb p2 p2b rsth rv_clkgen
-CP1E p1e 0 0.3p
-CP1EB p1eb 0 0.3p
-CP1 p1 0 0.5p
-CP1B p1b 0 0.5p
-CP2E p2e 0 0.3p
-CP2EB p2eb 0 0.3p
-CP2 p2 0 1p
-CP2B p2b 0 1p
-CRST rsth 0 50f
-XBSP vdd vss out busp p2 p2b rv_bsw
-XBSN vdd vss busn out p2 p2b rv_bsw
-VREFP vrefp 0 2.65
-VREFN vrefn 0 0.65
-* S_P as in rv_array: the stage's size (W/L = 40, ~400 Ohm), so BUSP is where the stage leaves it at each P2
-XSP busp p1b vrefp vdd sg13_hv_pmos w=20u l=0.5u ng=4 m=1
-* S_N as in rv_array: the stage's size (W/L = 17, ~300 Ohm)
-XSN busn p1 vrefn vss sg13_hv_nmos w=10u l=0.6u ng=4 m=1
-* the bus resets as in rv_array (RSTH and its inverse; minimum widths, only DC matters)
-XIRSN rsthb rsth vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
-XIRSP rsthb rsth vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XRSP busp rsthb vrefp vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XRSN busn rsth vrefn vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
-CBUSP busp 0 1p
-CBUSN busn 0 1p
-VOUT outsrc 0 PWL(0 0 20n 0.65 {6*T+T/4} 0.65 {6*T+T/4+5n} 2.65 {8*T+T/4} 2.65 {8*T+T/4+5n} 0.65)
-ROUT outsrc out 200
-COUT out 0 1p
-.option method=gear reltol=1e-4
+* stress: every device of both rv_bsw and of rv_clkgen (with its rv_ls) in the whole stage over full-scale reversals
+* (design review F5; R17, R21). The stage of benches/stage.inc: rv_clkgen driven by the kit's buffers and loaded by
+* rv_array and both rv_bsw, OUT driven by the op-amp through the real array, the references ramping with the
+* supplies. Codes 0 -> 14 -> 0 (tests/cases/settle_step.codes, six of each) through rv_dwa: the 0 -> 14 transfer
+* (period 12) starts with OUT settled at 0.65 V and BUSP at 2.65 V, the case F5 names; 14 -> 0 follows in period 18.
+* The nodes of the checked devices are written to stress.raw; benches/stress_post.py takes each MOS device's
+* terminals from the netlist and prints the largest |Vgs|, |Vgd|, |Vds| from 100 ns on (after stage.inc's 50 ns
+* supply ramp), per block and overall, vg_boot_max and vboost_max, and names every device past 3.3 V.
+.param T = {1/2.8224e6}
+VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
+VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
+* the time-step grid after each clock edge (py/tgrid.py, make stim)
+.include $ROOT/build/cases/tgrid.inc
+.model rv_dwa_cosim d_cosim simulation="$ROOT/build/rv_dwa/rv_dwa.so" delay=1n
+acode [C3 C2 C1 C0] rv_dwa_code
+.model rv_dwa_code d_source(input_file="$ROOT/build/cases/settle_step.dsrc")
+.include $ROOT/benches/stage.inc
+.option method=trap reltol=1e-3 rshunt=1e10 gmin=1e-10 klu
+.save v(clkb) v(out) v(rstb) v(vdd) v(vddd) v(xdut.busn) v(xdut.busp) v(xdut.p1) v(xdut.p1b) v(xdut.p1e) v(xdut.p1eb)
++ v(xdut.p2) v(xdut.p2b) v(xdut.p2e) v(xdut.p2eb) v(xdut.rsth) v(xdut.xclk.a1) v(xdut.xclk.a2) v(xdut.xclk.ckh)
++ v(xdut.xclk.ckhb) v(xdut.xclk.d1a) v(xdut.xclk.d1b) v(xdut.xclk.d1r) v(xdut.xclk.d2a) v(xdut.xclk.d2b)
++ v(xdut.xclk.d2r) v(xdut.xclk.e1bi) v(xdut.xclk.e1i) v(xdut.xclk.e1x) v(xdut.xclk.e1y) v(xdut.xclk.e2bi)
++ v(xdut.xclk.e2i) v(xdut.xclk.e2x) v(xdut.xclk.e2y) v(xdut.xclk.f1) v(xdut.xclk.f2) v(xdut.xclk.g1a) v(xdut.xclk.g1b)
++ v(xdut.xclk.g1c) v(xdut.xclk.g1r) v(xdut.xclk.g2a) v(xdut.xclk.g2b) v(xdut.xclk.g2c) v(xdut.xclk.g2r)
++ v(xdut.xclk.l1bi) v(xdut.xclk.l1i) v(xdut.xclk.l1x) v(xdut.xclk.l1y) v(xdut.xclk.l2bi) v(xdut.xclk.l2i)
++ v(xdut.xclk.l2x) v(xdut.xclk.l2y) v(xdut.xclk.n1a) v(xdut.xclk.n1b) v(xdut.xclk.n1c) v(xdut.xclk.n2a)
++ v(xdut.xclk.n2b) v(xdut.xclk.n2c) v(xdut.xclk.rsh) v(xdut.xclk.rshb) v(xdut.xclk.xlsc.inb) v(xdut.xclk.xlsc.n1)
++ v(xdut.xclk.xlsc.n2) v(xdut.xclk.xlsr.inb) v(xdut.xclk.xlsr.n1) v(xdut.xclk.xlsr.n2) v(xdut.xcore.xbsn.cbb)
++ v(xdut.xcore.xbsn.cbt) v(xdut.xcore.xbsn.g) v(xdut.xcore.xbsn.npd) v(xdut.xcore.xbsn.q) v(xdut.xcore.xbsp.cbb)
++ v(xdut.xcore.xbsp.cbt) v(xdut.xcore.xbsp.g) v(xdut.xcore.xbsp.npd) v(xdut.xcore.xbsp.q)
+.tran 2n {20*T}
 .control
 set num_threads=1
-tran 0.05n 3.54308u 0 0.2n uic
+set xtrtol=7
+run
 set filetype=binary
 write stress.raw
 .endc

@@ -1,18 +1,22 @@
 #!/usr/bin/env python3
-"""Post-processing of benches/stress.sp (design review F5).
+"""Post-processing of benches/stress.sp (design review F5, R17).
 
-Reads the deck as run (run.sp) and the cells that signoff supplied (cells.spice) from the run folder, flattens the
-hierarchy below the top-level instances to find every sg13_hv MOS device's drain, gate and source nets, reads
-stress.raw (ngspice binary raw, every node) and prints, over t >= 60 ns (after the 20 ns supply ramp):
+Reads the deck as run (run.sp, with the subcircuits it writes out: the stage's ramvox and ramvox_core) and the cells
+that signoff supplied (cells.spice) from the run folder, flattens the hierarchy from the top-level instances down to
+every sg13_hv MOS device inside an rv_bsw or an rv_clkgen (with its rv_ls), at any depth, to find its drain, gate
+and source nets, reads stress.raw (ngspice binary raw) and prints, over t >= 100 ns (after the stage's 50 ns supply
+ramp):
   vgs_max, vgd_max, vds_max          largest |Vgs|, |Vgd|, |Vds| over every device of both blocks
-  *_bsw, *_clk                       the same per block (rv_bsw: XBSP and XBSN; rv_clkgen with its rv_ls)
+  *_bsw, *_clk                       the same per block (rv_bsw: both instances; rv_clkgen with its rv_ls)
   vg_boot_max                        largest gate-to-channel voltage (gate minus the lower of source and drain) of
                                      any NMOS whose gate is a bootstrapped switch's gate G
   vboost_max                         largest CBT - CBB (the boost capacitor's voltage)
-and, as notes, the device and time of each maximum. A missing file or node, a raw file that is garbled (not an
-ngspice binary raw file, an unreadable header), truncated or holds a non-finite value in a node or the time, a
-run shorter than 3 us, and a bootstrapped gate that does not switch (swing under 1 V: a flat run would print small
-stresses that pass) print stress_failed (the reason also on stderr) and exit 1 (review R5).
+  devices_past_rating                how many devices see more than the kit's 3.3 V across any terminal pair
+and, as notes, the device and time of each maximum, and every device and voltage past 3.3 V with its largest
+value, when, and how long it stays above (review R17). A missing file or node, a raw file that is garbled (not an
+ngspice binary raw file, an unreadable header), truncated or holds a non-finite value in a node or the time, a run
+shorter than the deck's 20 periods, and a bootstrapped gate that does not switch (swing under 1 V: a flat run would
+print small stresses that pass) print stress_failed (the reason also on stderr) and exit 1 (review R5).
 Known-answer tests: tests/test_post_stress.py.
 """
 import os
@@ -21,8 +25,11 @@ import sys
 
 import numpy as np
 
-T_FROM = 60e-9
+T_FROM = 100e-9
+T_END = 20 / 2.8224e6    # the deck's .tran
+RATING = 3.3             # V, the kit's gate rating, taken for every terminal pair
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+BLOCKS = {"rv_bsw": "bsw", "rv_clkgen": "clk"}
 
 
 MIN_GATE_SWING = 1.0
@@ -69,7 +76,22 @@ def inst_parts(l):
     return tok[0], pos[:-1], pos[-1]
 
 
-def flatten(lines, subs, prefix, netmap, devs, block):
+def top_lines(lines):
+    """The lines of a deck outside its .subckt definitions."""
+    out, depth = [], 0
+    for l in lines:
+        tok = l.split()
+        if tok[0] == ".subckt":
+            depth += 1
+        elif tok[0] == ".ends":
+            depth -= 1
+        elif depth == 0:
+            out.append(l)
+    return out
+
+
+def flatten(lines, subs, prefix, netmap, devs, block=None):
+    """Every MOS device below LINES inside a block of BLOCKS (the nearest one names it), with its nets."""
     for l in lines:
         if not l.startswith("x"):
             continue
@@ -77,12 +99,13 @@ def flatten(lines, subs, prefix, netmap, devs, block):
         full = prefix + name
         mapped = [netmap.get(n, (prefix + n) if prefix else n) for n in nets]
         if model in MOS:
-            d, g, s = mapped[0], mapped[1], mapped[2]
-            devs.append((full, model, d, g, s, block))
+            if block is not None:
+                d, g, s = mapped[0], mapped[1], mapped[2]
+                devs.append((full, model, d, g, s, block))
         elif model in subs:
             sub = subs[model]
             nm = dict(zip(sub["ports"], mapped))
-            flatten(sub["body"], subs, full + ".", nm, devs, block)
+            flatten(sub["body"], subs, full + ".", nm, devs, BLOCKS.get(model, block))
 
 
 def read_raw(path):
@@ -124,21 +147,16 @@ def main():
     for f in ("run.sp", "cells.spice", "stress.raw"):
         if not os.path.exists(os.path.join(d, f)):
             fail(f"{f} missing in {d}")
-    subs = read_subckts(logical_lines(os.path.join(d, "cells.spice")))
-    top = logical_lines(os.path.join(d, "run.sp"))
+    run = logical_lines(os.path.join(d, "run.sp"))
+    subs = read_subckts(logical_lines(os.path.join(d, "cells.spice")) + run)
     devs = []
-    blocks = {"rv_bsw": "bsw", "rv_clkgen": "clk"}
-    for l in top:
-        if l.startswith("x"):
-            name, nets, model = inst_parts(l)
-            if model in blocks:
-                flatten([l], subs, "", {}, devs, blocks[model])
+    flatten(top_lines(run), subs, "", {}, devs)
     if sum(1 for x in devs if x[5] == "bsw") < 2 * 10 or sum(1 for x in devs if x[5] == "clk") < 20:
         fail(f"too few devices found ({len(devs)})")
     w = read_raw(os.path.join(d, "stress.raw"))
     t = w.get("time")
-    if t is None or not np.all(np.isfinite(t)) or t[-1] < 3e-6:
-        fail("no time vector, a non-finite time, or run too short")
+    if t is None or not np.all(np.isfinite(t)) or t[-1] < T_END * (1 - 1e-6):
+        fail(f"no time vector, a non-finite time, or run too short (the deck runs to {T_END * 1e6:.3f} us)")
     m = t >= T_FROM
 
     def v(n):
@@ -151,15 +169,21 @@ def main():
             fail(f"node {n} not finite")
         return x
     tm = t[m]
-    for inst in sorted({x[0].split(".")[0] for x in devs if x[5] == "bsw"}):
+    switches = sorted({x[0].rsplit(".", 1)[0] for x in devs if x[5] == "bsw"})
+    for inst in switches:
         swing = float(np.ptp(v(f"{inst}.g")))
         if swing < MIN_GATE_SWING:
             fail(f"{inst}'s gate G swings {swing:.3f} V (under {MIN_GATE_SWING:g} V): the switch is never clocked")
     res = {}
+    over = []
+    dt = np.diff(tm)
     for full, model, dn, gn, sn, blk in devs:
         vd, vg, vs = v(dn), v(gn), v(sn)
         for key, arr in (("vgs", np.abs(vg - vs)), ("vgd", np.abs(vg - vd)), ("vds", np.abs(vd - vs))):
             i = int(np.argmax(arr))
+            if arr[i] > RATING:
+                above = (arr[1:] > RATING) | (arr[:-1] > RATING)
+                over.append((full, key, arr[i], tm[i], float(np.sum(dt[above]))))
             for scope in (key, f"{key}_{blk}"):
                 if scope not in res or arr[i] > res[scope][0]:
                     res[scope] = (arr[i], full, tm[i])
@@ -168,7 +192,7 @@ def main():
             i = int(np.argmax(arr))
             if "vg_boot" not in res or arr[i] > res["vg_boot"][0]:
                 res["vg_boot"] = (arr[i], full, tm[i])
-    for inst in sorted({x[0].split(".")[0] for x in devs if x[5] == "bsw"}):
+    for inst in switches:
         arr = v(f"{inst}.cbt") - v(f"{inst}.cbb")
         i = int(np.argmax(arr))
         if "vboost" not in res or arr[i] > res["vboost"][0]:
@@ -186,7 +210,11 @@ def main():
             vd, vg, vs = v(dn), v(gn), v(sn)
             print(f"note: {full:12s} |vgs| {np.abs(vg - vs).max():.3f} |vgd| {np.abs(vg - vd).max():.3f} "
                   f"|vds| {np.abs(vd - vs).max():.3f}")
+    for full, key, val, when, dur in sorted(over, key=lambda x: -x[2]):
+        print(f"note: past {RATING:g} V: {full} |{key}| {val:.4f} V at t = {when * 1e9:.2f} ns, "
+              f"above {RATING:g} V for {dur * 1e9:.2f} ns of the run")
     print(f"devices_checked = {len(devs)}")
+    print(f"devices_past_rating = {len({x[0] for x in over})}")
     for k in order:
         print(f"{k}_max = {res[k][0]:.4f}")
     print("stress_ok = 1")

@@ -3,7 +3,7 @@ benches/stress.sp: run.sp (the deck as run), cells.spice (the cells) and stress.
 
 cells.spice holds a small rv_clkgen (two rv_ls level shifters and the RSTH inverter: 22 devices) and rv_bsw as
 drawn (10 devices); run.sp places them as benches/stress.sp does. The raw file has three points: t = 0 (before
-60 ns, not judged), t1 = 1 us (P2 on, the switches boosted) and t2 = 3.2 us (P2 off). VDD = 3.6 V, VDDD = 1.32 V.
+100 ns, not judged), t1 = 1 us (P2 on, the switches boosted) and t2 = 7.2 us (P2 off, after the deck's 20 periods). VDD = 3.6 V, VDDD = 1.32 V.
   t1: P2 3.6, P2B 0, OUT 0.65, BUSP 2.65, BUSN 0.65; a switch with boost b has G = CBT = IN + b, CBB = Q = 0.65,
       NPD = 0.3; CLK 1.32 and the level shifter's CKH overshoots to 3.9 V
   t2: P2 0, P2B 3.6; G = CBB = NPD = 0, Q = 3.6, CBT = 3.6 (boost 2.7) or 3.5 (boost 2.6); CLK and CKH 0
@@ -89,7 +89,7 @@ def nodes(boost_p, boost_n, cbt2_p, cbt2_n):
     return v
 
 
-def write_raw(path, values, times=(0.0, 1e-6, 3.2e-6), npts=None, cut=0, header_extra=""):
+def write_raw(path, values, times=(0.0, 1e-6, 7.2e-6), npts=None, cut=0, header_extra=""):
     names = list(values)
     head = ["Title: * run at ff, 3.6 v, -40 c", "Date: today", "Plotname: Transient Analysis", "Flags: real",
             f"No. Variables: {len(names) + 1}", f"No. Points: {npts or len(times)}", "Variables:",
@@ -121,8 +121,51 @@ def test_stress_known_both_orders(tmp_path, hi, lo):
         assert f[k] == pytest.approx(v, abs=1e-4), k
     assert f["stress_ok"] == 1
     assert f"note: vg_boot_max 2.7000 V at {hi}.xms, t = 1000.00 ns" in r.stdout
-    assert f"note: vboost_max 3.6000 V at {hi}, t = 3200.00 ns" in r.stdout
+    assert f"note: vboost_max 3.6000 V at {hi}, t = 7200.00 ns" in r.stdout
     assert "note: vgd_clk_max 3.9000 V at xck.xlsc.xmo1, t = 1000.00 ns" in r.stdout
+    # review R17: every device past 3.3 V is named, with how long it stays there (between the points around it)
+    assert "note: past 3.3 V: xck.xlsc.xmo1 |vgd| 3.9000 V at t = 1000.00 ns, above 3.3 V for 6200.00 ns" in r.stdout
+    assert f["devices_past_rating"] == len({ln.split()[4] for ln in r.stdout.splitlines() if "past 3.3 V" in ln})
+
+
+# the stage's hierarchy as benches/stress.sp runs it: the blocks inside subcircuits that run.sp writes out
+STAGE_RUN = """* run at ff, 3.6 V, -40 C
+.include cells.spice
+.subckt core vdd vss out busp busn p2 p2b
+xbsp vdd vss out busp p2 p2b rv_bsw
+xbsn vdd vss busn out p2 p2b rv_bsw
+.ends core
+.subckt stage vdd vddd vss clk rst out
+xck vdd vddd vss clk rst p1e p1eb p1 p1b p2e p2eb p2 p2b rsth rv_clkgen
+xcore vdd vss out busp busn p2 p2b core
+.ends stage
+xdut vdd vddd vss clk rst out stage
+.end
+"""
+
+
+def test_stress_finds_the_blocks_in_the_stage(tmp_path):
+    """Review R21: the stress bench is the whole stage; the blocks are found at any depth, and their inner nodes
+    and the stage's own nets carry the hierarchy's prefixes."""
+    v = {}
+    for n, x in nodes(boost_p=2.7, boost_n=2.6, cbt2_p=3.6, cbt2_n=3.5).items():
+        if n in ("vdd", "vddd", "vss", "clk", "rst", "out"):
+            v[n] = x
+        elif n.startswith(("xbsp.", "xbsn.")):
+            v["xdut.xcore." + n] = x
+        elif n.startswith("xck."):
+            v["xdut." + n] = x
+        else:
+            v["xdut." + n] = x
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.sp").write_text(STAGE_RUN)
+    write_raw(tmp_path / "stress.raw", v)
+    r = run_post("stress_post.py", tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    f = figures(r.stdout)
+    assert f["devices_checked"] == 42 and f["vg_boot_max"] == pytest.approx(2.7, abs=1e-4)
+    assert f["vgd_clk_max"] == pytest.approx(3.9, abs=1e-4) and f["vboost_max"] == pytest.approx(3.6, abs=1e-4)
+    assert "note: vg_boot_max 2.7000 V at xdut.xcore.xbsp.xms, t = 1000.00 ns" in r.stdout
 
 
 def test_stress_missing_file(tmp_path):

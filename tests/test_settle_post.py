@@ -163,3 +163,27 @@ def test_needs_signoff_vdd(tmp_path, value, msg):
     else:
         r = posthelp_run("settle_post.py", tmp_path, env={"SIGNOFF_VDD": value})
     assert r.returncode != 0 and r.stdout == "" and msg in r.stderr
+
+
+def test_slew_known_ramp():
+    """Review R21: the slew of the stage's own transfer. OUT kicks 30 % the wrong way, then ramps 1.3 V at
+    50 V/us, then holds: 60 % of 1.3 V over the 20-80 % time of the ramp, the kick crossings ignored."""
+    t = np.arange(0, 2e-6, 0.1e-9)
+    v = np.full_like(t, 0.65)
+    kick = (t >= 100e-9) & (t < 110e-9)
+    v[kick] = 0.65 + 0.4                       # crosses 20 % early and falls back
+    ramp = t >= 110e-9
+    v[ramp] = np.minimum(0.65 + 50e6 * (t[ramp] - 110e-9), 1.95)
+    assert settle_post.slew(t, v, 100e-9, 1.9e-6) == pytest.approx(50.0, rel=2e-3)
+    assert settle_post.slew(t, 2.6 - v, 100e-9, 1.9e-6) == pytest.approx(50.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("tau_up, tau_dn", [(10e-9, 25e-9), (25e-9, 10e-9)])
+def test_slew_is_the_smaller(tmp_path, tau_up, tau_dn):
+    t, p2e, out = wave(tail_up=0.0, tail_dn=0.0, tau_fast=tau_up, tau_dn=tau_dn)
+    write_wrdata(tmp_path / "settle.dat", {"time": t, "v(out)": out, "v(xdut.p2e)": p2e})
+    f = figures(run_post(tmp_path).stdout)
+    # an exponential's 20-80 % slope: 0.6 step / (tau ln 4)
+    assert f["sr_up_vus"] == pytest.approx(0.6 * 1.3 / (tau_up * math.log(4)) * 1e-6, rel=0.02)
+    assert f["sr_down_vus"] == pytest.approx(0.6 * 1.3 / (tau_dn * math.log(4)) * 1e-6, rel=0.02)
+    assert f["sr_vus"] == pytest.approx(min(f["sr_up_vus"], f["sr_down_vus"]))
