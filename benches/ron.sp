@@ -4,14 +4,25 @@
 * own S_P and S_N (kit devices of rv_array's sizes, gates on rv_clkgen's P1B and P1: review R8). A 50 uA test
 * current flows through each switch; Ron = (V(bus) - V(OUT)) / 50 uA at mid-P2 of the second period at each level
 * (benches/ron_post.py). Figure: var_pct = (Ron max / Ron min - 1) x 100, the worse of BS_P and BS_N.
+* CLK and RST come through the kit's buffers on VDDD (review R8, R21). The supplies, references and OUT ramp up from
+* 0 in 50 ns while RST is high, as in benches/stage.inc, so the transient starts from a trivial operating point (with
+* the buffers and supplies at their levels from t = 0 the operating point failed at tt and ff_cold); the buses are
+* held at their references in reset by rv_array's bus resets, mirrored here.
+* OUT is an ideal source: Ron needs OUT held at each level while 50 uA flows through the switch into it, and in the
+* stage the op-amp cannot hold it there: its only path from OUT back to X is CH, so a DC current into OUT ramps
+* it (50 uA over CH = 1.06 pF, 47 V/us) instead of being sunk at a fixed level. The source stands for the op-amp's
+* settled output.
 .param T = {1/2.8224e6}
 .param nper = 2
-VDD VDD 0 {vdd}
-VDDD VDDD 0 {vddd}
-VRP VREFP 0 2.65
-VRN VREFN 0 0.65
-VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
-VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
+VDD VDD 0 PWL(0 0 50n {vdd})
+VDDD VDDD 0 PWL(0 0 50n {vddd})
+VRP VREFP 0 PWL(0 0 50n 2.65)
+VRN VREFN 0 PWL(0 0 50n 0.65)
+VCLK CLKI 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
+VRST RSTI 0 PWL(0 0 50n {vddd} {4*T} {vddd} {4*T+1n} 0)
+* CLK and RST through the kit's buffers on VDDD, as in benches/stage.inc
+XBCLK CLK CLKI VDDD 0 sg13g2_buf_4
+XBRST RST RSTI VDDD 0 sg13g2_buf_2
 XCLK VDD VDDD 0 CLK RST P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH rv_clkgen
 * the clock generator's loads in the stage (as its own bench takes them)
 CP1 P1 0 0.5p
@@ -21,7 +32,7 @@ CP2B P2B 0 1p
 CP1E P1E 0 0.3p
 CP2E P2E 0 0.3p
 * OUT forced: 0.65 to 2.65 V in nine steps of 0.25 V, each nper periods, changing at the start of phi1
-VOUT OUT 0 PWL(0 0.65
+VOUT OUT 0 PWL(0 0 50n 0.65
 + {(4+1*nper)*T} 0.65 {(4+1*nper)*T+1n} 0.90 {(4+2*nper)*T} 0.90 {(4+2*nper)*T+1n} 1.15
 + {(4+3*nper)*T} 1.15 {(4+3*nper)*T+1n} 1.40 {(4+4*nper)*T} 1.40 {(4+4*nper)*T+1n} 1.65
 + {(4+5*nper)*T} 1.65 {(4+5*nper)*T+1n} 1.90 {(4+6*nper)*T} 1.90 {(4+6*nper)*T+1n} 2.15
@@ -40,9 +51,11 @@ CBN BUSN 0 1.2p
 ITN 0 BUSN PWL(0 0 {4*T} 0 {4*T+1n} 50u)
 * S_N as in rv_array: the stage's size (W/L = 17, ~300 Ohm)
 XSN BUSN P1 VREFN 0 sg13_hv_nmos w=10u l=0.6u ng=4 m=1
-* in reset the buses float (S_P, S_N and both switches off), which leaves the initial operating point to junction
-* leakage: a start for Newton only, the circuit unchanged (without it the op fails at ss_cold and ff_cold)
-.nodeset v(BUSP)=2.65 v(BUSN)=0.65
+* the bus resets as in rv_array (RSTH and its inverse; minimum widths, only DC matters)
+XIRSN RSTHB RSTH 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+XIRSP RSTHB RSTH VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+XRSP BUSP RSTHB VREFP VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XRSN BUSN RSTH VREFN 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 .option method=gear reltol=1e-5
 * two periods a level: the second's Ron equals the third's to 1 mOhm (tt, 2026-12-23)
 .tran 1n {(4+9*nper)*T}

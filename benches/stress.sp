@@ -28,6 +28,8 @@ acode [C3 C2 C1 C0] rv_dwa_code
 + v(xdut.xclk.xlsc.n2) v(xdut.xclk.xlsr.inb) v(xdut.xclk.xlsr.n1) v(xdut.xclk.xlsr.n2) v(xdut.xcore.xbsn.cbb)
 + v(xdut.xcore.xbsn.cbt) v(xdut.xcore.xbsn.g) v(xdut.xcore.xbsn.npd) v(xdut.xcore.xbsn.q) v(xdut.xcore.xbsp.cbb)
 + v(xdut.xcore.xbsp.cbt) v(xdut.xcore.xbsp.g) v(xdut.xcore.xbsp.npd) v(xdut.xcore.xbsp.q)
++ v(xdut.xcore.xbsn.nm1) v(xdut.xcore.xbsn.gs) v(xdut.xcore.xbsn.glo) v(xdut.xcore.xbsp.nm1) v(xdut.xcore.xbsp.gs)
++ v(xdut.xcore.xbsp.glo)
 .tran 2n {20*T}
 .control
 set num_threads=1
