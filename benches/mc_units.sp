@@ -43,20 +43,35 @@ XBSN vdd vss busn out p2 p2b rv_bsw
 CWBP busp vss 100f
 CWBN busn vss 100f
 * data bits
-VD0 d0 0 PULSE(0 {vddd} {1*T+TD} 0.5n 0.5n {T-0.5n} {14*T})
-VD1 d1 0 PULSE(0 {vddd} {2*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD2 d2 0 PULSE(0 {vddd} {3*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD3 d3 0 PULSE(0 {vddd} {4*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD4 d4 0 PULSE(0 {vddd} {5*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD5 d5 0 PULSE(0 {vddd} {6*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD6 d6 0 PULSE(0 {vddd} {7*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD7 d7 0 PULSE(0 {vddd} {8*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD8 d8 0 PULSE(0 {vddd} {9*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD9 d9 0 PULSE(0 {vddd} {10*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD10 d10 0 PULSE(0 {vddd} {11*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD11 d11 0 PULSE(0 {vddd} {12*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD12 d12 0 PULSE(0 {vddd} {13*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
-VD13 d13 0 PULSE(0 {vddd} {14*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD0 d0i 0 PULSE(0 {vddd} {1*T+TD} 0.5n 0.5n {T-0.5n} {14*T})
+VD1 d1i 0 PULSE(0 {vddd} {2*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD2 d2i 0 PULSE(0 {vddd} {3*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD3 d3i 0 PULSE(0 {vddd} {4*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD4 d4i 0 PULSE(0 {vddd} {5*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD5 d5i 0 PULSE(0 {vddd} {6*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD6 d6i 0 PULSE(0 {vddd} {7*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD7 d7i 0 PULSE(0 {vddd} {8*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD8 d8i 0 PULSE(0 {vddd} {9*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD9 d9i 0 PULSE(0 {vddd} {10*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD10 d10i 0 PULSE(0 {vddd} {11*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD11 d11i 0 PULSE(0 {vddd} {12*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD12 d12i 0 PULSE(0 {vddd} {13*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+VD13 d13i 0 PULSE(0 {vddd} {14*T+TD} 0.5n 0.5n {T-0.5n} {40*T})
+* the data bits through the kit's buffers on VDDD, as rv_dwa's outputs (benches/dwa.inc; review R8, R21)
+XBD0 d0 d0i vddd vss sg13g2_buf_2
+XBD1 d1 d1i vddd vss sg13g2_buf_2
+XBD2 d2 d2i vddd vss sg13g2_buf_2
+XBD3 d3 d3i vddd vss sg13g2_buf_2
+XBD4 d4 d4i vddd vss sg13g2_buf_2
+XBD5 d5 d5i vddd vss sg13g2_buf_2
+XBD6 d6 d6i vddd vss sg13g2_buf_2
+XBD7 d7 d7i vddd vss sg13g2_buf_2
+XBD8 d8 d8i vddd vss sg13g2_buf_2
+XBD9 d9 d9i vddd vss sg13g2_buf_2
+XBD10 d10 d10i vddd vss sg13g2_buf_2
+XBD11 d11 d11i vddd vss sg13g2_buf_2
+XBD12 d12 d12i vddd vss sg13g2_buf_2
+XBD13 d13 d13i vddd vss sg13g2_buf_2
 .option method=trap reltol=1e-3 klu
 .control
 set num_threads=1

@@ -22,9 +22,13 @@ periods 2 to 15 with one unit selected in turn (unit k in period k + 2); in peri
 again, so every measured period's phi2 sees one unit selected next (the last period differed by 0.09 fC without).
 A data bit changes 205 ns after the period starts, in phi2 after P2D (193.1 + 2.5 ns), while every unit is on both
 buses and its latch is open: each unit's charge is then apart from what a select edge does to B while it is
-sampled (rv_dwa changes the selects 1 ns after CLK rises, 5 ns before P1E falls: review R7). The data bits are
-ideal sources with 0.5 ns edges into the units' own input inverters, as they change where nothing they reach is
-sampled.
+sampled (rv_dwa changes the selects 1 ns after CLK rises, 5 ns before P1E falls: review R7). The data bits come
+from the kit's sg13g2_buf_2 on VDDD, as rv_dwa's outputs do in the stage (review R8, R21), fed by sources with
+0.5 ns edges.
+
+X and OUT stay held (review R21): the figure is each unit's charge, which only an ideal virtual ground measures
+apart from the rest of the stage; with the op-amp it would land on CH, and CH's own mismatch and the op-amp's
+finite gain would enter every unit's figure alike.
 
 The figures. Charge of period p: the trapezoid integral of i(VQX) over the time points in [p + 1/4, p + 5/4] T
 (mid phi1 to mid phi1, S_X open at both ends), over the simulator's own points: trap leaves a point-to-point ripple
