@@ -1,12 +1,12 @@
 rv_clkgen bench: phase order, gaps, early-to-late delays, P2 width and reset, at the corner's VDDD and at 1.08 and 1.32 V
 * Three copies of rv_clkgen run side by side from the same CLK/RST timing, each from its own VDDD (A: the corner's
 * {vddd}; L: 1.08 V; H: 1.32 V) and its own VDD source (same {vdd}) so each copy's supply current is seen.
-* Loads (review R8): each copy drives what it drives in the stage (spice/ramvox.sp): its own rv_array and both
-* rv_bsw (BS_P, BS_N), with the stage's estimated bus wire loads (100 fF each). The array and switches take VDD
-* and VDDD from their own sources (VDDX*, VDRV*), so i(vdd*) and i(vddd*) stay the clock generator's own.
-* Around the load, ideal bench references as in benches/stage.inc (VREFP 2.65 V, VREFN 0.65 V, VCMI 1.1 V, all
-* ramping with the supplies), X held at VCMI (the op-amp's virtual ground) and OUT at VCMI in reset, then at
-* mid-scale 1.65 V.
+* Loads (review R8, R21): each copy drives what it drives in the stage: its own core (spice/ramvox.sp, ramvox_core:
+* rv_array with the drawn units, both rv_bsw, the op-amp with its rv_bias and 10 uA, rv_rcf with 1 pF on AOUT, the
+* estimated wire loads), whose op-amp holds X and drives OUT as in the stage (OUT at VCMI in reset, then at code 7's
+* 1.65 V: seven units selected every period). The core takes VDD and VDDD from its own sources (VDDX*, VDRV*), so
+* i(vdd*) and i(vddd*) stay the clock generator's own. Around it, ideal bench references as in benches/stage.inc
+* (VREFP 2.65 V, VREFN 0.65 V, VCMI 1.1 V, all ramping with the supplies).
 * Logic inputs (review R8): CLK and RST of each copy come through the kit's sg13g2_buf_2 (sg13_lv devices) fed from
 * that copy's VDDD; each unit's data bit D0..D13 through its own sg13g2_buf_1. The ideal sources before the
 * buffers have 0.2 ns edges; the buffers make the real ones. The data bits alternate between units and every
@@ -34,8 +34,6 @@ VDRVH vdrvh 0 PWL(0 0 20n 1.32)
 VRP vrefp 0 PWL(0 0 20n 2.65)
 VRN vrefn 0 PWL(0 0 20n 0.65)
 VCM vcmi 0 PWL(0 0 20n 1.1)
-VX vx 0 PWL(0 0 20n 1.1)
-VOUT vout 0 PWL(0 0 20n 1.1 {2*T} 1.1 {2*T+50n} 1.65)
 * CLK low in the first half of each period (phi1); each copy's CLK and RST swing to its own VDDD
 VCLKA clkia 0 PULSE(0 {vddd} {T/2} 0.2n 0.2n {T/2-0.2n} {T})
 VCLKL clkil 0 PULSE(0 1.08 {T/2} 0.2n 0.2n {T/2-0.2n} {T})
@@ -60,15 +58,13 @@ XBRH rsth rstih vdrvh vss sg13g2_buf_2
 XA vdda vddda vss clka rsta p1ea p1eba p1a p1ba p2ea p2eba p2a p2ba rstha rv_clkgen
 XL vddl vdddl vss clkl rstl p1el p1ebl p1l p1bl p2el p2ebl p2l p2bl rsthl rv_clkgen
 XH vddh vdddh vss clkh rsth p1eh p1ebh p1h p1bh p2eh p2ebh p2h p2bh rsthh rv_clkgen
-* each copy's load: the stage's array and both bootstrapped switches
-.subckt clkb_load VDD VDDD VSS VREFP VREFN VCMI X OUT P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH DQ DQB
-XARR VDD VDDD VSS VREFP VREFN VCMI X OUT BUSP BUSN P1 P1B P1E P1EB P2 P2B P2E P2EB RSTH
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 BT A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 rv_array
-XCAP BT A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 VSS rv_caparray
-XBSP VDD VSS OUT BUSP P2 P2B rv_bsw
-XBSN VDD VSS BUSN OUT P2 P2B rv_bsw
-CWBP BUSP VSS 100f
-CWBN BUSN VSS 100f
+* each copy's load: the stage's core, its data bits from the kit's buffers
+.include $ROOT/spice/ramvox.sp
+.subckt clkb_load VDD VDDD VSS VREFP VREFN VCMI P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH DQ DQB
+XCORE VDD VDDD VSS IBIAS VCMI VREFP VREFN OUT OUT X BUSP BUSN P1E P1EB P1 P1B P2E P2EB P2 P2B RSTH
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 AOUT ramvox_core
+IB VDD IBIAS 10u
+CLOAD AOUT VSS 1p
 * each data bit from its own kit buffer (X A VDD VSS), fed from VDDD
 XD0 D0 DQ VDDD VSS sg13g2_buf_1
 XD1 D1 DQB VDDD VSS sg13g2_buf_1
@@ -85,9 +81,9 @@ XD11 D11 DQB VDDD VSS sg13g2_buf_1
 XD12 D12 DQ VDDD VSS sg13g2_buf_1
 XD13 D13 DQB VDDD VSS sg13g2_buf_1
 .ends clkb_load
-XLDA vddxa vdrva vss vrefp vrefn vcmi vx vout p1ea p1eba p1a p1ba p2ea p2eba p2a p2ba rstha dqa dqba clkb_load
-XLDL vddxl vdrvl vss vrefp vrefn vcmi vx vout p1el p1ebl p1l p1bl p2el p2ebl p2l p2bl rsthl dql dqbl clkb_load
-XLDH vddxh vdrvh vss vrefp vrefn vcmi vx vout p1eh p1ebh p1h p1bh p2eh p2ebh p2h p2bh rsthh dqh dqbh clkb_load
+XLDA vddxa vdrva vss vrefp vrefn vcmi p1ea p1eba p1a p1ba p2ea p2eba p2a p2ba rstha dqa dqba clkb_load
+XLDL vddxl vdrvl vss vrefp vrefn vcmi p1el p1ebl p1l p1bl p2el p2ebl p2l p2bl rsthl dql dqbl clkb_load
+XLDH vddxh vdrvh vss vrefp vrefn vcmi p1eh p1ebh p1h p1bh p2eh p2ebh p2h p2bh rsthh dqh dqbh clkb_load
 * Simulator: trap, reltol 1e-4 (reltol 1e-3 moved the gap by 0.1 ns), KLU and a 1 ns largest step (the step
 * control still resolves every edge). Against gear over 12 periods at tt (1336 s) trap over 8 periods (502 s) moved
 * the gap by 1 ps, early-to-late by 4 ps and the P2 width by 0 ns (2026-12-23).

@@ -3,10 +3,10 @@
 sample a run.
 
 The bench (issue 6, section 4). The smallest part of the stage that shows both: rv_clkgen, loaded as in the stage
-by rv_array and both rv_bsw (review R8, as benches/clk.sp), whose P2D delay chain and 14 unit latches make the hold
-window. CLK and RST come through the kit's sg13g2_buf_2 from the corner's VDDD; the data bits through two more
+by the core (ramvox_core: rv_array, both rv_bsw, the op-amp with its bias, rv_rcf; review R8, R21, as
+benches/clk.sp), whose P2D delay chain and 14 unit latches make the hold window. CLK and RST come through the kit's sg13g2_buf_2 from the corner's VDDD; the data bits through two more
 (even and odd units), flipping 1 ns after CLK rises as rv_dwa does, so every unit's latch changes every period.
-X is held at VCMI and OUT at 1.65 V (the op-amp's virtual ground and a settled output). RST is released at 60 ns;
+The op-amp holds X and drives OUT (code 7 every period: OUT near 1.65 V after reset). RST is released at 60 ns;
 the run covers two whole periods after it (750 ns). Simulator: gear, reltol 1e-4, KLU, 1 ns largest step, as
 benches/clk.sp: with trap and reltol 1e-3 the nominal gap12 came out 3.18 ns against 4.34 ns (P2E's rise through
 the gap delay's RC 1.5 ns early), and gear with reltol 1e-3 stopped ("timestep too small" at rv_bsw's isolbox).
@@ -66,7 +66,7 @@ def gaps(t, w, vdd):
 def main():
     vdd = supply_voltage()
     d = read_run("mc_clk.dat")
-    dls = [f"v(xarr.xu{i}.dl)" for i in range(UNITS)]
+    dls = [f"v(xcore.xarr.xu{i}.dl)" for i in range(UNITS)]
     absent = [n for n in ["time"] + [f"v({s})" for s in PHASES] + dls if n not in d]
     if absent:
         raise ValueError(f"mc_clk.dat lacks {', '.join(absent)}")

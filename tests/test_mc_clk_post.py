@@ -1,5 +1,5 @@
 """Known-answer tests of benches/mc_clk_post.py on a synthetic mc_clk.dat as benches/mc_clk.sp writes it
-(`wrdata mc_clk.dat v(p1e) v(p1eb) v(p1) v(p1b) v(p2e) v(p2eb) v(p2) v(p2b) v(xarr.xu0.dl) .. v(xarr.xu13.dl)`,
+(`wrdata mc_clk.dat v(p1e) v(p1eb) v(p1) v(p1b) v(p2e) v(p2eb) v(p2) v(p2b) v(xcore.xarr.xu0.dl) .. v(xcore.xarr.xu13.dl)`,
 VDD 3.3 V, run to 750 ns).
 
 Every edge is a 1 ns ramp centred on the time given, so a rising output passes 10 % 0.4 ns before its centre and
@@ -55,11 +55,11 @@ def wave(a=11.0, dl=None, end=END):
         cols[f"v({s}b)"] = VDD - v
     for i in range(14):
         cs = dl.get(i, [h + 19 * NS, 3 * h + 19 * NS])
-        cols[f"v(xarr.xu{i}.dl)"] = np.interp(t, *zip(*ramps(cs[0::2], cs[1::2])))
+        cols[f"v(xcore.xarr.xu{i}.dl)"] = np.interp(t, *zip(*ramps(cs[0::2], cs[1::2])))
     out = {"time": t}
     for n in ["p1e", "p1eb", "p1", "p1b", "p2e", "p2eb", "p2", "p2b"]:
         out[f"v({n})"] = cols[f"v({n})"]
-    out.update({f"v(xarr.xu{i}.dl)": cols[f"v(xarr.xu{i}.dl)"] for i in range(14)})
+    out.update({f"v(xcore.xarr.xu{i}.dl)": cols[f"v(xcore.xarr.xu{i}.dl)"] for i in range(14)})
     return out
 
 
@@ -126,10 +126,10 @@ def test_clk_no_supply(tmp_path):
 
 def test_clk_missing_vector(tmp_path):
     cols = wave()
-    del cols["v(xarr.xu4.dl)"]
+    del cols["v(xcore.xarr.xu4.dl)"]
     write_wrdata(tmp_path / "mc_clk.dat", cols)
     r = run_post("mc_clk_post.py", tmp_path)
-    assert r.returncode != 0 and "lacks v(xarr.xu4.dl)" in r.stderr
+    assert r.returncode != 0 and "lacks v(xcore.xarr.xu4.dl)" in r.stderr
 
 
 @pytest.mark.parametrize("how", ["missing", "garbled", "truncated", "nan"])
