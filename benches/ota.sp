@@ -7,7 +7,7 @@
 * series with a level-shifting source, and 1 F from X to ground, so X (INN) stays at VCMI and OUT sits at 1.1 V
 * (VCMI), 0.65, 1.65 or 2.65 V. A = v(OUT)/(v(INP) - v(INN)) at the op-amp's own pins at 0.1 Hz; a0_min_db is the
 * smallest of OUT = 0.65, 1.65, 2.65 V. vdsat_margin_min is the smallest Vds - Vdsat of every op-amp device at the
-* four OUT levels and of every rv_bias device (the VCMI copy's). The bench stops (exit 1, "Error:") before any
+* four OUT levels and of every rv_bias device (the VCMI copy's) but the triode XNBS. The bench stops (exit 1, "Error:") before any
 * figure if X of a copy is more than 10 mV from VCMI or OUT more than 10 mV from its level.
 * The loop gain (phase margin) of the op-amp with the same core is benches/pm.sp; the transfer of a full-scale code
 * step through the array, with its slew, is the settle bench's (benches/settle_post.py).
@@ -116,7 +116,8 @@ foreach c xgd xga xgb xgc
 end
 let bmin = 10
 set bdev = none
-foreach d mi1 mi2 mc1 mc1c mc2 mc2c mc3 mc3c mnw
+* every rv_bias MOS but XNBS, which works in triode by design (VBNC's replica stack: a resistor, doc/failures.md)
+foreach d mi1 mi2 mc1 mc1c mc2 mc2c mc3 mc3c nbc
   let m = abs(@n.xgd.xbias.x{$d}.nsg13_hv_nmos[vds]) - abs(@n.xgd.xbias.x{$d}.nsg13_hv_nmos[vdss])
   echo "margin xgd.xbias $d $&m"
   if m < bmin
