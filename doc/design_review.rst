@@ -203,3 +203,40 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
      - ``make levels-accuracy`` (tt, 2026-12-23, ``doc/levels_accuracy.md``): every level within 9.9 uV of a
        reltol 1e-5 run (30 to 61 uV at 1e-4). Tone at tt side by side: converts -0.064 % against -0.070 %, the
        parts' joins within 14.6 uV against 84.7 uV; idd 1.0213 against 1.0224 mA.
+   * - R15 rv_bsw is not in the core although signoff can extract it
+     - B
+     - LAYOUT_R15
+     - LAYOUT_R15_RUN
+   * - R16 the settle script passes a dead stage
+     - B
+     - Each held transfer must move OUT by at least 80 % of its expected step, (1 - p) 2 V dk / 14 with p = 1/3,
+       in its direction (a dead stage's held level is where it started, so its own step would be zero); a missing
+       SIGNOFF_VDD fails. Every other post-script was read for the same two faults: idd (AOUT's mean more than
+       50 mV off its codes' level), ron (a Ron above 2 kOhm) and tone (a tone under half the expected) now fail a
+       dead stage; hold, mc_clk and mc_units read SIGNOFF_VDD through ``supply_voltage()``; the others already
+       failed a flat run. The row of R5 that said both were done for every script was wrong.
+     - Known-answer tests: a flat stage, a 75 % step, steps the wrong way, unequal up and down settling in both
+       orders, a missing or bad SIGNOFF_VDD (``tests/test_settle_post.py``, ``test_posts.py``,
+       ``test_post_ron.py``, ``test_tone.py``). ``signoff sim signoff/ramvox.toml settle --corner tt``
+       (2026-12-23): 59.76 ns, steps +1.2912 / -1.3467 V.
+   * - R17 the stress bench stopped at 125 C from its own power-up
+     - M
+     - ``benches/stress.sp`` is the whole stage (``benches/stage.inc``, references ramping with the supplies)
+       over codes 0-14-0; its script names every device past 3.3 V with when and how long; boost_stress and
+       bus_stress at ss_hot and ff_cold. The devices past their rating are listed, not mended (pending
+       ``stress-rating``: rv_bsw's XM8 Vds 4.06 V at ss_hot, XM5/XM6, BS_P's XMS at code 0, rv_ls's keeper).
+     - ``signoff sim signoff/ramvox.toml stress --corner ss_hot,ff_cold`` (2026-12-23): vg_boot_max 2.706 /
+       3.084 V.
+   * - R21 benches still break the bench rules
+     - M
+     - The op-amp bench's DC copies are the stage's core with its real loads on OUT (rv_array with the drawn
+       units, both rv_bsw, rv_rcf and 1 pF); its ideal-load loop-gain, noise and slew copies are gone (pm, the
+       noise bench and the settle bench judge those on the real stage; the settle bench prints the slew). ron
+       drives rv_clkgen through the kit's buffers; clk and mc_clk load each rv_clkgen with the stage's core,
+       whose op-amp holds X and drives OUT; mc_units takes its data bits through sg13g2_buf_2; stress is the
+       whole stage. Left, with reasons, in pending ``R8``: ron's OUT source and clock load, mc_units' held X and
+       OUT, the boost probes.
+     - ``signoff sim signoff/ramvox.toml ota ron clk --corner tt`` and at ss_hot and ff_cold (2026-12-23):
+       opamp_headroom 0.134 / 0.123 / 0.124 V, opamp_gain 95.35 / 86.92 / 96.68 dB; ron_var 3.60 / 4.38 /
+       3.20 %; clk_gap 4.34 ns at tt, 3.444 at ff_cold. mc_units 20 seeds at tt 0.094 to 0.399 %; mc_clk 6
+       seeds 4.285 / 10.98 ns (3 sigma).

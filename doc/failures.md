@@ -327,3 +327,14 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   or phase nodes; 5 pF more on IBIAS) only move the stop to a later late edge. Gear runs through with itl4=500,
   with maxord=1, without xtrtol, or with the project's time-step grid (12 periods). Every stage deck uses trap with
   the grid; pending R14-gear.
+
+## The stress bench stopped at 125 C, and what it found once it ran (review R17)
+- **What failed:** the stress bench stopped at 0.5 ps at ss_hot ("timestep too small", busp): its references stood
+  at 2.65 and 0.65 V while VDD ramped from 0 under uic, the fault that `benches/stage.inc` had mended for the
+  stage benches.
+- **Fix:** the bench is now the whole stage with the references ramping with the supplies.
+- **What it found:** devices past the 3.3 V rating (pending stress-rating). rv_bsw's XM8 sees 4.06 V Vds at ss_hot
+  as P2 falls: XM9 pulls NPD down in about 0.1 ns while G is still at 5.15 V. The break-before-make repair made
+  this worse (3.87 V before it), since CB's top plate now discharges through XM8 alone. rv_ls's keeper sees 3.33 V
+  at CLK's fall: the kit buffer's 35 ps edge couples through XMN1 into N1, which falls to -0.35 V. This is the
+  3.352 V of the review and the 4.07 V of the crossings record at x_ff_cold_wcs, not a boosted gate.
