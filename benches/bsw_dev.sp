@@ -1,9 +1,4 @@
 rv_bsw device bench: Ron of one bootstrapped switch over IN = 0.65 .. 2.65 V, in a transient
-* EN/ENB are ideal 0/{vdd} clocks at fs, high 165 ns per period from T/2 + 4 ns (like P2). IN steps through nine
-* levels, three periods each, changing in the middle of the off phase. A test current ITEST, pulsed inside the
-* on phase, flows into OUT (1 pF, like a bus); Ron = (V(OUT) - V(IN)) / ITEST, averaged over 60 ns in the middle
-* of the third on phase of each level. Also prints the gate-minus-IN voltage there (vb_*) and its largest value
-* over the whole run. A failed measure prints meas_failed and no figures.
 .param T = 354.308n
 .param itest = 10u
 VDD vdd 0 {vdd}

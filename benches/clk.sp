@@ -1,19 +1,4 @@
 rv_clkgen bench: phase order, gaps, early-to-late delays, P2 width and reset, at the corner's VDDD and at 1.08 and 1.32 V
-* Three copies of rv_clkgen run side by side from the same CLK/RST timing, each from its own VDDD (A: the corner's
-* {vddd}; L: 1.08 V; H: 1.32 V) and its own VDD source (same {vdd}) so each copy's supply current is seen.
-* Loads (review R8, R21): each copy drives what it drives in the stage: its own core (spice/ramvox.sp, ramvox_core:
-* rv_array with the drawn units, both rv_bsw, the op-amp with its rv_bias and 10 uA, rv_rcf with 1 pF on AOUT, the
-* estimated wire loads), whose op-amp holds X and drives OUT as in the stage (OUT at VCMI in reset, then at code 7's
-* 1.65 V: seven units selected every period). The core takes VDD and VDDD from its own sources (VDDX*, VDRV*), so
-* i(vdd*) and i(vddd*) stay the clock generator's own. Around it, ideal bench references as in benches/stage.inc
-* (VREFP 2.65 V, VREFN 0.65 V, VCMI 1.1 V, all ramping with the supplies).
-* Logic inputs (review R8): CLK and RST of each copy come through the kit's sg13g2_buf_2 (sg13_lv devices) fed from
-* that copy's VDDD; each unit's data bit D0..D13 through its own sg13g2_buf_1. The ideal sources before the
-* buffers have 0.2 ns edges; the buffers make the real ones. The data bits alternate between units and every
-* unit flips each period, 1 ns after CLK rises (rv_dwa's update), so every latch and gate of the array switches.
-* RST is held for 2 periods (it rises with the supplies); 5 periods in all, the third and fourth measured (both
-* data patterns; against 4 + 4 periods at tt the gap moved by 1 ps, early-to-late by 0 and the P2 width by 0 ns,
-* at 63 % of the CPU, 2026-12-23). benches/clk_post.py reads clk_wave.txt and prints the figures.
 .param T = 354.308n
 VSS vss 0 0
 * supplies ramp up from 0 in 20 ns with RST high (a power-up; the transient starts from all-zero, uic)

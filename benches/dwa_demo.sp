@@ -1,12 +1,4 @@
 rv_dwa demo: the DWA in d_cosim driven by the bench's CLK and RST, step code stream
-* Runs 4 reset periods and the 42-code stream tests/cases/step_0_14_0.codes (14 x 0, 14 x 14, 14 x 0),
-* 48 periods in all, and writes D0..D13 to dwa_demo.txt (wrdata) in the run folder. Figures:
-*   d0_code14 = v(D0) at 19T, in the first code-14 period (expected {vddd}: code 14 uses every unit)
-*   from the post-script `python3 py/dwa_ref.py --check-wrdata $SIGNOFF_DIR/dwa_demo.txt
-*   --codes tests/cases/step_0_14_0.codes` (see signoff/dev_logic.toml):
-*   mismatches = periods whose D0..D13 differ from py/dwa_ref.py or sit between the rails (expected 0)
-*   periods    = periods compared (expected 46: 4 in reset, 42 codes)
-* Needs `make dwa cases`. No transistors: rv_rcf is a dummy load on D0 (signoff wants a cell).
 .param T = {1/2.8224e6}
 .include $ROOT/benches/dwa.inc
 .model rv_dwa_cosim d_cosim simulation="$ROOT/build/rv_dwa/rv_dwa.so" delay=1n

@@ -1,8 +1,4 @@
 * hold: the units' data latches (design-review F2). Each unit's gating input (DL, its latching level shifter's output) must stay still
-* from P1E rising to 1 ns after P1 falls, in every period. The stage converts the first codes of the -1 dBFS tone
-* through rv_dwa; benches/hold_post.py finds every crossing of DL[i] and every window, and prints margin_ns, the
-* smallest distance of a crossing outside a window (negative: inside), and the number of crossings.
-* The row runs at every corner with VDDD at 1.08 and 1.32 V (review F7).
 .param T = {1/2.8224e6}
 VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
 VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)

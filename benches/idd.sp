@@ -1,7 +1,4 @@
 * idd: mean supply current (VDD plus VDDD) while the stage converts the -1 dBFS 1 kHz tone's code stream
-* (tests/cases/tone_m1dbfs_1k_short.codes through rv_dwa). The mean is taken over 30 periods after 10 periods
-* of start-up from reset (benches/idd_post.py). The bench references' currents are not counted (they are ideal bench sources); the
-* 10 uA bias current is drawn from VDD and counts.
 .param T = {1/2.8224e6}
 VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
 VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)

@@ -1,10 +1,4 @@
 * levels: the transistor half of the level_err row, and the full-scale span of review F1.
-* The stage converts the static codes 0..14 in turn (tests/cases/levels_stair.codes, py/stair.py --settle 0
-* --samples 2: each code held 2 periods). OUT is sampled in the middle of every phi1 (the level after each
-* transfer); benches/levels_post.py takes each code's settled level from the level before its first transfer and
-* its own two levels through the charge-transfer recursion y[n] = p y[n-1] + (1 - p) v, and prints level_K_v,
-* p_max, span_v (code 14 minus code 0) and span_err_mv (span minus 2 V). The model's half of level_err is not
-* built yet.
 .param T = {1/2.8224e6}
 VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
 VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)

@@ -1,5 +1,4 @@
 mc_offset: rv_ota's input-referred offset with its bias from rv_bias, one mismatch sample a run
-* bias
 VDD vdd 0 {vdd}
 IB vdd ibias 10u
 XB vdd 0 ibias vbl vbnc vbp vbpc rv_bias

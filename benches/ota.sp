@@ -1,16 +1,4 @@
 * rv_ota bench: DC open-loop gain and headroom over the swing, with the stage's own blocks on OUT (review R3, F8, R21)
-*
-* Four copies of the stage's core (spice/ramvox.sp, ramvox_core: rv_ota with its rv_bias, rv_array with the drawn
-* units of rv_caparray, both rv_bsw, rv_rcf with the benches' 1 pF on AOUT, the estimated wire loads), each with its
-* own 10 uA into IBIAS. A DC analysis has no edges: the phases are held in phi1 and the data at code 7 by DC sources,
-* as in benches/pm.sp. Each copy is a DC loop of the op-amp through the real loads: 1 GH (noiseless) from OUT to X in
-* series with a level-shifting source, and 1 F from X to ground, so X (INN) stays at VCMI and OUT sits at 1.1 V
-* (VCMI), 0.65, 1.65 or 2.65 V. A = v(OUT)/(v(INP) - v(INN)) at the op-amp's own pins at 0.1 Hz; a0_min_db is the
-* smallest of OUT = 0.65, 1.65, 2.65 V. vdsat_margin_min is the smallest Vds - Vdsat of every op-amp device at the
-* four OUT levels and of every rv_bias device (the VCMI copy's) but the triode XNBS. The bench stops (exit 1, "Error:") before any
-* figure if X of a copy is more than 10 mV from VCMI or OUT more than 10 mV from its level.
-* The loop gain (phase margin) of the op-amp with the same core is benches/pm.sp; the transfer of a full-scale code
-* step through the array, with its slew, is the settle bench's (benches/settle_post.py).
 .param vcmi = 1.1
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}

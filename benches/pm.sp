@@ -1,16 +1,4 @@
 * pm: the op-amp's loop phase margin with its real load, in the phi1 (sample) and phi2 (transfer) switch states
-*
-* Four copies of the stage's core (spice/ramvox.sp, ramvox_core): phi1 and phi2, each as a Tian pair (loop broken
-* at the op-amp's output pin: A = op-amp side, B = the network's OUT). Copy V injects V(B) - V(A) = 1, copy I
-* injects 1 A into B; Tv = -v(A)/v(B), Ti = i(V)/(1 - i(V)), T = (Tv Ti - 1)/(Tv + Ti + 2). Each copy has its own
-* bias current, so no excitation crosses between copies.
-* benches/pm_post.py takes the phase margins from the loop gains the deck writes (rvmeas.phase_margin).
-* Operating point (design-review F3): the phases are held by DC sources, and a noiseless DC path (1 GH from OUT
-* to X, in series with 0.55 V) puts X at VCMI and OUT at the code-7 level, 1.65 V. In phi2 each bootstrapped gate
-* is held by a source at its mid-phase boost above the gate-following terminal (second review, case 1), taken
-* from a transient of a clocked rv_bsw (XFX) at 1.65 V; a DC copy (XDC) with its gate so held must show the same
-* Ron as the clocked one (within 5 %), or the deck fails. The deck also fails before it measures when X or OUT of
-* any copy is more than 10 mV off, or a device of the op-amp or bias is within 50 mV of Vdsat.
 .param T = {1/2.8224e6}
 .param vo = 1.65
 VDD VDD 0 {vdd}

@@ -1,7 +1,4 @@
 * rcf: the output RC filter's pole (design-review F10: 400 to 630 kHz over the corners) and its resistor's
-* noise density against 4kTR (the kit's rppd is an r3_cmc model; check that it makes noise).
-* pole_khz is the block's own; pole_loaded_khz has AOUT loaded by 1 pF as in the other benches. The filter's own C is taken at its nominal 7 pF for R,
-* so at the slow and fast corners the ratio also carries the MIM corner (+-10 %).
 VIN IN 0 DC 1.65 AC 1
 XRCF IN AOUT 0 rv_rcf
 CLOAD AOUT 0 1p

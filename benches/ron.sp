@@ -1,17 +1,4 @@
 * ron: on-resistance of both bootstrapped switches over OUT = 0.65 to 2.65 V (nine steps), in a transient
-* (the bootstrap holds charge only there). Each rv_bsw is clocked by rv_clkgen at fs as in the stage, with its bus
-* loaded as in the stage (100 fF wire + 7 unit plates ~ 1.2 pF) and reset in phi1 to its reference by the stage's
-* own S_P and S_N (kit devices of rv_array's sizes, gates on rv_clkgen's P1B and P1: review R8). A 50 uA test
-* current flows through each switch; Ron = (V(bus) - V(OUT)) / 50 uA at mid-P2 of the second period at each level
-* (benches/ron_post.py). Figure: var_pct = (Ron max / Ron min - 1) x 100, the worse of BS_P and BS_N.
-* CLK and RST come through the kit's buffers on VDDD (review R8, R21). The supplies, references and OUT ramp up from
-* 0 in 50 ns while RST is high, as in benches/stage.inc, so the transient starts from a trivial operating point (with
-* the buffers and supplies at their levels from t = 0 the operating point failed at tt and ff_cold); the buses are
-* held at their references in reset by rv_array's bus resets, mirrored here.
-* OUT is an ideal source: Ron needs OUT held at each level while 50 uA flows through the switch into it, and in the
-* stage the op-amp cannot hold it there: its only path from OUT back to X is CH, so a DC current into OUT ramps
-* it (50 uA over CH = 1.06 pF, 47 V/us) instead of being sunk at a fixed level. The source stands for the op-amp's
-* settled output.
 .param T = {1/2.8224e6}
 .param nper = 2
 VDD VDD 0 PWL(0 0 50n {vdd})

@@ -1,8 +1,4 @@
 * settle: the transfer after a full-scale code step (0 to 14 and 14 to 0) held for 2 us (review F4)
-* In the period that transfers the first code after each step, phi2 is held 2 us (py/stim.py). The figure is
-* the time from P2E rising until OUT stays within 0.5 mV of its value at the end of that held phase; the worse of
-* up and down (benches/settle_post.py), and OUT's distance from that value at the end of a normal phi2 (the run's own
-* phi2 length) after each step (review R13: p2end_err_uv). Needs `make dwa cases`.
 .include $ROOT/build/cases/settle_clk.inc
 .model rv_dwa_cosim d_cosim simulation="$ROOT/build/rv_dwa/rv_dwa.so" delay=1n
 acode [C3 C2 C1 C0] rv_dwa_code

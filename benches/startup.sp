@@ -1,8 +1,4 @@
 * startup: power-up through RST release to the first settled level (design-review F6). VDD and VDDD ramp up in
-* 0.5 us while RST is high (4 periods: the phases stay low, X is shorted to OUT, the DWA and the unit latches
-* clear); then code 11 is applied. OUT is sampled in the middle of every phi1 (the level after each transfer);
-* benches/startup_post.py prints the number of periods after RST release until OUT stays within 1 mV of its
-* final level, OUT's distance from VCMI at the end of reset, and the largest voltage of either bootstrapped gate.
 .param T = {1/2.8224e6}
 * the supplies, the references and RST ramp up together in 0.5 us (review R1: references up before the supply
 * drove current into VDD); the clock starts after the ramp (its first edge at 2.5 T), so rv_dwa sees RST high

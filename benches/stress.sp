@@ -1,11 +1,4 @@
 * stress: every device of both rv_bsw and of rv_clkgen (with its rv_ls) in the whole stage over full-scale reversals
-* (design review F5; R17, R21). The stage of benches/stage.inc: rv_clkgen driven by the kit's buffers and loaded by
-* rv_array and both rv_bsw, OUT driven by the op-amp through the real array, the references ramping with the
-* supplies. Codes 0 -> 14 -> 0 (tests/cases/settle_step.codes, six of each) through rv_dwa: the 0 -> 14 transfer
-* (period 12) starts with OUT settled at 0.65 V and BUSP at 2.65 V, the case F5 names; 14 -> 0 follows in period 18.
-* The nodes of the checked devices are written to stress.raw; benches/stress_post.py takes each MOS device's
-* terminals from the netlist and prints the largest |Vgs|, |Vgd|, |Vds| from 100 ns on (after stage.inc's 50 ns
-* supply ramp), per block and overall, vg_boot_max and vboost_max, and names every device past 3.3 V.
 .param T = {1/2.8224e6}
 VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
 VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)

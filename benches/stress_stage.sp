@@ -1,7 +1,4 @@
 * stress_stage: the bootstrapped gates in the whole stage over full-scale reversals (second review, case 2; F5).
-* Codes 0 -> 14 -> 0 (tests/cases/settle_step.codes) through rv_dwa: at each P2 the units on the far bus could drag
-* a bus past OUT. benches/stress_stage_post.py prints, for each rv_bsw, the largest gate voltage above the lower of
-* its two terminals after reset (vgch_p_max_v, vgch_n_max_v) and the larger (vgch_max_v).
 .param T = {1/2.8224e6}
 VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
 VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
