@@ -2,7 +2,7 @@
 """Post-script of benches/mc_clk.sp: rv_clkgen's non-overlap gap and the unit latches' hold window, one mismatch
 sample a run.
 
-The bench (issue 6, section 4). The smallest part of the stage that shows both: rv_clkgen, loaded as in the stage
+The bench. The smallest part of the stage that shows both: rv_clkgen, loaded as in the stage
 by the core (ramvox_core: rv_array, both rv_bsw, the op-amp with its bias, rv_rcf; review R8, R21, as
 benches/clk.sp), whose P2D delay chain and 14 unit latches make the hold window. CLK and RST come through the kit's sg13g2_buf_2 from the corner's VDDD; the data bits through two more
 (even and odd units), flipping 1 ns after CLK rises as rv_dwa does, so every unit's latch changes every period.

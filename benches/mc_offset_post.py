@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Post-script of benches/mc_offset.sp: rv_ota's input-referred offset, one mismatch sample a run.
 
-The bench (issue 6, section 4). rv_ota with its real bias from rv_bias (10 uA into IBIAS from VDD), INP at VCMI =
+The bench. rv_ota with its real bias from rv_bias (10 uA into IBIAS from VDD), INP at VCMI =
 1.1 V, OUT fed back to INN through a DC source VS (OUT = INN + VS), as the stage's loop holds X = INN at VCMI. A DC
 sweep of VS over -0.45, 0.55 and 1.55 V puts OUT at about 0.65, 1.65 and 2.65 V (the ends and middle of the
 swing) on the same sample. The offset is where the loop leaves the inverting input: vos = V(INN) - V(INP), in mV;

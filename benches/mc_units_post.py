@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Post-script of benches/mc_units.sp: each of the 14 units' transferred charge, one mismatch sample a run.
 
-The bench (issue 6, section 4). rv_array with its own switches, unit latches, gating and phase logic, its drawn
+The bench. rv_array with its own switches, unit latches, gating and phase logic, its drawn
 unit capacitors (rv_caparray, simulated from the layout's extraction), and the buses joined to OUT through both
 rv_bsw as in spice/ramvox.sp (with the stage's 100 fF bus wire loads). Each phase (P1E,
 P1, P2E, P2, their complements) and RSTH comes from an inverter of the kit's sg13_hv devices sized as rv_clkgen's
