@@ -1,7 +1,4 @@
 * idd: mean supply current (VDD plus VDDD) while the stage converts the -1 dBFS 1 kHz tone's code stream
-* (tests/cases/tone_m1dbfs_1k_short.codes through rv_dwa). The mean is taken over 30 periods after 10 periods
-* of start-up from reset (benches/idd_post.py). The bench references' currents are not counted (they are ideal bench sources); the
-* 10 uA bias current is drawn from VDD and counts.
 .param T = {1/2.8224e6}
 VCLK CLK 0 PULSE(0 {vddd} {T/2} 1n 1n {T/2-1n} {T})
 VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
@@ -11,7 +8,9 @@ VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="$ROOT/build/cases/tone_m1dbfs_1k_short.dsrc")
 .include $ROOT/benches/stage.inc
-.option method=trap reltol=1e-3 rshunt=1e10 gmin=1e-10 klu
+* the levels bench's control (1 TOhm shunts, default gmin, reltol 5e-5): side by side at tt against reltol 1e-3, 10
+* GOhm and gmin 1e-10, idd 1.0213 mA against 1.0224 mA; 617 s of CPU against 266 s (2026-12-23)
+.option method=trap reltol=5e-5 rshunt=1e12 klu
 .save i(vdd) i(vddd) v(aout)
 .tran 2n {44*T}
 .control

@@ -1,18 +1,3 @@
-* rv_array: the 14-unit direct-charge-transfer capacitor array with its switches and unit logic
-* (doc/design.md, "Signal path" and "One period"; design review F1, F2, F6; second review case 2).
-*
-* Plates: every unit's top plate (MIM) is the common plate B; its bottom plate (Metal5) is a[i] (node A in the
-* unit). phi1: S_CM holds B at VCMI, S_P/S_N drive the buses to VREFP/VREFN and each unit's plate follows its
-* data bit through MP[i] (to BUSP) or MN[i] (to BUSN). phi2: S_X joins B to X; BS_P/BS_N (rv_bsw, outside this
-* block) join the buses to OUT. At P2 each unit first stays on the bus it sampled from; P2D, 2.5 ns after P2,
-* turns its other switch on as well (second review, case 2: a unit on the far bus would drag the bus past OUT
-* and over-drive the bootstrapped gate) and opens the data latch (review F2: the data bit may change only then).
-* RSTH opens the latch too, so the units start from the DWA's cleared state (review F6).
-*
-* The unit capacitors are the drawn cell rv_caparray, on B and A0..A13 in the top cell. The estimated wire load
-* on B (doc/design.md, "Blocks and ports") stands until the core is drawn; X and the buses carry theirs there.
-
-* ---- small logic cells (VDD domain, every device sees the full supply: NMOS L 0.6 um, PMOS L 0.5 um) ----
 .subckt rv_array_inv A Y VDD VSS wn=1u wp=2u
 * PMOS twice the NMOS width for roughly equal edges (hole mobility about half)
 XMN Y A VSS VSS sg13_hv_nmos w={wn} l=0.6u ng=1 m=1
@@ -113,7 +98,12 @@ XSX B P2E X VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
 * S_P: VREFP to BUSP in P1 (gate P1B). Charges up to 14 units (2.4 pF): W/L = 40, ~400 Ohm, 1 ns
 XSP BUSP P1B VREFP VDD sg13_hv_pmos w=20u l=0.5u ng=4 m=1
 * S_N: VREFN to BUSN in P1. Same duty on the other bus: W/L = 17, ~300 Ohm
-XSN BUSN P1 VREFN VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
+XSN BUSN SNG VREFN VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
+* S_N's gate SNG = not(P12B delayed or P2): it opens two inverters after the units' MN, so BUSN is still held
+* at VREFN while their gate charge leaves (review R19), and at once when P2 rises
+XSD1 P12B SND1 VDD VSS rv_array_inv
+XSD2 SND1 SND2 VDD VSS rv_array_inv
+XSNG SND2 P2 SNG VDD VSS rv_array_nor2
 * S_RST: X to OUT while RSTH; the op-amp then follows VCMI. Only DC matters: W/L = 3.3
 XSRST X RSTH OUT VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 * bus resets while RSTH: with S_P, S_N, BS_P and BS_N all off in reset the buses floated on junctions alone (the

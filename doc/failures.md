@@ -228,7 +228,7 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   read low by up to about 0.7 ns (on the safe side); the clock and mismatch benches that judge timing run at
   reltol 1e-4 (the clock bench trap, the mismatch clock bench gear).
 
-## The unit-charge mismatch bench read charges that were not the units' (issue 6, section 4)
+## The unit-charge mismatch bench read charges that were not the units'
 - **What failed:** the first cuts of `benches/mc_units.sp` gave unit charges that differed by more than the kit's
   mismatch with every unit identical.
 - **Causes and fixes:** (1) with the data changing 1 ns after CLK rises, a select edge inside the sampling window
@@ -241,7 +241,7 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   "timestep too small" at rv_bsw's isolbox diode (clean-clone run of 5a1bb01, 2026-12-23); the bench is back to
   ideal data edges and the default trtol, as its 20 seeds first ran (R8 pending).
 
-## CI over its time (issue 6, section 1)
+## CI over its time
 - **What failed:** the clean-clone CI run of 720a27c took 3035 s (50.6 minutes; 45 asked) on 8 cores, and that of
   5a1bb01 2787 s at about 380 CPU-minutes (about 200 asked).
 - **Cause** (each run's wall time in the run folders of 720a27c's CI, under its load of eight runs): the levels bench
@@ -273,3 +273,68 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   at 1e-3 again. The stress bench, given the same resets, still stops at its first step at ss_hot (t = 0.5 ps,
   at busp): that stop is not the floating bus (pending R8).
 
+
+## The op-amp's NMOS cascodes lost their headroom when hot (review R18)
+- **What failed:** in the op-amp bench at ff, 3.0 V, 125 C, M3C and M4C kept 0.062 and 0.060 V of Vds - Vdsat
+  (0.048 V over the swing) against the 0.1 V of opamp_headroom, while M3 and M4 had 0.227 V (`signoff sim
+  signoff/crossings.toml ota --corner x_ff_hot_3v0`, 2026-12-23).
+- **Cause:** VBNC came from a 0.28/1 um NMOS diode in strong inversion, whose Vgs falls with temperature less than
+  that of the cascodes near threshold: M3's Vds rose from 0.115 V (ff_cold) to 0.227 V (ff, 125 C), taking the
+  cascodes' share of a headroom sum that itself shrinks when hot (Vth falls). A fixed shift of VBNC could not serve
+  both ends: 80 mV lower left M3 0.035 V at ff_cold.
+- **Fix:** a replica stack for VBNC: one cascode unit's diode over the source unit's Vds, made by a triode NMOS
+  (Vds rising with temperature, 0.5u/1u alone: M3 0.037 V at ff_cold, 0.132 V hot) in series with rppd (Vds
+  falling against Vdsat, 0.5u x 80u alone: 0.119 V cold, 0.051 V hot); 1.25u/1u with 0.5u x 44u. The cascodes
+  twice as wide (Vdsat lower, the sum 35 mV larger at ff, 125 C). Smallest Vds - Vdsat of the op-amp bench:
+  0.127 V at ff, 3.0 V, 125 C, at least 0.120 V at the four corners and the five crossings (same command,
+  2026-12-23).
+
+## BUSN and the unit plates were pulled below VSS (review R19)
+- **What failed:** converting code 0 at ff_cold, BUSN fell to -0.059 V at the end of phi2 and to -0.013 V at the
+  end of phi1 (a scratch stage deck and then `signoff sim signoff/ramvox.toml bus --corner ff_cold`, 2026-12-23).
+- **Cause, end of phi2:** rv_bsw's CB bottom-plate pull-down XM1 turned on with P2B while XM2 (CBB to IN) was still
+  on, so CBB and IN were pulled down together until G fell (0.18 V of BUSN's fall).
+- **Cause, end of phi1:** S_N opened with P1, before the units' MN opened; the 14 MN gates' charge then landed on
+  the floating BUSN and plates (about 0.6 V).
+- **Fix, first attempt:** rv_bsw breaks before it makes: XM1 in series with XM1D, gated by GLO, which rises only
+  when G (sensed through the cascode XM10) is near IN + Vth. The end-of-phi2 low went to +0.089 V at ff_cold; the
+  end-of-phi1 low stayed -0.013 V. What is left of the phi2 end comes from CB's top plate, which G's pull-down
+  drags through XM4 while XM2 is on.
+- **Fix, second attempt:** S_N's gate is not(P12B delayed by two inverters, or P2), so S_N opens after the units'
+  MN and BUSN stays at VREFN while their charge leaves; P2 still turns it off at once. Row bus_low: 0.375 /
+  0.396 / 0.408 / 0.292 V at tt / ss_hot / ss_cold / ff_cold, S_N off at least 4.8 ns before P2 rises (ff_cold;
+  same bench, 2026-12-23).
+
+## The levels carried a numerical shift of 0.2 to 0.5 mV (review R14)
+- **What failed:** the levels bench at reltol 1e-3 with 10 GOhm node shunts and gmin 1e-10 lay 166 to 236 uV below a
+  reltol 1e-4 run, a near-common shift whose cause was not found (the former pending R2-accuracy).
+- **Cause:** two numerical errors of opposite sign. At reltol 1e-3 the charge left on X as S_X opens pulls the
+  levels 0.28 to 0.54 mV below a reltol 1e-5 run (short deck 0, 0, 14, 14, 7, 7 at tt with 1 TOhm and default
+  gmin); the shunts' and gmin's leak pushes them about 0.24 mV up. The recursion's extrapolation carries both.
+- **Fix:** levels, tone and idd run with 1 TOhm shunts, default gmin and reltol 5e-5: within 9.9 uV of the 1e-5 run
+  at every phi1 sample and settled level (at 1e-4: 30 to 61 uV, over the 40 uV asked). `make levels-accuracy`
+  keeps the side by side and writes `doc/levels_accuracy.md`.
+
+## Gear stops at a late phase edge without the time-step grid (review R14)
+- **What failed:** a stage transient with 1 TOhm shunts, default gmin and ideal 1 ns edges under gear with ngspice's
+  own step control stopped at tt at 4T + 8.07 ns ("timestep too small", node ibias), while rv_clkgen's phase-1 late
+  edge switches; gear had grown its step to 0.53 ns there (scratch decks, 2026-12-23).
+- **Cause, as far as found:** the failed attempts' solutions are NaN; ibias and the isolbox diode are only the first
+  NaN node and device in matrix order (removing both isolboxes leaves the stop, named ibias). A large gear step
+  landing across the late edge does not converge. About half of the perturbations tried stop gear instead in the
+  power-up at VDD about 0.63 V, in the isolbox diodes.
+- **Not mended:** single-node changes (1 GOhm shunts on X, the buses or every logic stack node; 50 fF on the delay
+  or phase nodes; 5 pF more on IBIAS) only move the stop to a later late edge. Gear runs through with itl4=500,
+  with maxord=1, without xtrtol, or with the project's time-step grid (12 periods). Every stage deck uses trap with
+  the grid; pending R14-gear.
+
+## The stress bench stopped at 125 C, and what it found once it ran (review R17)
+- **What failed:** the stress bench stopped at 0.5 ps at ss_hot ("timestep too small", busp): its references stood
+  at 2.65 and 0.65 V while VDD ramped from 0 under uic, the fault that `benches/stage.inc` had mended for the
+  stage benches.
+- **Fix:** the bench is now the whole stage with the references ramping with the supplies.
+- **What it found:** devices past the 3.3 V rating (pending stress-rating). rv_bsw's XM8 sees 4.06 V Vds at ss_hot
+  as P2 falls: XM9 pulls NPD down in about 0.1 ns while G is still at 5.15 V. The break-before-make repair made
+  this worse (3.87 V before it), since CB's top plate now discharges through XM8 alone. rv_ls's keeper sees 3.33 V
+  at CLK's fall: the kit buffer's 35 ps edge couples through XMN1 into N1, which falls to -0.35 V. This is the
+  3.352 V of the review and the 4.07 V of the crossings record at x_ff_cold_wcs, not a boosted gate.
