@@ -7,7 +7,7 @@
 # Other targets: dwa, dwa-bench, cases (mk/logic.mk); gmid (mk/gmid.mk); stim (held-phase settle stimulus and
 # the stage transients' time-step grid); crossings (each block's shortest bench at the crossings of the
 # ranges, signoff/crossings.toml, outside CI; record in doc/crossings.md); isonmos (review R6: one isolated-p-well
-# NMOS drawn alone and judged by signoff/rv_isonmos.toml, outside CI); caparray (the unit-capacitor array drawn,
+# NMOS drawn alone and judged by the kit's KLayout LVS, outside CI); caparray (the unit-capacitor array drawn,
 # judged by signoff/rv_caparray.toml; make test runs it) and caparray-png (its picture doc/rv_caparray.png); bsw
 # (the bootstrapped switch drawn, judged by the kit's KLayout DRC and LVS and by signoff/rv_bsw.toml; make test runs
 # it) and bsw-png (doc/rv_bsw.png); levels-accuracy (the levels bench's simulator control against reltol 1e-5 on a
@@ -67,8 +67,6 @@ isonmos: tools
 	  --netlist=layout/rv_isonmos_kit.cdl --topcell=rv_isonmos --run_dir=build/layout/kit_lvs --ignore_top_ports_mismatch \
 	  > build/layout/kit_lvs.log 2>&1 || { tail -20 build/layout/kit_lvs.log; exit 1; }
 	grep -q 'Netlists match' build/layout/kit_lvs.log
-	@echo "== signoff run signoff/rv_isonmos.toml (its LVS and extraction fail on isolbox: a tool item)"
-	signoff run signoff/rv_isonmos.toml
 
 # rv_bsw drawn (layout/rv_bsw.py). Signoff's LVS can't compare its isolbox (R6), so the kit's KLayout LVS against
 # layout/rv_bsw_kit.cdl stands in ('Netlists match'; run_lvs.py exits 0 either way); signoff's extraction takes the
