@@ -173,6 +173,46 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
        the rest is linear in the step to about 5 % (``ota.tail_lin``), for the model.
      - Row ``p2end_err`` (<= 250 uV, every corner): 98.8 / 122.2 / 70.0 / 89.5 uV at tt / ss_hot / ss_cold /
        ff_cold against 252.9 uV before at tt (``signoff sim signoff/ramvox.toml settle --corner C``, 2026-12-23).
+   * - R14 the levels carry a simulator error of 0.2 to 0.4 mV
+     - B
+     - Levels, tone and idd at reltol 5e-5 with 1 TOhm shunts and default gmin (``doc/failures.md``). The gear
+       stop with ideal edges is characterised, not mended: no node whose change removes it was found (pending
+       ``R14-gear``); the stage decks run trap with the time-step grid.
+     - ``make levels-accuracy`` (tt, 2026-12-23, ``doc/levels_accuracy.md``): every level within 9.9 uV of a
+       reltol 1e-5 run (30 to 61 uV at 1e-4). Tone at tt side by side: converts -0.064 % against -0.070 %, the
+       parts' joins within 14.6 uV against 84.7 uV; idd 1.0213 against 1.0224 mA.
+   * - R15 rv_bsw is not in the core although signoff can extract it
+     - B
+     - ``make`` builds ``build/layout/rv_bsw_ext.spice`` before ``make run`` and ``make test``: signoff's
+       extraction of the drawn cell against ``spice/rv_bsw.sp`` without XISO, plus the XISO line, whose l and w
+       ``layout/bsw_extracted.py`` checks against the area and perimeter of the kit LVS's iso_pwell (62.79 um2,
+       32.00 um). ``signoff/ramvox.toml`` simulates BS_P and BS_N from it; ``signoff/rv_bsw.toml`` (kind analog,
+       run by ``make test``) passes DRC and extraction with rows on the switch alone; its LVS is the pending tool
+       row ``rv_bsw:lvs``, the kit's KLayout LVS standing in.
+     - ``signoff sim signoff/ramvox.toml ron pm --corner tt``, ``settle noise --corner ss_hot`` with both drawn
+       cells extracted (2026-12-23): ron_var 5.305 %, phase margin 81.58 deg, settle 73.65 ns, p2end_err 131.3 uV,
+       noise 29.08 uV. ``make bsw``: boost 2.537 to 3.004 V, Ron 108.7 to 248.8 Ohm (tt, ss_hot, ff_cold); the cell
+       32.78 x 17.30 um. Every row at every corner: the clean-clone CI run named in the README.
+   * - R16 the settle script passes a dead stage
+     - B
+     - Each held transfer must move OUT by at least 80 % of its expected step, (1 - p) 2 V dk / 14 with p = 1/3,
+       in its direction (a dead stage's held level is where it started, so its own step would be zero); a missing
+       SIGNOFF_VDD fails. Every other post-script was read for the same two faults: idd (AOUT's mean more than
+       50 mV off its codes' level), ron (a Ron above 2 kOhm) and tone (a tone under half the expected) now fail a
+       dead stage; hold, mc_clk and mc_units read SIGNOFF_VDD through ``supply_voltage()``; the others already
+       failed a flat run. The row of R5 that said both were done for every script was wrong.
+     - Known-answer tests: a flat stage, a 75 % step, steps the wrong way, unequal up and down settling in both
+       orders, a missing or bad SIGNOFF_VDD (``tests/test_settle_post.py``, ``test_posts.py``,
+       ``test_post_ron.py``, ``test_tone.py``). ``signoff sim signoff/ramvox.toml settle --corner tt``
+       (2026-12-23): 59.76 ns, steps +1.2912 / -1.3467 V.
+   * - R17 the stress bench stopped at 125 C from its own power-up
+     - M
+     - ``benches/stress.sp`` is the whole stage (``benches/stage.inc``, references ramping with the supplies)
+       over codes 0-14-0; its script names every device past 3.3 V with when and how long; boost_stress and
+       bus_stress at ss_hot and ff_cold. The devices past their rating are listed, not mended (pending
+       ``stress-rating``: rv_bsw's XM8 Vds 4.06 V at ss_hot, XM5/XM6, BS_P's XMS at code 0, rv_ls's keeper).
+     - ``signoff sim signoff/ramvox.toml stress --corner ss_hot,ff_cold`` (2026-12-23): vg_boot_max 2.706 /
+       3.084 V.
    * - R18 op-amp headroom at ff and 125 C lost in the NMOS cascodes
      - M
      - VBNC from a replica stack in rv_bias (one cascode unit's diode over a triode NMOS and rppd in series,
@@ -195,38 +235,6 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
        (``ota.tail_lin`` 0.96 to 0.98) for the model (``doc/design.md``, "Op-amp current").
      - ``signoff sim signoff/ramvox.toml ota --corner tt,ss_hot`` on the circuit and on a scratch copy with the
        smaller tail (2026-12-23).
-   * - R14 the levels carry a simulator error of 0.2 to 0.4 mV
-     - B
-     - Levels, tone and idd at reltol 5e-5 with 1 TOhm shunts and default gmin (``doc/failures.md``). The gear
-       stop with ideal edges is characterised, not mended: no node whose change removes it was found (pending
-       ``R14-gear``); the stage decks run trap with the time-step grid.
-     - ``make levels-accuracy`` (tt, 2026-12-23, ``doc/levels_accuracy.md``): every level within 9.9 uV of a
-       reltol 1e-5 run (30 to 61 uV at 1e-4). Tone at tt side by side: converts -0.064 % against -0.070 %, the
-       parts' joins within 14.6 uV against 84.7 uV; idd 1.0213 against 1.0224 mA.
-   * - R15 rv_bsw is not in the core although signoff can extract it
-     - B
-     - LAYOUT_R15
-     - LAYOUT_R15_RUN
-   * - R16 the settle script passes a dead stage
-     - B
-     - Each held transfer must move OUT by at least 80 % of its expected step, (1 - p) 2 V dk / 14 with p = 1/3,
-       in its direction (a dead stage's held level is where it started, so its own step would be zero); a missing
-       SIGNOFF_VDD fails. Every other post-script was read for the same two faults: idd (AOUT's mean more than
-       50 mV off its codes' level), ron (a Ron above 2 kOhm) and tone (a tone under half the expected) now fail a
-       dead stage; hold, mc_clk and mc_units read SIGNOFF_VDD through ``supply_voltage()``; the others already
-       failed a flat run. The row of R5 that said both were done for every script was wrong.
-     - Known-answer tests: a flat stage, a 75 % step, steps the wrong way, unequal up and down settling in both
-       orders, a missing or bad SIGNOFF_VDD (``tests/test_settle_post.py``, ``test_posts.py``,
-       ``test_post_ron.py``, ``test_tone.py``). ``signoff sim signoff/ramvox.toml settle --corner tt``
-       (2026-12-23): 59.76 ns, steps +1.2912 / -1.3467 V.
-   * - R17 the stress bench stopped at 125 C from its own power-up
-     - M
-     - ``benches/stress.sp`` is the whole stage (``benches/stage.inc``, references ramping with the supplies)
-       over codes 0-14-0; its script names every device past 3.3 V with when and how long; boost_stress and
-       bus_stress at ss_hot and ff_cold. The devices past their rating are listed, not mended (pending
-       ``stress-rating``: rv_bsw's XM8 Vds 4.06 V at ss_hot, XM5/XM6, BS_P's XMS at code 0, rv_ls's keeper).
-     - ``signoff sim signoff/ramvox.toml stress --corner ss_hot,ff_cold`` (2026-12-23): vg_boot_max 2.706 /
-       3.084 V.
    * - R21 benches still break the bench rules
      - M
      - The op-amp bench's DC copies are the stage's core with its real loads on OUT (rv_array with the drawn
@@ -240,3 +248,12 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
        opamp_headroom 0.134 / 0.123 / 0.124 V, opamp_gain 95.35 / 86.92 / 96.68 dB; ron_var 3.60 / 4.38 /
        3.20 %; clk_gap 4.34 ns at tt, 3.444 at ff_cold. mc_units 20 seeds at tt 0.094 to 0.399 %; mc_clk 6
        seeds 4.285 / 10.98 ns (3 sigma).
+   * - R22 the files spoke of the plan, issues and a lead; stale figures; the layout not drawn with gdstk
+     - L
+     - Project terms only in every file; one figure in one place with its run (the README's table; the design
+       notes point to it); subcircuit files start with their subcircuit and decks keep only their title line
+       (the notes moved to ``doc/design.md`` and ``doc/benches.md``); the run history moved to ``doc/runs.md``.
+       The layout scripts draw with gdstk, the kit's PCells made one at a time by ``layout/kitcell.py`` through
+       KLayout and read in; the two PNGs name their generator in tEXt chunks.
+     - A KLayout XOR of each cell's GDS against the former script's found no difference (2026-12-23);
+       ``make caparray`` SIGNOFF PASS with lead_track caught; ``make bsw``; ``git grep`` for issue numbers.
