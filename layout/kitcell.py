@@ -34,6 +34,18 @@ def kitcell(name, params):
     return _cells[tag]
 
 
+def write_flat(top, path):
+    """Flatten the drawn cell, write it alone to PATH and print its size."""
+    import gdstk
+
+    top.flatten()
+    out = gdstk.Library(unit=1e-6, precision=1e-9)
+    out.add(top)
+    out.write_gds(path)
+    (x1, y1), (x2, y2) = top.bounding_box()
+    print(f"wrote {path}: {x2 - x1:.2f} x {y2 - y1:.2f} um = {(x2 - x1) * (y2 - y1):.1f} um2")
+
+
 def _make(name, params, path):
     klp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
     sys.path[:0] = [klp, os.path.join(klp, "pycell4klayout-api", "source", "python")]

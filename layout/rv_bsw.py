@@ -26,7 +26,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kitcell import kitcell  # noqa: E402
+from kitcell import kitcell, write_flat  # noqa: E402
 
 # XISO and XMS: layout/rv_isonmos.py's numbers (inner p-well LI x WI, ring width, NMOS Activ origin OX, OY)
 LI, WI, RING, OX, OY = 4.8, 7.0, 1.05, 2.0, 1.2
@@ -346,9 +346,4 @@ for dx in (-0.25, 0.25):
     for dy in (-0.25, 0.25):
         via(4, CX + dx, T_CBB + dy)
 
-top.flatten()
-out = gdstk.Library(unit=1e-6, precision=1e-9)
-out.add(top)
-out.write_gds(sys.argv[1])
-(x1, y1), (x2, y2) = top.bounding_box()
-print(f"wrote {sys.argv[1]}: {x2 - x1:.2f} x {y2 - y1:.2f} um = {(x2 - x1) * (y2 - y1):.1f} um2")
+write_flat(top, sys.argv[1])

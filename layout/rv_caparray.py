@@ -87,7 +87,7 @@ def draw(path):
     import gdstk
 
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    from kitcell import kitcell
+    from kitcell import kitcell, write_flat
 
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = lib.new_cell("rv_caparray")
@@ -179,12 +179,7 @@ def draw(path):
     # VSS: on the Metal5 of dummy (2, 0) at the bottom edge
     label("VSS", 67, 2 * P + 4.0, lo, 2 * P + 6.0, lo + 1.0)
 
-    top.flatten()
-    out = gdstk.Library(unit=1e-6, precision=1e-9)
-    out.add(top)
-    out.write_gds(path)
-    (x1, y1), (x2, y2) = top.bounding_box()
-    print(f"wrote {path}: {x2 - x1:.2f} x {y2 - y1:.2f} um = {(x2 - x1) * (y2 - y1):.1f} um2")
+    write_flat(top, path)
 
 
 if __name__ == "__main__":

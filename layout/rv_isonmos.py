@@ -21,7 +21,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kitcell import kitcell  # noqa: E402
+from kitcell import kitcell, write_flat  # noqa: E402
 
 # inner p-well of the isolbox: every Activ in it 1.24 inside nBuLay (nmosi.b; the PCell's nBuLay reaches 0.65 past
 # the ring's inner edge), NMOS n+ Activ 0.62 from NWell (NW.d1), ThickGateOx 0.27 from the ring's Activ (TGO.b)
@@ -95,9 +95,4 @@ label("S", TXC, OY + 5.5)
 label("NW", -0.54, WI / 2)
 label("VSS", LI + RING + 2.0, 2.5)
 
-top.flatten()
-out = gdstk.Library(unit=1e-6, precision=1e-9)
-out.add(top)
-out.write_gds(sys.argv[1])
-(x1, y1), (x2, y2) = top.bounding_box()
-print(f"wrote {sys.argv[1]}: {x2 - x1:.2f} x {y2 - y1:.2f} um")
+write_flat(top, sys.argv[1])
