@@ -26,10 +26,9 @@ doubled currents, the isolbox and the logic drivers changed the circuit since. S
 period; `/usr/bin/time signoff sim signoff/ramvox.toml levels --corner tt`, scratch copy, 2026-12-23); under a
 full CI load (eight runs or more on eight cores) a stage bench takes 12 to 20 s a period.
 
-The whole-stage transients (tone, levels, startup, hold, idd, settle, stress_stage) use trap with KLU, a time-step
-grid after each clock edge (`py/tgrid.py`), `set xtrtol=7` and a `.save` of what their post-scripts read
-(`doc/failures.md`, review R1 and R2). Review R2 asks that no settled level move by more than 10 uV against a
-reltol = 1e-4 run: three recorded attempts on the earlier op-amp gave 16 to 42 uV, and on this circuit the levels
-at reltol 1e-3 lie 166 to 236 uV below a 1e-4 run (span 68 uV), a near-common shift whose cause is not found; the
-benches keep 1e-3 (settle 1e-4) and the item is pending (`R2-accuracy`). The tone runs as four parts of 60 periods
-at once (15.0 minutes at tt with seven runs on the machine, 2026-12-23).
+The whole-stage transients (tone, levels, startup, hold, idd, settle, stress, stress_stage, bus) use trap with KLU,
+a time-step grid after each clock edge (`py/tgrid.py`), `set xtrtol=7` and a `.save` of what their post-scripts
+read (`doc/failures.md`, review R1 and R2). The levels, tone and idd decks run at reltol 5e-5 with 1 TOhm node shunts
+and the default gmin, whose levels lie within 9.9 uV of a reltol 1e-5 run (`make levels-accuracy`,
+`doc/levels_accuracy.md`, review R14); the levels bench took 444 to 518 s of CPU a corner and a tone part 892 s
+(`/usr/bin/time signoff sim signoff/ramvox.toml levels --corner C`, one at a time on a loaded machine, 2026-12-23).
