@@ -225,9 +225,10 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
      - rv_bsw breaks before it makes (XM1 in series with XM1D, whose gate rises only once G is near IN + Vth);
        and S_N opens two inverters after the units' MN, so BUSN is held while their gate charge leaves at the end
        of phi1 (``doc/failures.md``, two attempts).
-     - Row ``bus_low`` (``benches/bus.sp``, code 0, lowest BUSN and unit plate >= 0 V, every corner): 0.375 /
-       0.396 / 0.408 / 0.292 V at tt / ss_hot / ss_cold / ff_cold (``signoff sim signoff/ramvox.toml bus
-       --corner C``, 2026-12-23; -0.059 V at ff_cold before), S_N off at least 4.8 ns before P2 rises.
+     - Row ``bus_low`` (``benches/bus.sp``, code 0, lowest BUSN and unit plate >= 0 V, every corner): 0.184 /
+       0.267 / 0.252 / 0.086 V at tt / ss_hot / ss_cold / ff_cold (``signoff sim signoff/ramvox.toml bus
+       --corner C``, 2026-12-23; -0.059 V at ff_cold before). S_N's first new gate closed it for 0.9 ns as P2 fell
+       and failed span in CI; its NOR3 with P2R4 mends that (``doc/failures.md``).
    * - R20 the op-amp's doubled current buys little
      - M
      - Both currents kept: a tail back at 180 uA saves 170 uA but doubles the end-of-transfer tail at ss_hot

@@ -12,6 +12,16 @@ XMPA N A VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 XMPB Y B N VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 .ends rv_array_nor2
 
+.subckt rv_array_nor3 A B C Y VDD VSS
+XMNA Y A VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+XMNB Y B VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+XMNC Y C VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+* three PMOS in series: 6 um each for about the rise of the two-input NOR
+XMPA N1 A VDD VDD sg13_hv_pmos w=6u l=0.5u ng=1 m=1
+XMPB N2 B N1 VDD sg13_hv_pmos w=6u l=0.5u ng=1 m=1
+XMPC Y C N2 VDD sg13_hv_pmos w=6u l=0.5u ng=1 m=1
+.ends rv_array_nor3
+
 .subckt rv_array_nand2 A B Y VDD VSS
 * series NMOS doubled against the stack
 XMNA N A VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
@@ -99,11 +109,12 @@ XSX B P2E X VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
 XSP BUSP P1B VREFP VDD sg13_hv_pmos w=20u l=0.5u ng=4 m=1
 * S_N: VREFN to BUSN in P1. Same duty on the other bus: W/L = 17, ~300 Ohm
 XSN BUSN SNG VREFN VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
-* S_N's gate SNG = not(P12B delayed or P2): it opens two inverters after the units' MN, so BUSN is still held
-* at VREFN while their gate charge leaves (review R19), and at once when P2 rises
+* S_N's gate SNG = not(P12B delayed or P2 or P2R4): it opens two inverters after the units' MN, so BUSN is still
+* held at VREFN while their gate charge leaves (review R19), and at once when P2 rises; P2R4 keeps it off after P2
+* falls until the delayed P12B is high (without it S_N closed for 0.9 ns as P2 fell, while BS_N was still on)
 XSD1 P12B SND1 VDD VSS rv_array_inv
 XSD2 SND1 SND2 VDD VSS rv_array_inv
-XSNG SND2 P2 SNG VDD VSS rv_array_nor2
+XSNG SND2 P2 P2R4 SNG VDD VSS rv_array_nor3
 * S_RST: X to OUT while RSTH; the op-amp then follows VCMI. Only DC matters: W/L = 3.3
 XSRST X RSTH OUT VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 * bus resets while RSTH: with S_P, S_N, BS_P and BS_N all off in reset the buses floated on junctions alone (the

@@ -304,6 +304,14 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   MN and BUSN stays at VREFN while their charge leaves; P2 still turns it off at once. Row bus_low: 0.375 /
   0.396 / 0.408 / 0.292 V at tt / ss_hot / ss_cold / ff_cold, S_N off at least 4.8 ns before P2 rises (ff_cold;
   same bench, 2026-12-23).
+- **What that broke:** the clean-clone CI run of commit 7566596 failed row span (82.5 / 0.05 / 27.6 / 160.6 mV at tt /
+  ss_hot / ss_cold / ff_cold): codes 11 to 14 settled up to 83 mV high at tt. S_N's new gate, not(P12B delayed or
+  P2), rose for 0.9 ns as P2 fell, before the delayed P12B did, and closed S_N while BS_N was still on. A stage deck
+  holding code 14 at ff_cold showed it: with that gate the level's recursion gave about 2.79 V, with the former
+  gate and with the repair 2.68 V (scratch runs, 2026-12-23).
+- **Fix, third step:** a NOR3 with P2R4 (P2 delayed 2.5 ns) as its third input keeps S_N off until the delayed P12B
+  is high; the pulse is gone and bus_low stays met (0.086 V at ff_cold, 0.267 V at ss_hot, `signoff sim
+  signoff/ramvox.toml bus`, 2026-12-23).
 
 ## The levels carried a numerical shift of 0.2 to 0.5 mV (review R14)
 - **What failed:** the levels bench at reltol 1e-3 with 10 GOhm node shunts and gmin 1e-10 lay 166 to 236 uV below a
