@@ -8,7 +8,7 @@ VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="$ROOT/build/cases/tone_m1dbfs_1k_short.dsrc")
 .include $ROOT/benches/stage.inc
-.option method=trap reltol=1e-3 rshunt=1e10 gmin=1e-10 klu
+.option method=trap reltol=1e-3 rshunt=1e12 klu
 .save v(xdut.p1e) v(xdut.p1) v(xdut.xcore.xarr.xu0.dl) v(xdut.xcore.xarr.xu1.dl) v(xdut.xcore.xarr.xu2.dl) v(xdut.xcore.xarr.xu3.dl) v(xdut.xcore.xarr.xu4.dl) v(xdut.xcore.xarr.xu5.dl) v(xdut.xcore.xarr.xu6.dl) v(xdut.xcore.xarr.xu7.dl) v(xdut.xcore.xarr.xu8.dl) v(xdut.xcore.xarr.xu9.dl) v(xdut.xcore.xarr.xu10.dl) v(xdut.xcore.xarr.xu11.dl) v(xdut.xcore.xarr.xu12.dl) v(xdut.xcore.xarr.xu13.dl)
 * steps up to 10 ns between the edges' grids: runs of 10 periods with them gave the margins of the 16-period runs
 * with the 2 ns default at tt, ss_hot and ss_cold; at ff_cold they missed a crossing 0.1 ns nearer that comes after

@@ -346,3 +346,15 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   this worse (3.87 V before it), since CB's top plate now discharges through XM8 alone. rv_ls's keeper sees 3.33 V
   at CLK's fall: the kit buffer's 35 ps edge couples through XMN1 into N1, which falls to -0.35 V. This is the
   3.352 V of the review and the 4.07 V of the crossings record at x_ff_cold_wcs, not a boosted gate.
+
+## The hold bench stopped in the power-up at tt (isolbox diode)
+- **What failed:** in the clean-clone CI run of 36dcb59 the hold run at tt with VDDD 1.08 V stopped at 42.9 ns
+  ("timestep too small ... xdut.xcore.xbsp.xiso.xdpwdnw"), BS_P's isolbox diode in the power-up, so latch_hold had no
+  value and the no_latch fault could not be judged (`SIGNOFF FAIL`). The crossings record shows the same stop at two
+  cold 3.6 V crossings.
+- **Cause:** the power-up weak spot of review R14 in the isolbox diodes; the hold deck still ran with 10 GOhm node
+  shunts and gmin 1e-10.
+- **Fix:** the hold deck runs with the settle and bus benches' control, 1 TOhm shunts and the default gmin
+  (reltol 1e-3). It runs at the four corners and both VDDD (margins 11.21 to 17.06 ns, least 8.03 ns at ff_cold),
+  and the planted no_latch fault fails it at tt (-5.79 and -6.61 ns); `signoff sim signoff/ramvox.toml hold`,
+  2026-12-23. With gmin 1e-10 at reltol 1e-4 it ran at tt too. The crossings were not re-run with it.

@@ -32,3 +32,16 @@ read (`doc/failures.md`, review R1 and R2). The levels, tone and idd decks run a
 and the default gmin, whose levels lie within 9.9 uV of a reltol 1e-5 run (`make levels-accuracy`,
 `doc/levels_accuracy.md`, review R14); the levels bench took 444 to 518 s of CPU a corner and a tone part 892 s
 (`/usr/bin/time signoff sim signoff/ramvox.toml levels --corner C`, one at a time on a loaded machine, 2026-12-23).
+
+## Runs of 2026-12-23, afternoon
+
+- 7566596: clean-clone `.ci/run` (empty HOME, 8 cores, nothing else running), 35:02 wall, 15,383 s of user CPU
+  (256 minutes); `SIGNOFF FAIL`: row span failed at tt, ss_cold and ff_cold (82.5 / 27.6 / 160.6 mV; S_N's gate
+  pulse as P2 fell, `doc/failures.md`); every other failure pending; the planted no_latch fault caught. The
+  signoff run of `signoff/ramvox.toml` took 1,898 s of it. Against the run of 552f344 (16.7 minutes, 117
+  CPU-minutes): the levels, tone and idd decks at reltol 5e-5 (about +61 CPU-minutes), the stress bench as the
+  whole stage at two corners, the clock benches loading the stage's core, the bus bench, rv_bsw's extraction.
+- 36dcb59: clean-clone `.ci/run` (the same conditions), 32:45 wall, 14,497 s of user CPU (242 minutes); `SIGNOFF
+  FAIL`: the hold run at tt with VDDD 1.08 V stopped in the power-up, so latch_hold had no value and the no_latch
+  fault could not be judged (`doc/failures.md`); every other row met or pending. The README's table is of this run,
+  with the hold rows from the mended deck. The whole `.ci/run` was not run on the commit that mends the deck.
