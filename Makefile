@@ -4,7 +4,8 @@
 #               print the table that signoff writes (spec/table.md)
 #   make test   known-answer tests, the logic's bench, the whole sign-off (`signoff run`) and the pending list
 #
-# Other targets: dwa, dwa-bench, cases (mk/logic.mk); gmid (mk/gmid.mk); stim (held-phase settle stimulus and
+# Other targets: dwa, dwa-bench, cases (mk/logic.mk); gmid (mk/gmid.mk); model-test, model-sweep (the real-number
+# model, mk/model.mk, doc/model.md); stim (held-phase settle stimulus and
 # the stage transients' time-step grid); crossings (each block's shortest bench at the crossings of the
 # ranges, signoff/crossings.toml, outside CI; record in doc/crossings.md); isonmos (review R6: one isolated-p-well
 # NMOS drawn alone and judged by the kit's KLayout LVS, outside CI); caparray (the unit-capacitor array drawn,
@@ -31,13 +32,14 @@ RUN_BENCHES ?= settle ron pm noise idd levels tone hold startup clk ota rcf dwa
 
 include mk/logic.mk
 include mk/gmid.mk
+include mk/model.mk
 
 .PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy
 
 all: dwa cases stim
 
 tools:
-	@for t in ngspice verilator signoff $(PYTHON); do command -v $$t >/dev/null 2>&1 || \
+	@for t in ngspice verilator signoff iverilog vvp $(PYTHON); do command -v $$t >/dev/null 2>&1 || \
 	  { echo "make: $$t not found on PATH (the project needs it; see README.md)" >&2; exit 1; }; done
 
 stim: build/cases/settle.dsrc build/cases/settle_clk.inc build/cases/tgrid.inc

@@ -100,13 +100,15 @@ Two commands:
 
 `.ci/run` installs the Python packages and calls `make test`. Outside CI: `make crossings` (each block's shortest
 bench at five crossings of the ranges, record in `doc/crossings.md`), `make levels-accuracy` (the levels bench's
-simulator control against reltol 1e-5, record in `doc/levels_accuracy.md`).
+simulator control against reltol 1e-5, record in `doc/levels_accuracy.md`), `make model-sweep PARAMS=FILE`
+(the real-number model's SNDR against amplitude and its dynamic range, `doc/model.md`).
 
 The project needs these tools on the machine: **`signoff`**, the project's sign-off, whose last line is its
 verdict (**only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means that everything that fails is on the
-pending list `signoff/pending`); ngspice 45 with XSPICE d_cosim; Verilator; the IHP SG13G2 kit under
+pending list `signoff/pending`); ngspice 45 with XSPICE d_cosim; Verilator; Icarus Verilog (the model); the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`; Python 3.11 with numpy, pytest and gdstk; a Python with KLayout's module (`$PYTHON_EXE`)
 for the kit's PCells, DRC and LVS; make and a C++ compiler.
 
 The design notes are in `doc/design.md`, the benches' notes in `doc/benches.md`, the review table in
-`doc/design_review.rst`, the design failures in `doc/failures.md` and the run history in `doc/runs.md`.
+`doc/design_review.rst`, the design failures in `doc/failures.md`, the run history in `doc/runs.md` and the
+real-number model in `doc/model.md`.

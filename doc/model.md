@@ -1,0 +1,129 @@
+# Real-number model of the stage
+
+`model/rv_model.sv` is a real-number SystemVerilog model of the Ramvox stage, one clock period at a time:
+the DCT charge balance with each unit's own capacitance, the op-amp's DC input as a table of OUT, the
+switches' charge, the sampled noise, the op-amp's settling in phase 2 and the RC filter. `model/tb_rv_model.sv`
+drives it from a code file through the real `rtl/rv_dwa.sv` and writes one line a period. It runs in Icarus
+Verilog (`iverilog -g2012`, `vvp`). `py/model_run.py` runs it from a JSON parameter file and takes the settled
+levels, the SNDR and the amplitude sweep; `py/sndr.py` is the SNDR measurement. The parameters are meant to come
+from the transistor block runs; `tests/cases/model_params_nominal.json` is a made-up but realistic set for the
+tests (its `_about` key says so).
+
+## One period
+
+The bench clocks rv_dwa as the stage does: rst high for the first 4 rising edges (pointer and sel cleared),
+then one code a period. For code `k[n]` the rising edge gives `sel` (rotating thermometer); the model then runs
+the period `n` with that `sel` and writes `n code OUT AOUT`. The stage takes the code one period later (its
+units sample in the phase 1 after the edge); the model leaves that fixed delay out, so OUT[n] is the transfer of
+code n.
+
+With `C_i` the unit capacitances, `SumC = Sum_i C_i`, `CH` the hold capacitor:
+
+    a_i        = VREFP if sel_i else VREFN                                  (phase 1 plates; B at VCMI)
+    Q_n        = SumC VCMI - (Sum_i C_i a_i + SumC e_n) + CH s_{n-1} + q_sw  (charge on B joined to X)
+    s_n        = Q_n / (SumC + CH)                                          (X - OUT, held by CH)
+    OUT*_n     = Xdc(OUT*_n) - s_n                                          (fixed-point iterations to 1e-13 V)
+    OUT_n      = OUT*_n - residue(OUT*_n - OUT*_{n-1}, tau(OUT*_n))
+    AOUT_n     = AOUT_{n-1} + (OUT_n - AOUT_{n-1}) (1 - exp(-T / tau_rc)),  tau_rc = rcf_r_ohm (rcf_c_f + cload_f)
+
+which is the charge balance `(SumC + CH)(X_n - OUT_n) = SumC VCMI - Sum_i C_i a_i + CH (X_{n-1} - OUT_{n-1}) + q_sw`.
+With equal units, X = VCMI and no noise it gives `V_n = p V_{n-1} + (1 - p) Vlev(k)`, `p = CH / (CH + SumC)`,
+`Vlev(k) = VREFN + k/14 (VREFP - VREFN)`; a static code settles at `Vlev(k) - q_sw / SumC + (Xdc(OUT) - VCMI)`.
+
+- **Xdc**: the op-amp's input X at DC as a function of OUT (offset and finite gain), linear between the table's
+  points; outside the table its end segments go on. Each fixed-point step shrinks the error by the table's
+  slope (1/gain), so a few steps reach 1e-13 V.
+- **Reset**: S_RST joins X to OUT, so CH holds no charge (`s = 0`) and OUT is the follower's `OUT = Xdc(OUT)`;
+  AOUT starts there too (the filter's power-up is not modelled).
+- **Sampled noise** (`noise = 1`): each period a Gaussian `e_n` is added to the level (to `Sum_i C_i a_i / SumC`),
+  so it passes the DCT recursion with DC gain 1, variance
+  `kT (SumC + CB)/SumC^2 + kT (1/SumC + 1/CH) + 1.6 kT/CC (1 + CH/SumC)^2`, T from temp_c (doc/design.md,
+  "Noise budget"). Generator: `$random` (its algorithm is the standard's) seeded with `noise_seed` (its two
+  32-bit halves XORed), Box-Muller with `$ln`, `$sqrt`, `$cos`: a run repeats exactly.
+- **Phase-2 settling**: the step from the period before's settled OUT to the new target slews at `sr_pos_v_s`
+  (rising) or `sr_neg_v_s` (falling) until what is left is within `SR tau`, then settles exponentially with
+  `tau = 1/(2 pi beta gbw_hz) + Ron(OUT*_n) c_ron_f` (Ron linear in `ron_out_v`, held at the table's end values);
+  what is left at `t_settle_s` is the residue (a step still slewing at `t_settle_s` leaves `|step| - SR t_settle`).
+
+**Simplification (settling).** The residue is an error of OUT_n alone, for the whole period, as the RC filter
+sees it. It does not enter the charge recursion: the node B+X carries only capacitors to OUT, so X - OUT, and
+with it CH's charge, is set by the charge whatever OUT has reached; the op-amp finishes the step in phase 1
+(CH alone in its loop) and the next step starts from the settled OUT*. The real OUT keeps settling during phase 1,
+which the filter would average; the model holds the end-of-phase-2 value instead, so it overstates the error
+that a residue brings.
+
+Not modelled: the continuous noise (the op-amp's flicker and thermal noise outside the sampled terms, the
+filter's resistor, the bias; the README's noise rows, 24.4 uV at tt, hold it); the filter current's tail at the
+end of a transfer (row p2end_err, linear in the step: it could be a term proportional to the step, doc/design.md
+"Op-amp current"); parasitics on X and B beyond CB in the noise; the JSON's `seed` (the mismatch draw that the
+block runs used) is checked and carried, not used.
+
+## Parameters (JSON, SI units)
+
+Every key below must be there, no other key may be (keys starting with `_` are notes), every value finite.
+
+| key | meaning |
+|---|---|
+| corner (str), seed (int) | the block runs' corner and mismatch seed (carried) |
+| temp_c | temperature for kT (C) |
+| fs_hz | clock (Hz); T = 1/fs |
+| vrefp, vrefn, vcmi | references (V) |
+| cu_f | the 14 unit capacitances (F), unit i driven by sel[i] |
+| ch_f, cb_f | hold capacitor; parasitic on B (phase-1 noise) (F) |
+| q_sw_c | switches' charge added to the node each transfer (C) |
+| xdc_out_v, xdc_x_v | X at DC against OUT (V), OUT strictly increasing, >= 2 points |
+| gbw_hz, beta | op-amp GBW (Hz), feedback factor in phase 2 |
+| sr_pos_v_s, sr_neg_v_s | slew rates (V/s, both > 0) |
+| ron_out_v, ron_ohm | switch resistance against OUT (Ohm), OUT strictly increasing |
+| c_ron_f | the capacitance Ron charges (F) |
+| t_settle_s | settling time in phase 2 (s) |
+| cc_f | Miller capacitor (phase-2 op-amp noise) (F) |
+| rcf_r_ohm, rcf_c_f, cload_f | RC filter and its load |
+| noise, noise_seed | sampled noise on (1) / off (0); its seed (0..2^63-1) |
+
+The runner writes them as a flat `name value` file (17 significant digits, list lengths as `n_xdc`, `n_ron`);
+the bench reads it with `$fscanf`, stops with `$fatal` on a name out of order or a value it cannot read, and
+echoes every value into its output, where the runner checks each is the double it sent.
+
+## Runner
+
+    import model_run as mr                                  # py/ on sys.path
+    code, out, aout = mr.run_model("params.json", codes, "build/model")   # or a checked dict; codes 0..14
+    levels = mr.model_levels(params, "build/model")          # 15 levels (V), each static code's mean OUT
+    s_db, amp_v = mr.model_sndr(params, codes, "build/model", cycles=23)
+    import sndr; r = sndr.sndr(aout, 2.8224e6, f_sig=None)   # r.sndr_db, r.amp, r.f_sig
+
+`run_model` compiles once per work folder (again when a source changes), runs vvp in a fresh folder inside it,
+and raises `ModelError` on a failed compile or run, a missing or truncated output (line count against the codes,
+the bench's end mark), a period out of order, a code that differs from the input or a non-finite number;
+`ParamError` on a bad parameter file. `model_levels` runs the 15 static codes in one sequence, each for
+`N + 14` periods with `p^N < 1e-7`, and averages OUT over the last 14 (one DWA rotation), as the levels bench
+does. Command line: `python3 py/model_run.py run|levels|sndr|sweep ...` (its docstring).
+
+`py/sndr.py`: the whole record under a periodic Blackman-Harris window (4 terms, or 7); signal = the bins within
++-4 (+-7) of the tone's bin (given, or the largest in-band bin); noise + distortion = the other bins from 20 Hz
+to 20 kHz at or above bin 4 (7); the amplitude from the signal bins. `worst_sndr` takes the least over records.
+
+## Make
+
+    make model-test                    # pytest tests/test_model.py tests/test_sndr.py (prints the nominal SNDR)
+    make model-sweep PARAMS=FILE       # SNDR against amplitude, DR; build/model/sweep.csv (2 vvp runs at once)
+
+## Figures (made-up nominal parameters, not a block run)
+
+On `tests/cases/model_params_nominal.json`, commit of this page's change, 2026-12-23, on a machine shared with
+other jobs (load about 6 on 8 cores):
+
+- `make model-test`: 45 passed. The -1 dBFS stream (tests/cases/tone_m1dbfs_1k.codes, 2^16 periods): SNDR
+  94.35 dB at AOUT, amplitude 0.8912 V; a 2^16 run takes 6 to 9 s (about half of it rv_dwa's `always_comb`
+  loops in Icarus, the rest the period's real arithmetic and the files). Noise off: 109.5 dB.
+- Sampled noise with ideal parameters (test_noise_budget, 2^15 periods): 12.24 uV rms in band against the
+  budget's 12.82 uV.
+- `make model-sweep` (41 s with 2 runs at once):
+
+| dBFS | -90 | -80 | -70 | -60 | -50 | -40 | -30 | -20 | -10 | -1 | 0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| SNDR (dB) | 5.39 | 15.49 | 25.49 | 35.31 | 45.41 | 55.40 | 65.46 | 75.51 | 85.52 | 94.35 | -38.22 |
+
+  DR = SNDR(-60 dBFS) + 60 = 95.31 dB. At 0 dBFS the modulator overloads (quantizer input far past 7.5 LSB, the
+  sweep flags it): its no-overload bound holds to -1 dBFS only (py/modulator.py).
