@@ -111,7 +111,7 @@ to 20 kHz at or above bin 4 (7); the amplitude from the signal bins. `worst_sndr
 
 ## Figures (made-up nominal parameters, not a block run)
 
-On `tests/cases/model_params_nominal.json`, commit of this page's change, 2026-12-23, on a machine shared with
+On `tests/cases/model_params_nominal.json`, the tree of commit 4102d6f, 2026-12-23, on a machine shared with
 other jobs (load about 6 on 8 cores):
 
 - `make model-test`: 45 passed. The -1 dBFS stream (tests/cases/tone_m1dbfs_1k.codes, 2^16 periods): SNDR
