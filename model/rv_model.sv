@@ -8,7 +8,7 @@ module rv_model;
     // parameters (load)
     real temp_c, fs_hz, vrefp, vrefn, vcmi;
     real cu_f [0:NU-1];
-    real ch_f, cb_f, q_sw_c;
+    real ch_f, cb_f, q_sw_c, q_x_c;
     int  n_xdc, n_ron;
     real xdc_out_v [0:NT-1];
     real xdc_x_v   [0:NT-1];
@@ -31,7 +31,8 @@ module rv_model;
     // state
     real s_ch;                          // X - OUT held by CH: its charge is CH * s_ch
     real out_set;                       // OUT settled at the charge balance (the target)
-    real out;                           // OUT at the end of phase 2 (target less the settling residue)
+    real out2;                          // OUT at the end of phase 2 (target less the settling residue)
+    real out;                           // OUT in phase 1: S_X's charge on X as it opens moves it by -q_x/CH
     real aout;                          // RC filter output
     real x_node;                        // X at the end of phase 2
     real e_noise;                       // this period's sampled noise (V, referred to the level)
@@ -116,6 +117,7 @@ module rv_model;
     task reset_state();
         s_ch = 0.0;
         out_set = solve_out(0.0, vcmi);
+        out2 = out_set;
         out = out_set;
         x_node = out_set;
         aout = out_set;
@@ -143,7 +145,8 @@ module rv_model;
         out_new = solve_out(s_new, out_set);
         // op-amp: from the settled OUT of the period before to the target, residue left at t_settle
         residue = settle_residue(out_new - out_set, tau_amp + ron(out_new) * c_ron_f);
-        out = out_new - residue;
+        out2 = out_new - residue;
+        out = out2 - q_x_c / ch_f;
         x_node = out_new + s_new;
         s_ch = s_new;
         out_set = out_new;

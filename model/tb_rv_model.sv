@@ -47,6 +47,7 @@ module tb_rv_model;
         get_real("ch_f", u_model.ch_f);
         get_real("cb_f", u_model.cb_f);
         get_real("q_sw_c", u_model.q_sw_c);
+        get_real("q_x_c", u_model.q_x_c);
         get_int("n_xdc", iv);
         u_model.n_xdc = iv;
         if (u_model.n_xdc < 2 || u_model.n_xdc > u_model.NT) $fatal(1, "rv_model: n_xdc %0d out of 2..%0d", u_model.n_xdc, u_model.NT);

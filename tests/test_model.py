@@ -89,6 +89,15 @@ def test_q_sw_shift(wd):
     assert np.max(np.abs(shift - (-q / sum(p["cu_f"])))) < 1e-6
 
 
+def test_q_x_shift(wd):
+    # S_X's charge on X as it opens moves OUT in phase 1 by -q_x/CH on top of -q_sw/SumC
+    q, qx = 10e-15, -25e-15
+    p = ideal(q_sw_c=q, q_x_c=qx)
+    lev = mr.model_levels(p, wd)
+    shift = lev - mr.ideal_levels(p)
+    assert np.max(np.abs(shift - (-q / sum(p["cu_f"]) - qx / p["ch_f"]))) < 1e-6
+
+
 def test_xdc_offset_and_gain(wd):
     # X = VCMI + 2 mV: every level 2 mV up; X = VCMI + off - (OUT - 1.65)/A: OUT = (L + off + 1.65/A)/(1 + 1/A)
     p = ideal(xdc_out_v=[0.0, 3.3], xdc_x_v=[1.102, 1.102])
@@ -270,7 +279,7 @@ def test_truncated_or_spoiled_output(wd, tmp_path):
         (re.sub(r"# param vcmi \S+", "# param vcmi 1.2", good), "parameter vcmi sent"),
         (re.sub(r"# param vrefp \S+", "# param vrefp 2.6500000000000004", good), "parameter vrefp sent"),
         (good.replace("# param ", "# param x", 1), "parameter temp_c sent"),
-        (head.split("\n", 1)[1] + good[len(head):], "echoed 49 parameters"),
+        (head.split("\n", 1)[1] + good[len(head):], "echoed 50 parameters"),
     ]:
         f.write_text(spoiled)
         with pytest.raises(mr.ModelError, match=msg):
