@@ -2,15 +2,15 @@
 #
 #   make run    build the logic and the bench stimuli, simulate the stage's benches at typical (tt) and
 #               print the table that signoff writes (spec/table.md)
-#   make test   known-answer tests, the logic's bench, the whole sign-off (`signoff run`) and the pending list
+#   make test   known-answer tests, the logic's benches, the whole sign-off (`signoff run`) and the pending list
 #
-# Other targets: dwa, dwa-bench, cases (mk/logic.mk); gmid (mk/gmid.mk); stim (held-phase settle stimulus and
+# Other targets: dwa, dwa-bench, dwa-reset, flow, cases (mk/logic.mk); gmid (mk/gmid.mk); stim (held-phase settle stimulus and
 # the stage transients' time-step grid); crossings (each block's shortest bench at the crossings of the
 # ranges, signoff/crossings.toml, outside CI; record in doc/crossings.md); isonmos (review R6: one isolated-p-well
 # NMOS drawn alone and judged by the kit's KLayout LVS, outside CI); caparray (the unit-capacitor array drawn,
 # judged by signoff/rv_caparray.toml; make test runs it) and caparray-png (its picture doc/rv_caparray.png); bsw
 # (the bootstrapped switch drawn, judged by the kit's KLayout DRC and LVS and by signoff/rv_bsw.toml; make test runs
-# it) and bsw-png (doc/rv_bsw.png); levels-accuracy (the levels bench's simulator control against reltol 1e-5 on a
+# it) and bsw-png (doc/rv_bsw.png); flow-png (doc/rv_dwa_layout.png, after make flow); levels-accuracy (the levels bench's simulator control against reltol 1e-5 on a
 # short deck at tt, review R14, signoff/levels_accuracy.toml, outside CI; record in doc/levels_accuracy.md).
 # make run and make test first build rv_bsw's extracted netlist, which every bench simulates.
 
@@ -32,12 +32,12 @@ RUN_BENCHES ?= settle ron pm noise idd levels tone hold startup clk ota rcf dwa
 include mk/logic.mk
 include mk/gmid.mk
 
-.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy
+.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy flow-png
 
 all: dwa cases stim
 
 tools:
-	@for t in ngspice verilator signoff $(PYTHON); do command -v $$t >/dev/null 2>&1 || \
+	@for t in ngspice verilator signoff iverilog vvp yosys openroad $(PYTHON); do command -v $$t >/dev/null 2>&1 || \
 	  { echo "make: $$t not found on PATH (the project needs it; see README.md)" >&2; exit 1; }; done
 
 stim: build/cases/settle.dsrc build/cases/settle_clk.inc build/cases/tgrid.inc
@@ -113,13 +113,17 @@ build/layout/rv_caparray.gds: layout/rv_caparray.py layout/kitcell.py
 caparray: tools build/layout/rv_caparray.gds
 	signoff run signoff/rv_caparray.toml
 
+# the picture of rv_dwa's routed layout (doc/rv_dwa_layout.png) from the GDS that make flow leaves
+flow-png:
+	$(PYTHON_EXE) layout/rv_dwa_png.py build/flow/results/ihp-sg13g2/rv_dwa/base/6_final.gds doc/rv_dwa_layout.png
+
 caparray-png: build/layout/rv_caparray.gds
 	$(PYTHON_EXE) layout/rv_caparray_png.py $< doc/rv_caparray.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: tools all pytest dwa-bench caparray bsw
+test: tools all pytest dwa-bench dwa-reset caparray bsw
 	@echo "== pending (signoff/pending): what is not met or not built yet"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG) (its last line is the verdict; only SIGNOFF PASS is signed off)"

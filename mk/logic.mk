@@ -5,6 +5,10 @@
 #                    (ngspice's vlnggen script runs Verilator); rebuilt only when the RTL changes
 #   make dwa-bench   Verilator bench of rv_dwa against py/dwa_ref.py; prints `failures = N`,
 #                    exits non-zero when N > 0 or when it cannot run
+#   make dwa-reset   Icarus reset test of rv_dwa (rtl/tb_rv_dwa_reset.sv); prints `failures = N`,
+#                    exits non-zero when N > 0 or when it cannot run
+#   make flow        rv_dwa through the kit's OpenROAD-flow-scripts flow (flow/run_flow.sh) in build/flow;
+#                    prints setup_slack_ns, hold_slack_ns and route_violations
 #   make cases       build/cases/*.dsrc for every tests/cases/*.codes, and build/cases/static_K.dsrc
 #                    for K = 0..14 ($(STATIC_PERIODS) periods each), for benches/dwa.inc
 #   make codes       regenerate tests/cases/*.codes from py/modulator.py (they are kept in git)
@@ -20,12 +24,17 @@ DWA_RTL      := $(LOGIC_ROOT)/rtl/rv_dwa.sv $(LOGIC_ROOT)/rtl/rv_dwa_cosim.sv
 DWA_DIR      := $(LOGIC_ROOT)/build/rv_dwa
 DWA_SO       := $(DWA_DIR)/rv_dwa.so
 DWA_BENCH_DIR := $(LOGIC_ROOT)/build/rv_dwa_bench
+# the RTL that dwa-bench and dwa-reset test (a test may name a patched copy)
+DWA_BENCH_RTL := $(LOGIC_ROOT)/rtl/rv_dwa.sv
+DWA_RESET_DIR := $(LOGIC_ROOT)/build/rv_dwa_reset
+IVERILOG     ?= iverilog
+VVP          ?= vvp
 CASES_DIR    := $(LOGIC_ROOT)/build/cases
 CODE_FILES   := $(wildcard $(LOGIC_ROOT)/tests/cases/*.codes)
 CASE_DSRC    := $(patsubst $(LOGIC_ROOT)/tests/cases/%.codes,$(CASES_DIR)/%.dsrc,$(CODE_FILES))
 STATIC_DSRC  := $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14,$(CASES_DIR)/static_$(k).dsrc)
 
-.PHONY: dwa dwa-bench cases codes logic-test logic-tools
+.PHONY: dwa dwa-bench dwa-reset flow cases codes logic-test logic-tools
 
 logic-tools:
 	@command -v verilator >/dev/null 2>&1 || { echo "mk/logic.mk: verilator not found on PATH" >&2; exit 1; }
@@ -50,9 +59,24 @@ dwa-bench: logic-tools
 	mkdir -p $(DWA_BENCH_DIR)
 	$(PYTHON) $(LOGIC_ROOT)/py/dwa_ref.py --vectors $(DWA_BENCH_DIR)/vectors.txt --seed 5 --random 5000
 	verilator --cc --exe --build -Wall --top-module rv_dwa --Mdir $(DWA_BENCH_DIR)/obj \
-	  -o $(DWA_BENCH_DIR)/tb_rv_dwa $(LOGIC_ROOT)/rtl/rv_dwa.sv $(LOGIC_ROOT)/rtl/tb_rv_dwa.cpp \
+	  -o $(DWA_BENCH_DIR)/tb_rv_dwa $(DWA_BENCH_RTL) $(LOGIC_ROOT)/rtl/tb_rv_dwa.cpp \
 	  > $(DWA_BENCH_DIR)/build.log 2>&1 || { cat $(DWA_BENCH_DIR)/build.log >&2; echo "mk/logic.mk: bench build failed" >&2; exit 1; }
 	$(DWA_BENCH_DIR)/tb_rv_dwa $(DWA_BENCH_DIR)/vectors.txt
+
+# vvp ends with $$fatal (exit 1) when N > 0; a run that prints no `failures =` line fails too
+dwa-reset:
+	@command -v $(IVERILOG) >/dev/null 2>&1 || { echo "mk/logic.mk: $(IVERILOG) (Icarus Verilog) not found on PATH" >&2; exit 1; }
+	@command -v $(VVP) >/dev/null 2>&1 || { echo "mk/logic.mk: $(VVP) (Icarus Verilog) not found on PATH" >&2; exit 1; }
+	rm -rf $(DWA_RESET_DIR)
+	mkdir -p $(DWA_RESET_DIR)
+	$(IVERILOG) -g2012 -o $(DWA_RESET_DIR)/tb_rv_dwa_reset.vvp $(DWA_BENCH_RTL) $(LOGIC_ROOT)/rtl/tb_rv_dwa_reset.sv \
+	  > $(DWA_RESET_DIR)/build.log 2>&1 || { cat $(DWA_RESET_DIR)/build.log >&2; echo "mk/logic.mk: reset test build failed" >&2; exit 1; }
+	set -o pipefail; $(VVP) -n $(DWA_RESET_DIR)/tb_rv_dwa_reset.vvp 2>&1 | tee $(DWA_RESET_DIR)/run.log
+	@grep -q '^failures = 0$$' $(DWA_RESET_DIR)/run.log || { echo "mk/logic.mk: the reset test printed no 'failures = 0'" >&2; exit 1; }
+
+# flow/run_flow.sh checks its tools and reads the flow's reports; it fails when one is missing or unparsed
+flow:
+	$(LOGIC_ROOT)/flow/run_flow.sh
 
 cases: $(CASE_DSRC) $(STATIC_DSRC)
 	@test -n "$(CASE_DSRC)" || { echo "mk/logic.mk: no tests/cases/*.codes" >&2; exit 1; }

@@ -1,20 +1,4 @@
-// rv_dwa: data-weighted averaging (DWA) over 14 unit elements for the Ramvox 15-level DAC.
-//
-// On each rising edge of clk:
-//   sel   <= a rotating thermometer of n ones, starting at element ptr and wrapping past element 13,
-//   ptr   <= (ptr + n) mod 14,
-// where n = code, clamped to 14 (code 15 is out of range: it acts as 14, all elements, and leaves the
-// pointer where it is; it never wraps the pointer). Code 0 gives sel = 0, code 14 gives all 14 ones.
-//
-// Reset: rst is active high and SYNCHRONOUS. On a rising clk edge with rst high, ptr <= 0 and sel <= 0.
-// The benches hold rst high for the first 4 clock periods (4 rising edges), so sel is 0 from the first
-// edge at T/2 on; before that edge the flops hold their power-up value (0 in Verilator). A synchronous
-// reset was chosen because the clock runs during reset in every bench and in the stage (F6), its release
-// at 4T falls half a period before the next rising edge (no recovery/removal race), and it maps onto
-// plain D flip-flops in sg13g2_stdcell.
-//
-// Timing in the stage (doc/design.md, F2): clk rises at the start of phi2; sel changes a clock-to-Q
-// after that edge and is caught by each unit's latch, open only while P2E is high.
+// rv_dwa: data-weighted averaging over the 14 unit elements of the Ramvox DAC (doc/design.md, "The logic").
 module rv_dwa (
     input  logic        clk,
     input  logic        rst,

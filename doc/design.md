@@ -121,6 +121,36 @@ rv_ls: level shifter from the 1.2 V logic domain (VDDD) to VDD, with both output
 
 rv_rcf: first-order output RC filter, R = 40 kOhm rppd, C = 7 pF cap_cmim 
 
+## The logic (`rtl/rv_dwa.sv`)
+
+rv_dwa spreads each code over the 14 unit elements by data-weighted averaging. On each rising edge of clk,
+`sel <= ` a rotating thermometer of n ones, starting at element ptr and wrapping past element 13, and
+`ptr <= (ptr + n) mod 14`, where n is the code clamped to 14: code 15 is out of range, acts as 14 (all elements)
+and leaves the pointer where it is. Code 0 gives sel = 0, code 14 all 14 ones. sel[i] drives unit i (net Di).
+
+Reset: rst is active high and synchronous. On a rising clk edge with rst high, ptr <= 0 and sel <= 0. The benches
+hold rst high for the first 4 clock periods (4 rising edges), so sel is 0 from the first edge at T/2 on; before
+that edge the flops hold their power-up value (0 in Verilator, x in Icarus). A synchronous reset was chosen
+because the clock runs during reset in every bench and in the stage (F6), its release at 4T falls half a period
+before the next rising edge (no recovery or removal race), and it maps onto plain D flip-flops in sg13g2_stdcell.
+The reset test (`make dwa-reset`, `rtl/tb_rv_dwa_reset.sv`, Icarus) checks that from the first rising edge under
+reset every output bit is known (no x or z) and cleared, and the same after three resets asserted mid-stream
+(three edges, one edge, one edge) with codes running, 15 and wraps among them; after each release it follows its
+own reference of the pointer from 0.
+
+Timing in the stage (F2): clk rises at the start of phase 2; sel changes a clock-to-Q after that edge and is
+caught by each unit's latch, open only while P2D (2.5 ns after P2) is high. With rv_clkgen at tt (benches/clk.sp,
+the figures that `benches/mc_units_post.py` uses) P2E rises about 12.8 ns and P2D about 18.5 ns after CLK rises,
+and P2 falls about T/2 later. The flow (`flow/`, below) asks sel to be settled 10 ns after CLK rises, before any
+latch opens, so every latch sees one value while it is open; the latch itself would take data until P2 falls.
+
+The ngspice benches run rv_dwa through d_cosim and Verilator (`make dwa`, `benches/dwa.inc`) in the wrapper
+`rtl/rv_dwa_cosim.sv`, whose single vectors keep the port order fixed (the vlnggen script reorders a top module's
+ports): din[5] = rst, din[4] = clk, din[3:0] = code[3:0] (din[3] the MSB), dout[13:0] = sel[13:0] (dout[i] drives
+unit i, bench net Di). In an XSPICE instance the vector bits are listed MSB first:
+`adwa [rst clk c3 c2 c1 c0] [d13 d12 ... d0] rv_dwa_model` (`benches/dwa.inc`). No comment line in that wrapper
+may begin with the simulator's name: Verilator would read it as a pragma.
+
 ## Op-amp current (review R20)
 
 The op-amp takes about 0.88 mA of the stage's 1.02 mA at tt. Its currents were doubled against the first cut
