@@ -86,8 +86,11 @@ and ended `SIGNOFF FAIL`, so latch_hold had no value and the planted no_latch fa
 deck now runs with the settle bench's control (1 TOhm shunts, default gmin); the figures marked (*) are from
 `signoff sim signoff/ramvox.toml hold --corner C --at vddd=1.08,1.32` on that deck at the four corners (2026-12-23,
 the tree of commit 36dcb59 with that deck), where the planted no_latch fault gave -5.79 and -6.61 ns at tt (caught).
-The whole `.ci/run` was not run again on the final commit. What is not met or not built yet (sndr, level_err, dwa_reset and
-the flow rows among them) is listed with its reason in `signoff/pending`, which `make test` prints. Areas:
+The whole `.ci/run` was not run again on the final commit. The logic's rows added since, from `signoff sim
+signoff/ramvox.toml dwa dwa_reset flow --corner tt` (commit f2b175b, 2026-12-23): dwa_reset 0 failures (the Icarus
+reset test); flow_setup_slack 9.158 ns, flow_hold_slack 0.129 ns, flow_violations 0 (rv_dwa through the kit's
+OpenROAD flow, worst of the slow and fast corners; doc/design.md, "The logic's flow"). What is not met or not built
+yet (sndr and level_err among them) is listed with its reason in `signoff/pending`, which `make test` prints. Areas:
 rv_caparray 76.2 x 76.2 um (5806 um2, SIGNOFF PASS of `signoff/rv_caparray.toml`, the planted layout fault
 lead_track caught), rv_bsw 32.78 x 17.30 um (567 um2).
 
@@ -96,7 +99,7 @@ lead_track caught), rv_bsw 32.78 x 17.30 um (567 um2).
 Two commands:
 
     make run     # builds the logic, the bench stimuli and the drawn cells, simulates the stage's benches at typical, prints the table signoff writes
-    make test    # known-answer tests, the logic's bench, the drawn cells' sign-off, the whole sign-off (signoff run), and the pending list
+    make test    # known-answer tests, the logic's benches, the drawn cells' sign-off, the whole sign-off (signoff run), and the pending list
 
 `.ci/run` installs the Python packages and calls `make test`. Outside CI: `make crossings` (each block's shortest
 bench at five crossings of the ranges, record in `doc/crossings.md`), `make levels-accuracy` (the levels bench's
@@ -106,7 +109,9 @@ The project needs these tools on the machine: **`signoff`**, the project's sign-
 verdict (**only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means that everything that fails is on the
 pending list `signoff/pending`); ngspice 45 with XSPICE d_cosim; Verilator; the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`; Python 3.11 with numpy, pytest and gdstk; a Python with KLayout's module (`$PYTHON_EXE`)
-for the kit's PCells, DRC and LVS; make and a C++ compiler.
+for the kit's PCells, DRC and LVS; make and a C++ compiler; Icarus Verilog (`iverilog`, `vvp`) for the logic's
+reset test; OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys for the logic's flow. All of these
+but the Python packages come with the machine image.
 
 The design notes are in `doc/design.md`, the benches' notes in `doc/benches.md`, the review table in
 `doc/design_review.rst`, the design failures in `doc/failures.md` and the run history in `doc/runs.md`.

@@ -151,6 +151,48 @@ unit i, bench net Di). In an XSPICE instance the vector bits are listed MSB firs
 `adwa [rst clk c3 c2 c1 c0] [d13 d12 ... d0] rv_dwa_model` (`benches/dwa.inc`). No comment line in that wrapper
 may begin with the simulator's name: Verilator would read it as a pragma.
 
+### The logic's flow (`flow/`, `make flow`)
+
+`flow/run_flow.sh` takes `rtl/rv_dwa.sv` as it is through the kit's stock OpenROAD-flow-scripts at `$FLOW_HOME`
+(platform ihp-sg13g2, library sg13g2_stdcell) in `build/flow/`, then the flow's own KLayout DRC (`make drc`, the
+platform's sg13g2_minimal deck). The flow's default frontend, Yosys's `read_verilog -sv`, reads the file (no
+SYNTH_HDL_FRONTEND, no Verilog copy): 18 registers (sg13g2_dfrbpq_1, the synchronous reset in their D logic) and
+361 cells after synthesis. The flow's `make lvs` fails as installed and is not run; the routed result and the
+flow's DRC stand.
+
+- `flow/config.mk`: CORNERS = slow fast with sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C, so
+  every step repairs both; HOLD_SLACK_MARGIN 0.1 ns; CORE_UTILIZATION 35 %, PLACE_DENSITY 0.60; CTS_CLUSTER_SIZE 8
+  (Liberty's fanout limit) and CTS_BUF_DISTANCE 100; FILL_CELLS sg13g2_fill_1 and _2 (no decaps); tracks on the
+  cells' grid, 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (`flow/make_tracks.tcl`), and a global-routing
+  layer adjustment of 0.3 (`flow/fastroute.tcl`).
+- `flow/constraint.sdc`: clk at 354.308 ns (fs = 2.8224 MHz), rising at the start of phase 2. code and rst are
+  launched by the same edge from a register outside (the modulator): input delay at most 10 % of the period
+  (35.43 ns), at least 0, driven by sg13g2_buf_2. sel must be settled 10 ns after CLK rises, before any unit latch
+  opens (P2D about 18.5 ns after CLK rises at tt, above): output delay at most T - 10 ns, at least 0, 30 fF load
+  (one unit latch's input and its route, estimated). Derate 0.95 early and 1.05 late on cells and nets.
+- The figures come from the flow's reports: each corner's worst setup and hold slack on the extracted layout
+  (`flow/post_report.tcl`, after the final report; they must agree with the flow's metrics
+  finish__timing__setup__ws and __hold__ws, the worst over both corners), the detailed router's DRC count
+  (detailedroute__route__drc_errors, which must equal the violations its DRC report lists) and the signal nets
+  with no wire after detailed routing (`flow/post_route.tcl`); `py/flow_figures.py` reads them and fails on a
+  missing or unparsed report, and when the KLayout DRC finds anything but density rules.
+- Not taken from `signoff help closing`: SKIP_CTS_REPAIR_TIMING with the SDC sourced again after the tree (port
+  budgets at the registers' mean clock arrival). That serves signoff's own block timing check, which this analog
+  configuration does not run; the figures here are the flow's own timing.
+
+Result (`make flow` and `signoff sim signoff/ramvox.toml dwa dwa_reset flow --corner tt -j 1`, tree of commit
+f2b175b, 2026-12-23; both gave the same figures): setup slack 9.158 ns at slow (9.648 ns at fast), hold slack
+0.129 ns at fast (0.337 ns at slow), 0 detailed-routing DRC violations after 5 iterations (290 at the first), 0
+unrouted nets; the KLayout DRC lists 15 items, all global density and fill-coverage rules of a finished chip (Activ,
+GatPoly, Metal1 to Metal5, TopMetal1 and 2), which a block without metal fill cannot meet. Die 145.7 x 145.7 um
+(21,243 um2, the platform's 17.5 um core margin), core 11,685 um2, cells 4,420 um2. Run time on 2 cores
+(NUM_CORES 2) of the shared machine: 201 s wall and 252 s CPU for `make flow`, 226 s and 280 s under
+signoff; detailed routing takes about 150 s of it. The final netlist (`6_final.v` with the kit's
+`sg13g2_stdcell.v`) also passes the reset test in Icarus (failures = 0, a scratch run of the same bench). The
+routed layout (`make flow-png`):
+
+![rv_dwa routed](rv_dwa_layout.png)
+
 ## Op-amp current (review R20)
 
 The op-amp takes about 0.88 mA of the stage's 1.02 mA at tt. Its currents were doubled against the first cut

@@ -15,6 +15,13 @@ settle at tt stopped in the power-up at reltol 1e-3, `doc/failures.md`; two more
 720a27c 50.6 minutes (`SIGNOFF OPEN`), 5a1bb01 46.5 minutes (`SIGNOFF FAIL`, ron and mc_units with logic buffers,
 since reverted).
 
+## The logic's benches added to CI
+
+Measured on the tree of commit f2b175b (2026-12-23) with 2 cores, not yet in a clean-clone CI run: the flow bench
+(`make -s flow` under `signoff sim signoff/ramvox.toml flow`, the OpenROAD flow and its KLayout DRC) 226 s wall and
+280 s CPU (4.7 CPU-minutes, NUM_CORES 2); the reset test (`make dwa-reset`, Icarus) about 1 s. In `signoff run -j 8`
+the flow runs beside the stage's benches and ends well before the tone bench.
+
 ## Cost of a stage transient (benchmark)
 
 7.6 s of CPU a clock period at tt, against 17.3 s for the first cut: `/usr/bin/time signoff sim
