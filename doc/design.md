@@ -121,6 +121,78 @@ rv_ls: level shifter from the 1.2 V logic domain (VDDD) to VDD, with both output
 
 rv_rcf: first-order output RC filter, R = 40 kOhm rppd, C = 7 pF cap_cmim 
 
+## The logic (`rtl/rv_dwa.sv`)
+
+rv_dwa spreads each code over the 14 unit elements by data-weighted averaging. On each rising edge of clk,
+`sel <= ` a rotating thermometer of n ones, starting at element ptr and wrapping past element 13, and
+`ptr <= (ptr + n) mod 14`, where n is the code clamped to 14: code 15 is out of range, acts as 14 (all elements)
+and leaves the pointer where it is. Code 0 gives sel = 0, code 14 all 14 ones. sel[i] drives unit i (net Di).
+
+Reset: rst is active high and synchronous. On a rising clk edge with rst high, ptr <= 0 and sel <= 0. The benches
+hold rst high for the first 4 clock periods (4 rising edges), so sel is 0 from the first edge at T/2 on; before
+that edge the flops hold their power-up value (0 in Verilator, x in Icarus). A synchronous reset was chosen
+because the clock runs during reset in every bench and in the stage (F6), its release at 4T falls half a period
+before the next rising edge (no recovery or removal race), and it maps onto plain D flip-flops in sg13g2_stdcell.
+The reset test (`make dwa-reset`, `rtl/tb_rv_dwa_reset.sv`, Icarus) checks that from the first rising edge under
+reset every output bit is known (no x or z) and cleared, and the same after three resets asserted mid-stream
+(three edges, one edge, one edge) with codes running, 15 and wraps among them; after each release it follows its
+own reference of the pointer from 0.
+
+Timing in the stage (F2): clk rises at the start of phase 2; sel changes a clock-to-Q after that edge and is
+caught by each unit's latch, open only while P2D (2.5 ns after P2) is high. With rv_clkgen at tt (benches/clk.sp,
+the figures that `benches/mc_units_post.py` uses) P2E rises about 12.8 ns and P2D about 18.5 ns after CLK rises,
+and P2 falls about T/2 later. The flow (`flow/`, below) asks sel to be settled 10 ns after CLK rises, before any
+latch opens, so every latch sees one value while it is open; the latch itself would take data until P2 falls.
+
+The ngspice benches run rv_dwa through d_cosim and Verilator (`make dwa`, `benches/dwa.inc`) in the wrapper
+`rtl/rv_dwa_cosim.sv`, whose single vectors keep the port order fixed (the vlnggen script reorders a top module's
+ports): din[5] = rst, din[4] = clk, din[3:0] = code[3:0] (din[3] the MSB), dout[13:0] = sel[13:0] (dout[i] drives
+unit i, bench net Di). In an XSPICE instance the vector bits are listed MSB first:
+`adwa [rst clk c3 c2 c1 c0] [d13 d12 ... d0] rv_dwa_model` (`benches/dwa.inc`). No comment line in that wrapper
+may begin with the simulator's name: Verilator would read it as a pragma.
+
+### The logic's flow (`flow/`, `make flow`)
+
+`flow/run_flow.sh` takes `rtl/rv_dwa.sv` as it is through the kit's stock OpenROAD-flow-scripts at `$FLOW_HOME`
+(platform ihp-sg13g2, library sg13g2_stdcell) in `build/flow/`, then the flow's own KLayout DRC (`make drc`, the
+platform's sg13g2_minimal deck). The flow's default frontend, Yosys's `read_verilog -sv`, reads the file (no
+SYNTH_HDL_FRONTEND, no Verilog copy): 18 registers (sg13g2_dfrbpq_1, the synchronous reset in their D logic) and
+361 cells after synthesis. The flow's `make lvs` fails as installed and is not run; the routed result and the
+flow's DRC stand.
+
+- `flow/config.mk`: CORNERS = slow fast with sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C, so
+  every step repairs both; HOLD_SLACK_MARGIN 0.1 ns; CORE_UTILIZATION 35 %, PLACE_DENSITY 0.60; CTS_CLUSTER_SIZE 8
+  (Liberty's fanout limit) and CTS_BUF_DISTANCE 100; FILL_CELLS sg13g2_fill_1 and _2 (no decaps); tracks on the
+  cells' grid, 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (`flow/make_tracks.tcl`), and a global-routing
+  layer adjustment of 0.3 (`flow/fastroute.tcl`).
+- `flow/constraint.sdc`: clk at 354.308 ns (fs = 2.8224 MHz), rising at the start of phase 2. code and rst are
+  launched by the same edge from a register outside (the modulator): input delay at most 10 % of the period
+  (35.43 ns), at least 0, driven by sg13g2_buf_2. sel must be settled 10 ns after CLK rises, before any unit latch
+  opens (P2D about 18.5 ns after CLK rises at tt, above): output delay at most T - 10 ns, at least 0, 30 fF load
+  (one unit latch's input and its route, estimated). Derate 0.95 early and 1.05 late on cells and nets.
+- The figures come from the flow's reports: each corner's worst setup and hold slack on the extracted layout
+  (`flow/post_report.tcl`, after the final report; they must agree with the flow's metrics
+  finish__timing__setup__ws and __hold__ws, the worst over both corners), the detailed router's DRC count
+  (detailedroute__route__drc_errors, which must equal the violations its DRC report lists) and the signal nets
+  with no wire after detailed routing (`flow/post_route.tcl`); `py/flow_figures.py` reads them and fails on a
+  missing or unparsed report, and when the KLayout DRC finds anything but density rules.
+- Not taken from `signoff help closing`: SKIP_CTS_REPAIR_TIMING with the SDC sourced again after the tree (port
+  budgets at the registers' mean clock arrival). That serves signoff's own block timing check, which this analog
+  configuration does not run; the figures here are the flow's own timing.
+
+Result (`make flow` and `signoff sim signoff/ramvox.toml dwa dwa_reset flow --corner tt -j 1`, tree of commit
+f2b175b, 2026-12-23; both gave the same figures): setup slack 9.158 ns at slow (9.648 ns at fast), hold slack
+0.129 ns at fast (0.337 ns at slow), 0 detailed-routing DRC violations after 5 iterations (290 at the first), 0
+unrouted nets; the KLayout DRC lists 15 items, all global density and fill-coverage rules of a finished chip (Activ,
+GatPoly, Metal1 to Metal5, TopMetal1 and 2), which a block without metal fill cannot meet. Die 145.7 x 145.7 um
+(21,243 um2, the platform's 17.5 um core margin), core 11,685 um2, cells 4,420 um2. Run time on 2 cores
+(NUM_CORES 2) of the shared machine: 201 s wall and 252 s CPU for `make flow`, 226 s and 280 s under
+signoff; detailed routing takes about 150 s of it. The final netlist (`6_final.v` with the kit's
+`sg13g2_stdcell.v`) also passes the reset test in Icarus (failures = 0, a scratch run of the same bench). The
+routed layout (`make flow-png`):
+
+![rv_dwa routed](rv_dwa_layout.png)
+
 ## Op-amp current (review R20)
 
 The op-amp takes about 0.88 mA of the stage's 1.02 mA at tt. Its currents were doubled against the first cut
