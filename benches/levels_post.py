@@ -30,30 +30,45 @@ FIRST = 6          # period whose phi1 shows the level after code k[0]
 FLAT_V = 10e-3
 
 
-def main():
-    d = read_run("levels.dat")
-    t, out = d["time"], d["v(out)"]
-    if np.ptp(out) < FLAT_V:
-        raise ValueError(f"OUT is flat (swing {np.ptp(out) * 1e3:.3f} mV): the stage does not convert")
+def settled_levels(sample):
+    """{code: settled level} and the largest p, from sample(n): OUT after code n's transfer (n = -1: before the
+    first code's), for the codes of py/stair.py's stream (SETTLE, SAMPLES)."""
     levels, pmax = {}, 0.0
     for k, first, count in spans(SETTLE, SAMPLES):
         # the level before the code's first transfer, then the code's own levels
-        times = [(FIRST + n + 0.25) * T for n in range(first - 1, first + count)]
-        if times[-1] > t[-1]:
-            raise ValueError(f"the run ends before code {k}'s samples ({times[-1]:g} s)")
-        y1, y2, y3 = np.interp(times[-3:], t, out)
+        y1, y2, y3 = (sample(n) for n in range(first - 1, first + count)[-3:])
         try:
             levels[k], p = end_level(y1, y2, y3)
         except ValueError as e:
             raise ValueError(f"code {k}: {e}") from None
         if p is not None:
             pmax = max(pmax, p)
-    for k, v in levels.items():
-        print(f"level_{k}_v = {v:.6f}")
-    print(f"p_max = {pmax:.4f}")
+    return levels, pmax
+
+
+def transistor_levels(t, out):
+    """settled_levels of the stage's OUT in the middle of phi1 of period FIRST + n (levels.dat's time and v(out))."""
+    if np.ptp(out) < FLAT_V:
+        raise ValueError(f"OUT is flat (swing {np.ptp(out) * 1e3:.3f} mV): the stage does not convert")
+
+    def sample(n):
+        at = (FIRST + n + 0.25) * T
+        if at > t[-1]:
+            raise ValueError(f"the run ends before {at:g} s")
+        return float(np.interp(at, t, out))
+    return settled_levels(sample)
+
+
+def report(levels, pmax):
+    lines = [f"level_{k}_v = {v:.6f}" for k, v in levels.items()]
     span = levels[14] - levels[0]
-    print(f"span_v = {span:.6f}")
-    print(f"span_err_mv = {(span - 2.0) * 1e3:.4f}")
+    lines += [f"p_max = {pmax:.4f}", f"span_v = {span:.6f}", f"span_err_mv = {(span - 2.0) * 1e3:.4f}"]
+    return "\n".join(lines)
+
+
+def main():
+    d = read_run("levels.dat")
+    print(report(*transistor_levels(d["time"], d["v(out)"])))
 
 
 if __name__ == "__main__":

@@ -200,15 +200,16 @@ def params_from(caps, xdc, step, ron, q_sw, q_x, env, seed):
     }
 
 
-def block_runs(env, folder, seed):
-    """The five block runs in FOLDER; returns the model's parameters and the figures to print."""
+def block_runs(env, folder, seed, core=True):
+    """The block runs in FOLDER; returns the model's parameters and the step figures. core=False leaves out the
+    core run (benches/model_swq.sp) and sets q_sw and q_x to 0."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     sz = sizes(netlist, (ROOT / "spice" / "ramvox.sp").read_text())
     lib = stdcells()
     logs = {}
-    for name in DECKS:
+    for name in DECKS if core else DECKS[:-1]:
         inc = folder / f"{name}_sizes.inc"
         cin_guess = UNITS * 153e-15
         inc.write_text(f".param ch_w={sz['ch_w']}u ch_l={sz['ch_l']}u cc_w={sz['cc_w']}u cc_l={sz['cc_l']}u\n"
@@ -237,13 +238,15 @@ def block_runs(env, folder, seed):
     d = read_wrdata(str(folder / "model_step.dat"))
     step = step_figures(d["time"], d["v(out)"])
     ron = ron_figures(read_wrdata(str(folder / "model_ron.dat")))
-    d = read_wrdata(str(folder / "model_swq.dat"))
-    v2, v1 = swq_levels(d["time"], d["v(out)"], d["v(p2e)"], env["vdd"])
-    # every level at VCMI: phase 2 ends at VCMI - q_sw / SumC + (Xdc - VCMI), phase 1 lies -q_x / CH from it
-    cin = sum(caps[f"cu_f_{k}"] for k in range(UNITS))
-    vos = float(np.interp(v2, *xdc)) - VCMI
-    q_sw = -(v2 - VCMI - vos) * cin
-    q_x = -(v1 - v2) * caps["ch_f"]
+    q_sw = q_x = 0.0
+    if core:
+        d = read_wrdata(str(folder / "model_swq.dat"))
+        v2, v1 = swq_levels(d["time"], d["v(out)"], d["v(p2e)"], env["vdd"])
+        # every level at VCMI: phase 2 ends at VCMI - q_sw / SumC + (Xdc - VCMI), phase 1 lies -q_x / CH from it
+        cin = sum(caps[f"cu_f_{k}"] for k in range(UNITS))
+        vos = float(np.interp(v2, *xdc)) - VCMI
+        q_sw = -(v2 - VCMI - vos) * cin
+        q_x = -(v1 - v2) * caps["ch_f"]
     p = params_from(caps, xdc, step, ron, q_sw, q_x, env, seed)
     if not 0.5e-12 < p["rcf_c_f"] < 50e-12:
         raise BenchError(f"rv_rcf's capacitance comes out {p['rcf_c_f']:g} F")
@@ -268,7 +271,10 @@ def main():
     if not seed.isdigit():
         raise BenchError(f"SIGNOFF_SEED {seed!r} is not a whole number")
     work = Path(env["SIGNOFF_DIR"])
-    p, step = block_runs(env, work / "blocks", seed)
+    # a mismatch sample leaves out the core run: the switches' charge moves every level alike, which SNDR does
+    # not see, and the core costs 45 s of CPU a run against 6 s for the other four
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    p, step = block_runs(env, work / "blocks", seed, core="_mismatch" not in header)
     (work / "model_params.json").write_text(json.dumps(p, indent=1) + "\n")
     import model_run                       # noqa: E402  (needs iverilog only from here on)
     import rvmeas                          # noqa: E402

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""levels_bench: the levels bench (figures levels.span_err_mv and levels.err_mv), transistors against the model.
+
+Run by signoff once per corner from the project root (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, ... set):
+
+  1. the stage: benches/levels.sp with signoff's header and netlist, the kit's standard cells (the logic drivers)
+     and its $ROOT includes written out, in SIGNOFF_DIR/stage; its 15 settled levels (benches/levels_post.py:
+     each code of tests/cases/levels_stair.codes held two periods, extrapolated by the DCT recursion), span_v and
+     span_err_mv;
+  2. the model at the same corner: its block runs (py/model_bench.py, all five, the core's switch charge
+     included) in SIGNOFF_DIR/blocks, then model/rv_model.sv without its sampled noise (the transistor run has
+     none) on the same code stream after one period of code 0
+     (so that code 0 too has a level before its first transfer), its levels taken the same way from OUT after
+     each code's transfer (the model's OUT is its phase-1 value, where the stage's is sampled);
+  3. err_mv: the largest |transistor level - model level| over the 15 codes, and err_code, the code where it is.
+
+Needs build/rv_dwa/rv_dwa.so, build/cases/tgrid.inc and build/cases/levels_stair.dsrc (make dwa stim cases).
+Any failed run or missing value fails the bench (exit 1). Known-answer tests: tests/test_levels_bench.py.
+"""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "py"))
+sys.path.insert(0, str(ROOT / "benches"))
+import levels_post  # noqa: E402
+import model_bench  # noqa: E402
+from cmdbench import BenchError, deck_text, read_env, run_ngspice, spiceinit, stdcells  # noqa: E402
+from dsrc import CodeError, read_codes  # noqa: E402
+from wrdata import read_wrdata  # noqa: E402
+
+DECK = ROOT / "benches" / "levels.sp"
+CASE = ROOT / "tests" / "cases" / "levels_stair.codes"
+NEEDS = (ROOT / "build" / "rv_dwa" / "rv_dwa.so", ROOT / "build" / "cases" / "tgrid.inc",
+         ROOT / "build" / "cases" / "levels_stair.dsrc")
+
+
+def model_levels(out):
+    """levels_post.settled_levels of the model's OUT, whose line n + 1 follows code n of the stream (line 0 is the
+    period of code 0 put before it)."""
+    def sample(n):
+        if not 0 <= n + 1 < len(out):
+            raise ValueError(f"the model's run has no period {n + 1}")
+        return float(out[n + 1])
+    return levels_post.settled_levels(sample)
+
+
+def compare(trans, model):
+    """(err_mv, err_code): the largest |transistor - model| over the codes, in mV, and its code."""
+    if sorted(trans) != sorted(model) or not trans:
+        raise ValueError(f"codes differ: transistors {sorted(trans)}, model {sorted(model)}")
+    code = max(trans, key=lambda k: abs(trans[k] - model[k]))
+    return abs(trans[code] - model[code]) * 1e3, code
+
+
+def main():
+    env = read_env()
+    for f in NEEDS:
+        if not f.is_file():
+            raise BenchError(f"{f.relative_to(ROOT)} is missing (make dwa stim cases)")
+    work = Path(env["SIGNOFF_DIR"])
+    stage = work / "stage"
+    stage.mkdir(exist_ok=True)
+    (stage / "levels.dat").unlink(missing_ok=True)
+    (stage / ".spiceinit").write_text(spiceinit())
+    (stage / "levels.sp").write_text(deck_text(env, DECK, f"* levels ({env['SIGNOFF_CORNER']})", includes=[stdcells()]))
+    run_ngspice(stage, "levels.sp", "levels.log")
+    d = read_wrdata(str(stage / "levels.dat"))
+    trans, pmax = levels_post.transistor_levels(d["time"], d["v(out)"])
+    print(levels_post.report(trans, pmax))
+
+    p, _ = model_bench.block_runs(env, work / "blocks", "0", core=True)
+    # the transistor run has no noise: the model's sampled noise off
+    p["noise"] = 0
+    try:
+        codes = read_codes(str(CASE))
+    except CodeError as e:
+        raise BenchError(str(e))
+    import model_run  # noqa: E402
+    _, out, _ = model_run.run_model(p, [0] + list(codes), work / "model")
+    model, _ = model_levels(out)
+    for k, v in model.items():
+        print(f"model_level_{k}_v = {v:.6f}")
+    err, code = compare(trans, model)
+    print(f"err_mv = {err:.4f}")
+    print(f"err_code = {code}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as e:
+        print(f"levels_bench: error: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -23,7 +23,8 @@ With `C_i` the unit capacitances, `SumC = Sum_i C_i`, `CH` the hold capacitor:
     Q_n        = SumC VCMI - (Sum_i C_i a_i + SumC e_n) + CH s_{n-1} + q_sw  (charge on B joined to X)
     s_n        = Q_n / (SumC + CH)                                          (X - OUT, held by CH)
     OUT*_n     = Xdc(OUT*_n) - s_n                                          (fixed-point iterations to 1e-13 V)
-    OUT_n      = OUT*_n - residue(OUT*_n - OUT*_{n-1}, tau(OUT*_n))
+    OUT2_n     = OUT*_n - residue(OUT*_n - OUT*_{n-1}, tau(OUT*_n))           (end of phase 2)
+    OUT_n      = OUT2_n - q_x / CH                                           (phase 1: S_X's charge on X as it opens)
     AOUT_n     = AOUT_{n-1} + (OUT_n - AOUT_{n-1}) (1 - exp(-T / tau_rc)),  tau_rc = rcf_r_ohm (rcf_c_f + cload_f)
 
 which is the charge balance `(SumC + CH)(X_n - OUT_n) = SumC VCMI - Sum_i C_i a_i + CH (X_{n-1} - OUT_{n-1}) + q_sw`.
@@ -71,6 +72,7 @@ Every key below must be there, no other key may be (keys starting with `_` are n
 | cu_f | the 14 unit capacitances (F), unit i driven by sel[i] |
 | ch_f, cb_f | hold capacitor; parasitic on B (phase-1 noise) (F) |
 | q_sw_c | switches' charge added to the node each transfer (C) |
+| q_x_c | the part of it that S_X leaves on X as it opens, which CH alone takes in phase 1 (C) |
 | xdc_out_v, xdc_x_v | X at DC against OUT (V), OUT strictly increasing, >= 2 points |
 | gbw_hz, beta | op-amp GBW (Hz), feedback factor in phase 2 |
 | sr_pos_v_s, sr_neg_v_s | slew rates (V/s, both > 0) |
@@ -84,6 +86,31 @@ Every key below must be there, no other key may be (keys starting with `_` are n
 The runner writes them as a flat `name value` file (17 significant digits, list lengths as `n_xdc`, `n_ron`);
 the bench reads it with `$fscanf`, stops with `$fatal` on a name out of order or a value it cannot read, and
 echoes every value into its output, where the runner checks each is the double it sent.
+
+## Parameters from the block runs
+
+`py/model_bench.py` (signoff's bench `model`, one run a corner and mismatch sample) takes every parameter from
+short ngspice runs of the blocks through signoff's header (corner, seed) and netlist, then runs the model on the
+-1 dBFS stream and prints `sndr_db` (rvmeas.sndr_db of AOUT) with the block figures:
+
+| parameter | block run |
+|---|---|
+| cu_f, cb_f, ch_f, cc_f | `benches/model_caps.sp`, AC at 1 MHz: each unit's capacitance to B in the drawn array (rv_caparray's extraction, the seed's mismatch draw), B's own load plus rv_array's wire estimate; CH and Cc as the kit's cap_cmim at the schematic's sizes (read from the netlist: their own draw is not the schematic instance's) |
+| rcf_r_ohm, rcf_c_f | the same run: rv_rcf's resistance (AOUT held) and its pole with 1 pF, C = 1/(2 pi f R) - 1 pF |
+| xdc_out_v, xdc_x_v | `benches/model_opamp.sp`, DC: rv_ota with rv_bias, OUT fed back to X through a level shift swept so that OUT = 0.65 .. 2.65 V in 0.25 V steps |
+| sr_pos_v_s, sr_neg_v_s, gbw_hz (beta = 1) | `benches/model_step.sp`, transient: rv_ota with rv_bias, CH and Cin (cap_cmim) from X to OUT, rv_rcf with 1 pF and the wire estimates; a 2 V plate step of Cin's charge drawn from X in 5 ns and given back (OUT 1.33 V up, then down). Slew: the mean slope from 20 % to 80 % of each step; gbw_hz: 1/(2 pi tau), tau the larger of the two steps' fits of the error from 20 mV to 0.3 mV (the phase-2 loop's crossover; beta folded in) |
+| ron_out_v, ron_ohm, c_ron_f | `benches/model_ron.sp`, transient: BS_P with S_P and BS_N with S_N (rv_bsw extracted) at OUT = 0.65, 1.65, 2.65 V, 50 uA through each; the larger of the two at each level; c_ron_f = Cin (one switch carrying every unit, the worse case) |
+| q_sw_c, q_x_c | `benches/model_swq.sp`, transient: the core (rv_array, its drawn units, both rv_bsw, rv_ota with rv_bias, rv_rcf) with every reference at VCMI and code 0, phases from inverters sized as rv_clkgen's last stages; OUT's settled level at the end of phase 2 (3 ns before P2E falls) and in phase 1, each extrapolated over transfers 1 to 3: q_sw = -(V2 - VCMI - (Xdc - VCMI)) SumC, q_x = -(V1 - V2) CH |
+| t_settle_s | P2 rising to P2E falling at tt (benches/clk.sp), 166.5 ns |
+| noise_seed | 1000 seed + the corner's name's character sum |
+
+A mismatch sample leaves out the core run (q_sw = q_x = 0): the switches' charge moves every level alike, which
+the SNDR does not see, and the core run costs about 45 s of CPU against about 6 s for the other four. The levels
+bench (`py/levels_bench.py`), at each corner without mismatch, runs all five and compares the model's levels
+with the transistors' (row level_err).
+
+The bench's step stands in for the units' charge with an ideal current pulse into X, and the switch-charge run
+takes its phases from inverters driven by sources, not from rv_clkgen (doc/benches.md; `signoff/pending` R8).
 
 ## Runner
 
