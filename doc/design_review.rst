@@ -59,8 +59,16 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
      - Row ``opamp_headroom`` (``benches/ota.sp``); judged at OUT = 1.1 V only: see R3.
    * - F9 the stretch SNDR failed on the first budget
      - B
-     - Judged on the real-number model, not built yet.
-     - Pending (``signoff/pending``: ``sndr``, ``review-F9``).
+     - Judged on the real-number model (``model/rv_model.sv``, ``doc/model.md``), whose parameters come from
+       block runs at the corner and seed (``py/model_bench.py``): the op-amp's gain over the swing as its DC
+       X against OUT, the settling and the switch charge as their own parameters, the sampled noise of the
+       budget. The model does not hold the continuous noise (flicker, thermal, the filter's resistor): the
+       noise rows judge it, and the datasheet sets both side by side.
+     - Rows ``sndr`` (tt, 20 seeds), ``sndr_corners`` (the other corners, 20 seeds) and the stretch row
+       ``sndr_typ`` (tt); ``signoff sim signoff/ramvox.toml model --corner tt --samples 0`` and ``--corner
+       ss_hot --samples 2`` (2026-12-23): 94.40 dB at tt, 92.87 and 93.27 dB on two seeds at ss_hot. The
+       CI run's figures are in the datasheet. Planted fault ``tests/faults/ch_small.patch`` (CH drawn 2.65 um
+       square) must fail ``sndr``: 78.39 and 79.38 dB on two seeds at tt (scratch run, 2026-12-23).
    * - F10 the RC filter's pole window
      - B
      - R = 40 kOhm rppd, C = 7 pF cap_cmim (R4).

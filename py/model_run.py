@@ -236,27 +236,9 @@ def check_codes(codes):
 
 
 def read_codes(path):
-    """A code file: one code 0..14 a line, '#' lines and blank lines skipped."""
-    codes = []
-    try:
-        fh = open(path)
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such code file") from None
-    with fh:
-        for i, line in enumerate(fh, 1):
-            s = line.strip()
-            if not s or s.startswith("#"):
-                continue
-            try:
-                k = int(s)
-            except ValueError:
-                raise ValueError(f"{path} line {i}: not a code: {s!r}") from None
-            if not 0 <= k <= 14:
-                raise ValueError(f"{path} line {i}: code {k} outside 0..14")
-            codes.append(k)
-    if not codes:
-        raise ValueError(f"{path}: no codes")
-    return np.array(codes, dtype=np.int64)
+    """A code file (py/dsrc.py's reader: one code 0..14 a line, '#' and blank lines skipped) as an array."""
+    import dsrc
+    return np.array(dsrc.read_codes(path), dtype=np.int64)
 
 
 def parse_output(path, codes, sent):

@@ -9,6 +9,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+import sndr
+
 K_BOLTZMANN = 1.380649e-23
 
 
@@ -181,43 +183,7 @@ def mean_current(t, i, t_start):
     return float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
 
 
-def blackman_harris(n):
-    """4-term Blackman-Harris window, periodic (DFT-even) form: a coherent tone leaks into +-3 bins only."""
-    k = np.arange(n)
-    a0, a1, a2, a3 = 0.35875, 0.48829, 0.14128, 0.01168
-    x = 2 * np.pi * k / n
-    return a0 - a1 * np.cos(x) + a2 * np.cos(2 * x) - a3 * np.cos(3 * x)
-
-
-def sndr_db(x, fs, f_sig, band=(20.0, 20e3), sig_bins=4, dc_bins=4):
-    """SNDR (dB) of a sampled tone: Blackman-Harris windowed FFT.
-
-    Signal: the bins within +-sig_bins of the tone. Noise + distortion: every bin in band (f1 <= f <= f2)
-    except the signal bins and the first dc_bins bins (DC and its window leakage). Use a coherent tone
-    (an integer number of cycles in the record) for figures beyond about 90 dB: the window's far
-    sidelobes of an incoherent tone would count as noise.
-    """
-    x = np.asarray(x, dtype=float)
-    if x.ndim != 1 or len(x) < 64:
-        raise ValueError("sndr_db: need a 1-D record of >= 64 samples")
-    if not np.all(np.isfinite(x)):
-        raise ValueError("sndr_db: data contains NaN or inf")
-    n = len(x)
-    f1, f2 = band
-    if not 0 <= f1 < f2 <= fs / 2:
-        raise ValueError("sndr_db: band must satisfy 0 <= f1 < f2 <= fs/2")
-    if not f1 <= f_sig <= f2:
-        raise ValueError("sndr_db: the tone is outside the band")
-    w = blackman_harris(n)
-    p = np.abs(np.fft.rfft((x - np.mean(x)) * w)) ** 2
-    k = np.arange(len(p))
-    fk = k * fs / n
-    ks = int(round(f_sig * n / fs))
-    sig = np.abs(k - ks) <= sig_bins
-    nb = (fk >= f1) & (fk <= f2) & (k >= dc_bins) & ~sig
-    ps, pn = p[sig].sum(), p[nb].sum()
-    if not np.any(nb) or pn <= 0:
-        raise ValueError("sndr_db: no noise bins in band")
-    if ps <= 0:
-        raise ValueError("sndr_db: no signal power")
-    return float(10 * np.log10(ps / pn))
+def sndr_db(x, fs, f_sig, band=(20.0, 20e3)):
+    """SNDR (dB) of a sampled tone: py/sndr.py's sndr (4-term Blackman-Harris, signal +-4 bins, noise and
+    distortion the other bins in band above the first 4)."""
+    return sndr.sndr(x, fs, f_sig, band).sndr_db

@@ -36,7 +36,7 @@ idd: mean supply current (VDD plus VDDD) while the stage converts the -1 dBFS 1 
 
 levels: the transistor half of the level_err row, and the full-scale span of review F1..
 
-The stage converts the static codes 0..14 in turn (tests/cases/levels_stair.codes, py/stair.py --settle 0 --samples 2: each code held 2 periods). OUT is sampled in the middle of every phi1 (the level after each transfer); benches/levels_post.py takes each code's settled level from the level before its first transfer and its own two levels through the charge-transfer recursion y[n] = p y[n-1] + (1 - p) v, and prints level_K_v, p_max, span_v (code 14 minus code 0) and span_err_mv (span minus 2 V). The model's half of level_err is not built yet.
+The stage converts the static codes 0..14 in turn (tests/cases/levels_stair.codes, py/stair.py --settle 0 --samples 2: each code held 2 periods). OUT is sampled in the middle of every phi1 (the level after each transfer); benches/levels_post.py takes each code's settled level from the level before its first transfer and its own two levels through the charge-transfer recursion y[n] = p y[n-1] + (1 - p) v, and prints level_K_v, p_max, span_v (code 14 minus code 0) and span_err_mv (span minus 2 V). The deck runs from py/levels_bench.py (the bench `levels`, a command bench), which then takes the model's levels at the same corner on the same codes (doc/model.md) and prints err_mv, the largest difference over the 15 codes (row level_err).
 
 ## benches/mc_offset.sp
 
@@ -91,3 +91,13 @@ stress: every device of both rv_bsw and of rv_clkgen (with its rv_ls) in the who
 stress_stage: the bootstrapped gates in the whole stage over full-scale reversals (second review, case 2; F5)..
 
 Codes 0 -> 14 -> 0 (tests/cases/settle_step.codes) through rv_dwa: at each P2 the units on the far bus could drag a bus past OUT. benches/stress_stage_post.py prints, for each rv_bsw, the largest gate voltage above the lower of its two terminals after reset (vgch_p_max_v, vgch_n_max_v) and the larger (vgch_max_v).
+
+## benches/model_caps.sp, model_opamp.sp, model_step.sp, model_ron.sp, model_swq.sp
+
+The real-number model's block runs, run by py/model_bench.py (bench `model`) and py/levels_bench.py at the corner and seed that signoff sets; doc/model.md lists which parameter each gives.
+
+- model_caps: AC at 1 MHz with every pin driven. Each unit's capacitance to B from the drawn array's extraction (one unit at 1 V AC, the rest and B at AC ground; the current in B's source), B's total load, CH and Cc as the kit's cap_cmim at the schematic's sizes (model_sizes.inc, from the netlist), rv_rcf's resistance (AOUT held) and its pole with 1 pF.
+- model_opamp: DC, rv_ota with its rv_bias, OUT fed back to X through a level shift swept so that OUT = 0.65 to 2.65 V in 0.25 V steps (as mc_offset); reltol 1e-6.
+- model_step: transient, rv_ota with its rv_bias, CH and Cin (cap_cmim) from X to OUT, X's, B's and the buses' wire estimates, rv_rcf with 1 pF. A reset switch (as S_RST, its gate from an inverter) joins X to OUT until 300 ns. Then an ideal current pulse draws Cin's charge for a 2 V plate step from X in 5 ns (OUT rises 1.33 V) and gives it back at 800 ns: a stand-in for the units' charge, which in the stage arrives through the switches (signoff/pending R8). X dips to about -0.6 V in the first step, where S_RST's junction starts to conduct.
+- model_ron: transient, BS_P with S_P and BS_N with S_N (rv_bsw from its extraction), one pair at each of OUT = 0.65, 1.65, 2.65 V held by sources, 50 uA through each switch into OUT from the first phase on; phases from inverters sized as rv_clkgen's last stages, driven by sources with 0.5 ns edges at rv_clkgen's tt crossings (as mc_units). Ron at mid-P2 of the second period.
+- model_swq: transient, the core (rv_array with its drawn units, both rv_bsw with the bus wire estimates, rv_ota with rv_bias, rv_rcf with 1 pF, X's wire estimate) with VREFP, VREFN and VCMI all at 1.1 V and every data bit 0 through the kit's buffers, the phases as in model_ron, RSTH until 300 ns. OUT then moves only by the switches' charge; trap, reltol 5e-5, 1 TOhm shunts (the levels bench's control).
