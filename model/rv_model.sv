@@ -8,7 +8,7 @@ module rv_model;
     // parameters (load)
     real temp_c, fs_hz, vrefp, vrefn, vcmi;
     real cu_f [0:NU-1];
-    real ch_f, cb_f, q_sw_c, q_x_c;
+    real ch_f, cb_f, q_sw_c, q_x_c, q_rise_c, q_fall_c;
     int  n_xdc, n_ron;
     real xdc_out_v [0:NT-1];
     real xdc_x_v   [0:NT-1];
@@ -133,14 +133,23 @@ module rv_model;
     endfunction
     `undef RV_CA
 
-    // one period with the units selected by sel
-    task step(input logic [13:0] sel);
+    // one period with the units selected by sel; sel_next is the DWA's next word, whose edges (rv_dwa updates
+    // at CLK's rise, just before the sampling instant) add their charge to this period's sample
+    task step(input logic [13:0] sel, input logic [13:0] sel_next);
         real q, s_new, out_new;
+        logic [13:0] rises, falls;
+        int n_rise, n_fall;
         // phase 1: plates a_i at VREFP or VREFN, B at VCMI; the sampled noise as an error of the level
         e_noise = (noise != 0) ? sigma_v * gauss() : 0.0;
         // phase 2: charge on B joined to X
         // (SumC + CH)(X_n - OUT_n) = SumC VCMI - (Sum_i C_i a_i + SumC e) + CH (X_{n-1} - OUT_{n-1}) + q_sw
-        q = sumc * vcmi - (sum_ca(sel) + sumc * e_noise) + ch_f * s_ch + q_sw_c;
+        //                           + n_rise q_rise + n_fall q_fall
+        // edges as 14-bit words first: Icarus counts $countones(~sel & sel_next) over a wider word
+        rises = ~sel & sel_next;
+        falls = sel & ~sel_next;
+        n_rise = $countones(rises);
+        n_fall = $countones(falls);
+        q = sumc * vcmi - (sum_ca(sel) + sumc * e_noise) + ch_f * s_ch + q_sw_c + n_rise * q_rise_c + n_fall * q_fall_c;
         s_new = q / ctot;
         out_new = solve_out(s_new, out_set);
         // op-amp: from the settled OUT of the period before to the target, residue left at t_settle

@@ -6,13 +6,13 @@ module tb_rv_model;
     logic        clk = 1'b0;
     logic        rst = 1'b1;
     logic [3:0]  code = 4'd0;
-    logic [13:0] sel;
+    logic [13:0] sel, sel_cur, sel_next;
 
     rv_dwa u_dwa (.clk(clk), .rst(rst), .code(code), .sel(sel));
     rv_model u_model ();
 
     string params_path, codes_path, out_path;
-    integer fp, fc, fo, r, n, k, lineno, got_code;
+    integer fp, fc, fo, r, n, k, k_cur, lineno, got_code;
     string line;
     real half;
 
@@ -48,6 +48,8 @@ module tb_rv_model;
         get_real("cb_f", u_model.cb_f);
         get_real("q_sw_c", u_model.q_sw_c);
         get_real("q_x_c", u_model.q_x_c);
+        get_real("q_rise_c", u_model.q_rise_c);
+        get_real("q_fall_c", u_model.q_fall_c);
         get_int("n_xdc", iv);
         u_model.n_xdc = iv;
         if (u_model.n_xdc < 2 || u_model.n_xdc > u_model.NT) $fatal(1, "rv_model: n_xdc %0d out of 2..%0d", u_model.n_xdc, u_model.NT);
@@ -117,16 +119,31 @@ module tb_rv_model;
         rst = 1'b0;
         u_model.reset_state();
         n = 0;
+        // one code ahead: the DWA's next word is known when a period's transfer is computed
         next_code(got_code, k);
-        while (got_code) begin
+        if (got_code) begin
             code = k[3:0];
             #(half) clk = 1'b1;
             #1;
-            u_model.step(sel);
-            $fwrite(fo, "%0d %0d %.9e %.9e\n", n, k, u_model.out, u_model.aout);
-            n++;
+            sel_cur = sel;
             #(half - 1.0) clk = 1'b0;
+        end
+        while (got_code) begin
+            k_cur = k;
             next_code(got_code, k);
+            if (got_code) begin
+                code = k[3:0];
+                #(half) clk = 1'b1;
+                #1;
+                sel_next = sel;
+                #(half - 1.0) clk = 1'b0;
+            end else begin
+                sel_next = sel_cur;
+            end
+            u_model.step(sel_cur, sel_next);
+            $fwrite(fo, "%0d %0d %.9e %.9e\n", n, k_cur, u_model.out, u_model.aout);
+            n++;
+            sel_cur = sel_next;
         end
         if (n == 0) $fatal(1, "rv_model: %s holds no code", codes_path);
         $fwrite(fo, "# done %0d periods\n", n);

@@ -55,7 +55,8 @@ TONE_CYCLES = 23
 I_TEST = 50e-6
 TAIL_HI, TAIL_LO = 20e-3, 0.3e-3
 RON_AT = 2 * T + 278e-9                        # mid-P2 of the second period with phases
-SWQ_TRANSFERS = 3                              # transfers 1, 2, 3 of the core run (benches/model_swq.sp)
+SWQ_SETTLE = 3                                 # transfers 1, 2, 3 of the core run: no select edges
+SWQ_TRANSFERS = 6                              # 4, 5, 6: every select bit rises, falls, rises
 
 
 def _subckt(text, name):
@@ -159,15 +160,17 @@ def ron_figures(d, at=RON_AT):
 
 
 def swq_levels(t, out, p2e, vdd):
-    """OUT's settled level at the end of phase 2 (3 ns before P2E falls) and in phase 1 (a quarter period in), each
-    extrapolated from transfers 1, 2 and 3 by the DCT recursion (py/stair.py, as the levels bench does)."""
+    """From the core run: OUT at the end of phase 2 (3 ns before P2E falls) after transfers 1 .. 6, and in the
+    middle of phase 1 after transfers 1 .. 3. Returns (v2, v1, p, y2): the settled phase-2 and phase-1 levels of
+    the first three transfers (no select edges), each extrapolated by the DCT recursion (py/stair.py, as the
+    levels bench does), its pole p, and the six phase-2 levels."""
     t, out, p2e = (np.asarray(a, float) for a in (t, out, p2e))
     hi = p2e > vdd / 2
     falls = t[1:][hi[:-1] & ~hi[1:]]
     falls = falls[falls > 1.5 * T]
     if len(falls) < SWQ_TRANSFERS:
         raise BenchError(f"P2E falls {len(falls)} times after the first transfer, not {SWQ_TRANSFERS}")
-    p1 = [(k + 1.25) * T for k in range(1, SWQ_TRANSFERS + 1)]
+    p1 = [(k + 1.25) * T for k in range(1, SWQ_SETTLE + 1)]
     if t[-1] < p1[-1]:
         raise BenchError(f"the core's run ends at {t[-1]:g} s, before its last sample at {p1[-1]:g} s")
     y2 = np.interp(falls[:SWQ_TRANSFERS] - 3e-9, t, out)
@@ -175,9 +178,20 @@ def swq_levels(t, out, p2e, vdd):
     if np.ptp(out[t > 0.5 * T]) < 1e-4 or np.any(np.abs(y1 - VCMI) > 0.1):
         raise BenchError(f"OUT in the core run: {y1} V at the phase-1 samples, not near VCMI {VCMI} V")
     try:
-        return end_level(*y2)[0], end_level(*y1)[0]
+        v2, p = end_level(*y2[:SWQ_SETTLE])
+        v1 = end_level(*y1)[0]
     except ValueError as e:
         raise BenchError(f"the core run: {e}") from None
+    if p is None:
+        raise BenchError("the core run: OUT did not move in transfers 1 to 3, so the recursion's pole is not seen")
+    return v2, v1, p, y2
+
+
+def edge_charges(v2, p, y2, cin):
+    """The charge that the select edges add in transfers 4 (all 14 bits rise), 5 (all fall) and 6 (all rise),
+    from y2_n = p y2_{n-1} + (1 - p) (v2 - q_n / SumC): (q_rise, q_fall) per edge, and the two rises' gap."""
+    q = [cin * (v2 - (y2[n] - p * y2[n - 1]) / (1 - p)) for n in (3, 4, 5)]
+    return q[0] / 14, q[1] / 14, abs(q[2] - q[0]) / 14
 
 
 def params_from(caps, xdc, step, ron, q_sw, q_x, env, seed):
@@ -241,12 +255,14 @@ def block_runs(env, folder, seed, core=True):
     q_sw = q_x = 0.0
     if core:
         d = read_wrdata(str(folder / "model_swq.dat"))
-        v2, v1 = swq_levels(d["time"], d["v(out)"], d["v(p2e)"], env["vdd"])
+        v2, v1, pole, y2 = swq_levels(d["time"], d["v(out)"], d["v(p2e)"], env["vdd"])
         # every level at VCMI: phase 2 ends at VCMI - q_sw / SumC + (Xdc - VCMI), phase 1 lies -q_x / CH from it
         cin = sum(caps[f"cu_f_{k}"] for k in range(UNITS))
         vos = float(np.interp(v2, *xdc)) - VCMI
         q_sw = -(v2 - VCMI - vos) * cin
         q_x = -(v1 - v2) * caps["ch_f"]
+        q_rise, q_fall, gap = edge_charges(v2, pole, y2, cin)
+        print(f"swq: p {pole:.5f} q_rise {q_rise * 1e15:.4f} fC q_fall {q_fall * 1e15:.4f} fC rise gap {gap * 1e15:.4f} fC", file=sys.stderr)
     p = params_from(caps, xdc, step, ron, q_sw, q_x, env, seed)
     if not 0.5e-12 < p["rcf_c_f"] < 50e-12:
         raise BenchError(f"rv_rcf's capacitance comes out {p['rcf_c_f']:g} F")

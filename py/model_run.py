@@ -44,7 +44,7 @@ SWEEP_DBFS = (-90, -80, -70, -60, -50, -40, -30, -20, -10, -1, 0)
 PARAM_KEYS = {
     "corner": "str", "seed": "int",
     "temp_c": "real", "fs_hz": "pos", "vrefp": "real", "vrefn": "real", "vcmi": "real",
-    "cu_f": "units", "ch_f": "pos", "cb_f": "nonneg", "q_sw_c": "real", "q_x_c": "real",
+    "cu_f": "units", "ch_f": "pos", "cb_f": "nonneg", "q_sw_c": "real", "q_x_c": "real", "q_rise_c": "real", "q_fall_c": "real",
     "xdc_out_v": "table", "xdc_x_v": "table",
     "gbw_hz": "pos", "beta": "pos", "sr_pos_v_s": "pos", "sr_neg_v_s": "pos",
     "ron_out_v": "table", "ron_ohm": "table", "c_ron_f": "nonneg", "t_settle_s": "pos",

@@ -98,6 +98,17 @@ def test_q_x_shift(wd):
     assert np.max(np.abs(shift - (-q / sum(p["cu_f"]) - qx / p["ch_f"]))) < 1e-6
 
 
+def test_select_edge_charge(wd):
+    # code 7 under DWA swaps two disjoint halves every period: 7 bits rise and 7 fall before each sample;
+    # code 14 has no edges
+    qr, qf = 0.3e-15, -0.1e-15
+    p = ideal(q_rise_c=qr, q_fall_c=qf)
+    lev = mr.ideal_levels(p)
+    for k, edges in ((7, 7 * qr + 7 * qf), (14, 0.0)):
+        _, out, _ = mr.run_model(p, [k] * 60, wd)
+        assert abs(out[30:44].mean() - lev[k] + edges / sum(p["cu_f"])) < 1e-6
+
+
 def test_xdc_offset_and_gain(wd):
     # X = VCMI + 2 mV: every level 2 mV up; X = VCMI + off - (OUT - 1.65)/A: OUT = (L + off + 1.65/A)/(1 + 1/A)
     p = ideal(xdc_out_v=[0.0, 3.3], xdc_x_v=[1.102, 1.102])
@@ -279,7 +290,7 @@ def test_truncated_or_spoiled_output(wd, tmp_path):
         (re.sub(r"# param vcmi \S+", "# param vcmi 1.2", good), "parameter vcmi sent"),
         (re.sub(r"# param vrefp \S+", "# param vrefp 2.6500000000000004", good), "parameter vrefp sent"),
         (good.replace("# param ", "# param x", 1), "parameter temp_c sent"),
-        (head.split("\n", 1)[1] + good[len(head):], "echoed 50 parameters"),
+        (head.split("\n", 1)[1] + good[len(head):], "echoed 52 parameters"),
     ]:
         f.write_text(spoiled)
         with pytest.raises(mr.ModelError, match=msg):
