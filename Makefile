@@ -13,6 +13,7 @@
 # (the bootstrapped switch drawn, judged by the kit's KLayout DRC and LVS and by signoff/rv_bsw.toml; make test runs
 # it) and bsw-png (doc/rv_bsw.png); flow-png (doc/rv_dwa_layout.png, after make flow); levels-accuracy (the levels bench's simulator control against reltol 1e-5 on a
 # short deck at tt, review R14, signoff/levels_accuracy.toml, outside CI; record in doc/levels_accuracy.md).
+# datasheet (doc/datasheet.md and its plots from a sign-off run, mk/datasheet.mk, outside CI: needs matplotlib).
 # make run and make test first build rv_bsw's extracted netlist, which every bench simulates.
 
 SHELL := /bin/bash
@@ -33,6 +34,7 @@ RUN_BENCHES ?= settle ron pm noise idd levels tone hold startup clk ota rcf dwa
 include mk/logic.mk
 include mk/gmid.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 .PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy flow-png
 

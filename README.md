@@ -104,12 +104,15 @@ Two commands:
 `.ci/run` installs the Python packages and calls `make test`. Outside CI: `make crossings` (each block's shortest
 bench at five crossings of the ranges, record in `doc/crossings.md`), `make levels-accuracy` (the levels bench's
 simulator control against reltol 1e-5, record in `doc/levels_accuracy.md`), `make model-sweep PARAMS=FILE`
-(the real-number model's SNDR against amplitude and its dynamic range, `doc/model.md`).
+(the real-number model's SNDR against amplitude and its dynamic range, `doc/model.md`), `make datasheet
+RUN=build/signoff/ramvox COMMIT=SHA DATE=DATE` (`doc/datasheet.md` and its plots from one sign-off run's folder:
+`py/datasheet.py` and `py/datasheet_plots.py`, `mk/datasheet.mk`; it needs matplotlib).
 
 The project needs these tools on the machine: **`signoff`**, the project's sign-off, whose last line is its
 verdict (**only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means that everything that fails is on the
 pending list `signoff/pending`); ngspice 45 with XSPICE d_cosim; Verilator; Icarus Verilog (the model); the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`; Python 3.11 with numpy, pytest and gdstk; a Python with KLayout's module (`$PYTHON_EXE`)
+`$PDK_ROOT/ihp-sg13g2`; Python 3.11 with numpy, pytest and gdstk, and matplotlib for `make datasheet` alone
+(`python3 -m pip install matplotlib`; CI does not install it, as no CI step draws); a Python with KLayout's module (`$PYTHON_EXE`)
 for the kit's PCells, DRC and LVS; make and a C++ compiler; Icarus Verilog (`iverilog`, `vvp`) for the logic's
 reset test; OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys for the logic's flow. All of these
 but the Python packages come with the machine image.
