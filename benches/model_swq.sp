@@ -1,4 +1,4 @@
-* model_swq: the switches' and the select edges' charge in a transfer, as OUT's shifts in the core with every reference at VCMI
+* model_swq: the switches' charge in a transfer, as OUT's shifts in the core with every reference at VCMI (code 0)
 .param T = 354.308n
 .param TD = 205n
 * supplies and references
@@ -29,9 +29,8 @@ XBSP vdd vss out busp p2 p2b rv_bsw
 XBSN vdd vss busn out p2 p2b rv_bsw
 CWBP busp vss 100f
 CWBN busn vss 100f
-* data bits: 0 through transfers 1 to 3, then every bit rises, falls and rises at the CLK rises of periods 4, 5
-* and 6, 1 ns after CLK as rv_dwa's outputs (1 ns edges), through the kit's buffers on VDDD
-VDS ds 0 PWL(0 0 {4.5*T+1n} 0 {4.5*T+2n} {vddd} {5.5*T+1n} {vddd} {5.5*T+2n} 0 {6.5*T+1n} 0 {6.5*T+2n} {vddd})
+* data bits all 0, through the kit's buffers on VDDD as rv_dwa's outputs
+VDS ds 0 0
 XBD0 d0 ds vddd vss sg13g2_buf_2
 XBD1 d1 ds vddd vss sg13g2_buf_2
 XBD2 d2 ds vddd vss sg13g2_buf_2
@@ -49,11 +48,11 @@ XBD13 d13 ds vddd vss sg13g2_buf_2
 .option method=trap reltol=5e-5 rshunt=1e12 klu
 .control
 set num_threads=1
-save v(out) v(p2e) v(d0)
-tran 2n 2.587u 0 10n uic
+save v(out) v(p2e)
+tran 2n 1.53u 0 10n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata model_swq.dat v(out) v(p2e) v(d0)
+wrdata model_swq.dat v(out) v(p2e)
 .endc
 .end

@@ -17,7 +17,7 @@ the other, each with signoff's header (the corner and the seed's mismatch) and n
                           fast exponential tail (20 mV to 0.3 mV from the end value)
   benches/model_ron.sp    transient: both rv_bsw (extracted) at OUT = 0.65, 1.65 and 2.65 V, 50 uA through each
   benches/model_swq.sp    transient: the core (rv_array with its drawn units, both rv_bsw, rv_ota with rv_bias,
-                          rv_rcf) with every reference at VCMI, code 0, the phases from rv_clkgen's last stages: OUT's
+                          rv_rcf) with every reference at VCMI, code 0, the phases from rv_clkgen (CLK and RST through the kit's buffers): OUT's
                           settled level at the end of phase 2 gives the switches' charge in a transfer (q_sw), and
                           its phase-1 level the part that S_X puts on X as it opens (q_x, which CH alone takes)
 
@@ -55,8 +55,7 @@ TONE_CYCLES = 23
 I_TEST = 50e-6
 TAIL_HI, TAIL_LO = 20e-3, 0.3e-3
 RON_AT = 2 * T + 278e-9                        # mid-P2 of the second period with phases
-SWQ_SETTLE = 3                                 # transfers 1, 2, 3 of the core run: no select edges
-SWQ_TRANSFERS = 6                              # 4, 5, 6: every select bit rises, falls, rises
+SWQ_SETTLE = SWQ_TRANSFERS = 3                 # transfers 1, 2, 3 of the core run (benches/model_swq.sp)
 
 
 def _subckt(text, name):
@@ -160,10 +159,10 @@ def ron_figures(d, at=RON_AT):
 
 
 def swq_levels(t, out, p2e, vdd):
-    """From the core run: OUT at the end of phase 2 (3 ns before P2E falls) after transfers 1 .. 6, and in the
-    middle of phase 1 after transfers 1 .. 3. Returns (v2, v1, p, y2): the settled phase-2 and phase-1 levels of
-    the first three transfers (no select edges), each extrapolated by the DCT recursion (py/stair.py, as the
-    levels bench does), its pole p, and the six phase-2 levels."""
+    """From the core run: OUT at the end of phase 2 (3 ns before P2E falls) and in the
+    middle of phase 1 after transfers 1 .. 3. Returns (v2, v1, p, y2): the settled phase-2 and phase-1 levels,
+    each extrapolated by the DCT recursion (py/stair.py, as the levels bench does), its pole p, and the phase-2
+    levels."""
     t, out, p2e = (np.asarray(a, float) for a in (t, out, p2e))
     hi = p2e > vdd / 2
     falls = t[1:][hi[:-1] & ~hi[1:]]
@@ -187,13 +186,6 @@ def swq_levels(t, out, p2e, vdd):
     return v2, v1, p, y2
 
 
-def edge_charges(v2, p, y2, cin):
-    """The charge that the select edges add in transfers 4 (all 14 bits rise), 5 (all fall) and 6 (all rise),
-    from y2_n = p y2_{n-1} + (1 - p) (v2 - q_n / SumC): (q_rise, q_fall) per edge, and the two rises' gap."""
-    q = [cin * (v2 - (y2[n] - p * y2[n - 1]) / (1 - p)) for n in (3, 4, 5)]
-    return q[0] / 14, q[1] / 14, abs(q[2] - q[0]) / 14
-
-
 def params_from(caps, xdc, step, ron, q_sw, q_x, env, seed):
     cu = [caps[f"cu_f_{k}"] for k in range(UNITS)]
     cin = sum(cu)
@@ -201,6 +193,8 @@ def params_from(caps, xdc, step, ron, q_sw, q_x, env, seed):
         "corner": env["SIGNOFF_CORNER"], "seed": int(seed), "temp_c": env["temp"], "fs_hz": FS,
         "vrefp": VREFP, "vrefn": VREFN, "vcmi": VCMI,
         "cu_f": cu, "ch_f": caps["ch_f"], "cb_f": caps["cbt_f"] - cin + caps["cwb"], "q_sw_c": q_sw, "q_x_c": q_x,
+        # the select edges' charge at the sampling instant (review R7) is not measured yet: signoff/pending R7
+        "q_rise_c": 0.0, "q_fall_c": 0.0,
         "xdc_out_v": list(xdc[0]), "xdc_x_v": list(xdc[1]),
         # the phi2 loop's crossover from the step's tail: tau = 1 / (2 pi beta GBW) with beta folded in
         "gbw_hz": 1 / (2 * math.pi * max(step["tau_pos"], step["tau_neg"])), "beta": 1.0,
@@ -261,8 +255,6 @@ def block_runs(env, folder, seed, core=True):
         vos = float(np.interp(v2, *xdc)) - VCMI
         q_sw = -(v2 - VCMI - vos) * cin
         q_x = -(v1 - v2) * caps["ch_f"]
-        q_rise, q_fall, gap = edge_charges(v2, pole, y2, cin)
-        print(f"swq: p {pole:.5f} q_rise {q_rise * 1e15:.4f} fC q_fall {q_fall * 1e15:.4f} fC rise gap {gap * 1e15:.4f} fC", file=sys.stderr)
     p = params_from(caps, xdc, step, ron, q_sw, q_x, env, seed)
     if not 0.5e-12 < p["rcf_c_f"] < 50e-12:
         raise BenchError(f"rv_rcf's capacitance comes out {p['rcf_c_f']:g} F")

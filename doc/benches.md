@@ -100,4 +100,4 @@ The real-number model's block runs, run by py/model_bench.py (bench `model`) and
 - model_opamp: DC, rv_ota with its rv_bias, OUT fed back to X through a level shift swept so that OUT = 0.65 to 2.65 V in 0.25 V steps (as mc_offset); reltol 1e-6.
 - model_step: transient, rv_ota with its rv_bias, CH and Cin (cap_cmim) from X to OUT, X's, B's and the buses' wire estimates, rv_rcf with 1 pF. A reset switch (as S_RST, its gate from an inverter) joins X to OUT until 300 ns. Then an ideal current pulse draws Cin's charge for a 2 V plate step from X in 5 ns (OUT rises 1.33 V) and gives it back at 800 ns: a stand-in for the units' charge, which in the stage arrives through the switches (signoff/pending R8). X dips to about -0.6 V in the first step, where S_RST's junction starts to conduct.
 - model_ron: transient, BS_P with S_P and BS_N with S_N (rv_bsw from its extraction), one pair at each of OUT = 0.65, 1.65, 2.65 V held by sources, 50 uA through each switch into OUT from the first phase on; phases from inverters sized as rv_clkgen's last stages, driven by sources with 0.5 ns edges at rv_clkgen's tt crossings (as mc_units). Ron at mid-P2 of the second period.
-- model_swq: transient, the core (rv_array with its drawn units, both rv_bsw with the bus wire estimates, rv_ota with rv_bias, rv_rcf with 1 pF, X's wire estimate) with VREFP, VREFN and VCMI all at 1.1 V and every data bit 0 through the kit's buffers, the phases as in model_ron, RSTH until 300 ns. OUT then moves only by the switches' charge; trap, reltol 5e-5, 1 TOhm shunts (the levels bench's control).
+- model_swq: transient, the core (rv_array with its drawn units, both rv_bsw with the bus wire estimates, rv_ota with rv_bias, rv_rcf with 1 pF, X's wire estimate) with VREFP, VREFN and VCMI all at 1.1 V and every data bit 0 through the kit's buffers, the phases from rv_clkgen (CLK and RST through the kit's buffers as in benches/stage.inc, RST for the first period). OUT then moves only by the switches' charge; trap, reltol 5e-5, 1 TOhm shunts (the levels bench's control).

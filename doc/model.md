@@ -73,6 +73,7 @@ Every key below must be there, no other key may be (keys starting with `_` are n
 | ch_f, cb_f | hold capacitor; parasitic on B (phase-1 noise) (F) |
 | q_sw_c | switches' charge added to the node each transfer (C) |
 | q_x_c | the part of it that S_X leaves on X as it opens, which CH alone takes in phase 1 (C) |
+| q_rise_c, q_fall_c | charge a select bit's rising / falling edge adds to the sample it reaches (C) |
 | xdc_out_v, xdc_x_v | X at DC against OUT (V), OUT strictly increasing, >= 2 points |
 | gbw_hz, beta | op-amp GBW (Hz), feedback factor in phase 2 |
 | sr_pos_v_s, sr_neg_v_s | slew rates (V/s, both > 0) |
@@ -100,7 +101,7 @@ short ngspice runs of the blocks through signoff's header (corner, seed) and net
 | xdc_out_v, xdc_x_v | `benches/model_opamp.sp`, DC: rv_ota with rv_bias, OUT fed back to X through a level shift swept so that OUT = 0.65 .. 2.65 V in 0.25 V steps |
 | sr_pos_v_s, sr_neg_v_s, gbw_hz (beta = 1) | `benches/model_step.sp`, transient: rv_ota with rv_bias, CH and Cin (cap_cmim) from X to OUT, rv_rcf with 1 pF and the wire estimates; a 2 V plate step of Cin's charge drawn from X in 5 ns and given back (OUT 1.33 V up, then down). Slew: the mean slope from 20 % to 80 % of each step; gbw_hz: 1/(2 pi tau), tau the larger of the two steps' fits of the error from 20 mV to 0.3 mV (the phase-2 loop's crossover; beta folded in) |
 | ron_out_v, ron_ohm, c_ron_f | `benches/model_ron.sp`, transient: BS_P with S_P and BS_N with S_N (rv_bsw extracted) at OUT = 0.65, 1.65, 2.65 V, 50 uA through each; the larger of the two at each level; c_ron_f = Cin (one switch carrying every unit, the worse case) |
-| q_sw_c, q_x_c | `benches/model_swq.sp`, transient: the core (rv_array, its drawn units, both rv_bsw, rv_ota with rv_bias, rv_rcf) with every reference at VCMI and code 0, phases from inverters sized as rv_clkgen's last stages; OUT's settled level at the end of phase 2 (3 ns before P2E falls) and in phase 1, each extrapolated over transfers 1 to 3: q_sw = -(V2 - VCMI - (Xdc - VCMI)) SumC, q_x = -(V1 - V2) CH |
+| q_sw_c, q_x_c | `benches/model_swq.sp`, transient: the core (rv_array, its drawn units, both rv_bsw, rv_ota with rv_bias, rv_rcf) with every reference at VCMI and code 0, its phases from rv_clkgen (CLK and RST through the kit's buffers, RST for one period); OUT's settled level at the end of phase 2 (3 ns before P2E falls) and in phase 1, each extrapolated over transfers 1 to 3: q_sw = -(V2 - VCMI - (Xdc - VCMI)) SumC, q_x = -(V1 - V2) CH |
 | t_settle_s | P2 rising to P2E falling at tt (benches/clk.sp), 166.5 ns |
 | noise_seed | 1000 seed + the corner's name's character sum |
 
@@ -109,8 +110,17 @@ the SNDR does not see, and the core run costs about 45 s of CPU against about 6 
 bench (`py/levels_bench.py`), at each corner without mismatch, runs all five and compares the model's levels
 with the transistors' (row level_err).
 
-The bench's step stands in for the units' charge with an ideal current pulse into X, and the switch-charge run
-takes its phases from inverters driven by sources, not from rv_clkgen (doc/benches.md; `signoff/pending` R8).
+The bench's step stands in for the units' charge with an ideal current pulse into X, and the Ron run takes its
+phases from inverters driven by sources, not from rv_clkgen (doc/benches.md; `signoff/pending` R8).
+
+The select edges. rv_dwa updates at CLK's rise, 3.6 ns before P1E falls at tt (1.9 ns at ff_cold, review R7), so
+a select bit's edge reaches B while it is sampled. The model carries a charge per rising and per falling edge
+between this period's selection and the next (`q_rise_c`, `q_fall_c`, counted on the DWA's words), but the block
+runs do not measure it yet and set both to 0: a first try, toggling all 14 bits at once in the core run with every
+reference at VCMI, gave 0.0 fC a rising bit and 8.5 fC a falling bit at ff_cold (2026-12-23), but the falling
+transfer also had every unit on BUSP, so the figure holds the selection's own effect as well, and the levels bench
+shows nothing of that size (its levels, which change selection every period, lie within 0.89 mV of the model's at
+ff_cold). `signoff/pending` R7 keeps it open.
 
 ## Runner
 
