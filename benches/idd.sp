@@ -8,9 +8,9 @@ VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="$ROOT/build/cases/tone_m1dbfs_1k_short.dsrc")
 .include $ROOT/benches/stage.inc
-* the levels bench's control (1 TOhm shunts, default gmin, reltol 5e-5): side by side at tt against reltol 1e-3, 10
-* GOhm and gmin 1e-10, idd 1.0213 mA against 1.0224 mA; 617 s of CPU against 266 s (2026-12-23)
-.option method=trap reltol=5e-5 rshunt=1e12 klu
+* 1 TOhm shunts and the default gmin as levels, but reltol 1e-3: the row's 1.2 mA needs no levels accuracy. At tt
+* against reltol 5e-5: idd 1.03124 mA against 1.03042 mA, 367 s of CPU against 926 s (2026-12-23)
+.option method=trap reltol=1e-3 rshunt=1e12 klu
 .save i(vdd) i(vddd) v(aout)
 .tran 2n {44*T}
 .control

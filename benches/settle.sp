@@ -9,7 +9,9 @@ acode [C3 C2 C1 C0] rv_dwa_code
 * the run at tt stopped in the power-up at 1e-3, in rv_bsw's isolbox diode on a floating bus (doc/failures.md)
 .option method=trap reltol=1e-3 rshunt=1e12 klu
 .save v(out) v(xdut.p2e)
-.tran 2n {t_stim_end}
+* ends half a period after the last held phi2 (py/stim.py's t_held_end): the post-script reads nothing later, and
+* the 5.5 periods after it cost 21 % of the run (same figures, 2026-12-23)
+.tran 2n {t_held_end+T/2}
 .control
 set num_threads=1
 set xtrtol=7

@@ -28,7 +28,9 @@ XDUT VDD VDDD 0 IBIAS VCMI VREFP VREFN CLKB RSTB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D
 CLOAD AOUT 0 1p
 .option method=trap reltol=1e-3 rshunt=1e10 gmin=1e-10 klu
 .save v(out) v(xdut.xcore.xbsp.g) v(xdut.xcore.xbsn.g)
-.tran 2n {24*T}
+* 22 periods, not 24: a settled count up to the row's 16 can still be read (the post-script needs the last two
+* samples settled), and the run's steps up to 22 T are those of the 24-period run
+.tran 2n {22*T}
 .control
 set num_threads=1
 set xtrtol=7

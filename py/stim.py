@@ -8,7 +8,8 @@ sources, 0/{vddd}, and the time-step grid VTG of py/tgrid.py after every clock e
 py/dsrc.py (T = 1/2.8224 MHz, reset for 4 periods, code k[n] presented from the start of period 4+n) except
 that the phi2 half of every period that transfers the first code after a change (period 4+n+1 for a change at
 k[n]) lasts HOLD seconds instead of T/2; every later edge moves by the same amount, for the clock and the codes
-alike.
+alike. The .inc file's parameters: t_stim_end (the end of the stimulus) and t_held_end (CLK's fall that ends the
+last held phi2; t_stim_end when no phase is held).
 """
 import argparse
 import os
@@ -37,6 +38,7 @@ def texts(codes, hold, origin):
     if hold < T / 2:
         raise CodeError(f"--hold {hold:g} s is shorter than half a period")
     starts, held = schedule(codes, hold)
+    held_end = starts[held[-1] + 1] if held else starts[-1]
     clk, edges = [(0.0, 0.0)], [0.0]
     for p in range(len(starts) - 1):
         rise = starts[p] + T / 2
@@ -48,6 +50,7 @@ def texts(codes, hold, origin):
     inc = [f"* bench clock and reset with held transfer phases, made by: {origin}",
            f"* held periods (phi2 lasts {hold:g} s): {' '.join(str(p) for p in held)}; run to {starts[-1]:.9e} s",
            f".param t_stim_end = {starts[-1]:.9e}",
+           f".param t_held_end = {held_end:.9e}",
            f"VCLK CLK 0 PWL({pwl})",
            f"VRST RST 0 PWL(0 {{vddd}} {rst:.9e} {{vddd}} {rst + EDGE:.9e} 0)",
            "* time-step grid after every clock edge (py/tgrid.py)",

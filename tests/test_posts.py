@@ -196,6 +196,24 @@ def test_stim_schedule():
     assert starts[10] == pytest.approx(8 * T + 2 * (T / 2 + 2e-6))
 
 
+def test_stim_held_end_param():
+    # t_held_end is CLK's fall that ends the last held phi2 (the settle deck runs half a period past it)
+    def param(text, name):
+        for ln in text.splitlines():
+            if ln.startswith(f".param {name} = "):
+                return float(ln.split("=")[1])
+        raise AssertionError(f"no .param {name}")
+    inc, _ = stim.texts([0, 0, 14, 14, 0], 2e-6, "test")
+    assert param(inc, "t_held_end") == pytest.approx(8 * T + 2 * (T / 2 + 2e-6), rel=1e-9)
+    assert param(inc, "t_stim_end") == pytest.approx(param(inc, "t_held_end") + T, rel=1e-9)
+    # the other order: the held phase first, then a long tail
+    inc, _ = stim.texts([0, 14, 14, 14, 14], 2e-6, "test")
+    assert param(inc, "t_held_end") == pytest.approx(6 * T + T / 2 + 2e-6, rel=1e-9)
+    # no code change, no held phase: the end of the stimulus
+    inc, _ = stim.texts([3, 3, 3], 2e-6, "test")
+    assert param(inc, "t_held_end") == param(inc, "t_stim_end")
+
+
 def test_stim_rejects_bad_codes(tmp_path):
     bad = tmp_path / "bad.codes"
     bad.write_text("0\n15\n")

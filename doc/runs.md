@@ -28,10 +28,11 @@ full CI load (eight runs or more on eight cores) a stage bench takes 12 to 20 s 
 
 The whole-stage transients (tone, levels, startup, hold, idd, settle, stress, stress_stage, bus) use trap with KLU,
 a time-step grid after each clock edge (`py/tgrid.py`), `set xtrtol=7` and a `.save` of what their post-scripts
-read (`doc/failures.md`, review R1 and R2). The levels, tone and idd decks run at reltol 5e-5 with 1 TOhm node shunts
-and the default gmin, whose levels lie within 9.9 uV of a reltol 1e-5 run (`make levels-accuracy`,
-`doc/levels_accuracy.md`, review R14); the levels bench took 444 to 518 s of CPU a corner and a tone part 892 s
-(`/usr/bin/time signoff sim signoff/ramvox.toml levels --corner C`, one at a time on a loaded machine, 2026-12-23).
+read (`doc/failures.md`, review R1 and R2). The levels deck runs at reltol 5e-5 with 1 TOhm node shunts and the
+default gmin, whose levels lie within 9.9 uV of a reltol 1e-5 run (`make levels-accuracy`, `doc/levels_accuracy.md`,
+review R14); the levels bench took 444 to 518 s of CPU a corner (`/usr/bin/time signoff sim signoff/ramvox.toml levels
+--corner C`, one at a time on a loaded machine, 2026-12-23). The tone and idd decks keep those shunts and gmin at reltol
+1e-4 and 1e-3 (next section).
 
 ## Runs of 2026-12-23, afternoon
 
@@ -45,3 +46,42 @@ and the default gmin, whose levels lie within 9.9 uV of a reltol 1e-5 run (`make
   FAIL`: the hold run at tt with VDDD 1.08 V stopped in the power-up, so latch_hold had no value and the no_latch
   fault could not be judged (`doc/failures.md`); every other row met or pending. The README's table is of this run,
   with the hold rows from the mended deck. The whole `.ci/run` was not run on the commit that mends the deck.
+
+## CPU of the stage benches at tt, 2026-12-23, evening
+
+Each bench alone at tt in a scratch copy of the tree (commit a172fba with the one change named), `/usr/bin/time -v
+signoff sim signoff/ramvox.toml BENCH --corner tt --out DIR` after `make all build/layout/rv_caparray.gds
+build/layout/rv_bsw_ext.spice`, two runs at a time on a machine that other jobs shared (load 4 to 7 on 8 cores).
+User CPU; the same bench's runs side by side under the same load. The tone's four parts ran as ngspice processes two at
+a time from the run folder that `signoff sim ... tone` wrote (a run of all four sharing one core passed the bench's 60
+minutes), and `python3 benches/tone_post.py` read their four tone.dat.
+
+| bench | control | CPU (s) | figures |
+|---|---|---|---|
+| idd | reltol 5e-5 (as it was) | 926 | idd 1.03042 mA |
+| idd | reltol 1e-4 | 707 | idd 1.03045 mA |
+| idd | reltol 1e-3 (now) | 367 | idd 1.03124 mA (+0.08 %) |
+| tone | reltol 5e-5 (as it was) | not run again | converts -0.039 % (CI run of 36dcb59, the same deck and circuit) |
+| tone | reltol 1e-4 (now) | 992 + 980 + 863 + 864 = 3699 | converts -0.039 %, joins 14.6 uV, resid -28.84 dB, amplitude 0.89664 V |
+| settle | as it was (to the stimulus's end) | 190 | 59.547 ns, p2end_err 99.71 uV |
+| settle | ends T/2 after the last held phi2 (now) | 151 | the same; the points up to the end are the same |
+| settle | that, and steps up to 10 ns | 137 | 59.976 ns (+0.43), p2end_err 110.53 uV (+10.8): not taken |
+| startup | 24 periods (as it was) | 209 | 8 periods, reset error -0.002 mV, vgate_max 4.9314 V |
+| startup | 22 periods and steps up to 10 ns | 174 | the same; phi1 samples within 7.2 uV |
+| hold | as it was | not run | |
+
+idd moved by 0.8 uA (0.08 %) against its 170 uA margin to 1.2 mA; converts did not move in its three digits (the
+row allows +-1 %, 6 mV of 0.63 V). idd now runs at reltol 1e-3 (-60 % CPU at tt; it ran through; the settle, bus and hold decks run at 1e-3 with the
+same shunts and gmin at every corner), tone at 1e-4. The tone's CPU at 5e-5 was not measured under this load: the
+record of 892 s a part was taken on another load, and idd, at 5e-5 too, took 617 s then against 926 s here; by idd's
+ratio (926 to 707) a tone part at 5e-5 would take about 1,250 s here, an estimate, not a run. Neither reltol 2e-4 nor
+1e-3 was run for the tone, and the tone was not run at another corner (a run at ss_hot with reltol 1e-4 was stopped
+by hand before its end, so it says nothing).
+
+settle now ends half a period after its last held phi2 (`t_held_end` of `py/stim.py`): the 5.5 periods after it gave
+no figure (-21 % CPU at tt). startup runs 22 periods, the fewest that still read a settled count up to the row's 16;
+its steps to 22 T are those of the 24-period run, so it is applied without the 10 ns steps, which were not run at the
+other corners (its CPU alone not measured; about 22/24 of 209 s). With 10 ns steps settle's p2end_err moved by 11 %,
+so settle keeps the 2 ns default. hold was not cut: it needs its 16 periods (a 10-period run missed a crossing at
+ff_cold, `doc/failures.md`), already steps up to 10 ns and saves only the 16 latched bits and two phases it reads.
+The whole `.ci/run` was not run on these changes.
