@@ -694,10 +694,13 @@ def build(args, conf, runs):
             cells.append(fmt(figs[key]) if figs and key in figs else "not measured")
         nrows.append([source, basis, *cells, f"noise.{key}"])
     out += [table(["source", "basis", *[c + " (uV rms)" for c in corners], "figure"], nrows), ""]
-    out += ["### SNDR and accuracy budget", "",
-            "doc/design.md holds no SNDR budget table; the allowances below are those the rows state "
-            "(`signoff/ramvox.toml`, each row's `about`). At -1 dBFS (0.63 V rms) 80 dB leaves 63 uV rms of noise "
-            "and distortion in band.", ""]
+    sec = md_section(read_text(Path(root) / "doc" / "design.md"), "SNDR budget")
+    if sec is None or "| total |" not in sec:
+        raise DatasheetError("doc/design.md: no section 'SNDR budget' with its table")
+    out += ["### SNDR budget (doc/design.md)", "", sec.strip(), "",
+            "### SNDR and accuracy against the results", "",
+            "The allowances the rows state (`signoff/ramvox.toml`, each row's `about`), each against its worst figure "
+            "in this run.", ""]
     brows = [
         ["SNDR at -1 dBFS, every corner, 20 seeds", ">= 80 dB (63 uV rms in band)", worst_text(conf, "sndr", values) + "; " + worst_text(conf, "sndr_corners", values)],
         ["SNDR at tt (stretch)", ">= 88 dB", worst_text(conf, "sndr_typ", values)],

@@ -226,7 +226,34 @@ In-band, 20 Hz to 20 kHz, OSR = fs / 40 kHz = 70.6 (F11). The sampled terms are 
 | phi2 op-amp noise, frozen on CH | 1.6 kT/Cc (1 + CH/Cin)^2 / OSR, Cc = 4 pF |
 | continuous (op-amp flicker and thermal, the filter's resistor, bias) | .noise at AOUT in each phase's state |
 
-The figures are in the README's results table (row noise, against 40 uV at ss_hot; stretch row noise_typ, 25 uV at tt).
+The figures are in the datasheet (`doc/datasheet.md`: row noise, against 40 uV at ss_hot; stretch row noise_typ,
+25 uV at tt), each term as the noise bench printed it.
+
+## SNDR budget
+
+At -1 dBFS (0.631 V rms) the sndr row's 80 dB leaves 63 uV rms in band for noise and distortion, the stretch row's
+88 dB 25 uV at tt. The budget the rows follow from, in uV rms in band (sum of squares):
+
+| source | ss_hot | tt | basis |
+|---|---|---|---|
+| noise | 20 | 18 | the noise budget above |
+| shaped quantization | 2 | 2 | third-order CRFB, 15 levels: SQNR >= 110 dB |
+| unit mismatch after DWA | 2 | 2 | sigma(Cu) = 0.10 %, first-order shaped |
+| op-amp gain nonlinearity | 15 | 6 | level error (V - 1.65)/(A beta) with A >= 80 / 90 dB over the swing |
+| settling and injection residue | 8 | 5 | <= 0.5 mV at 150 ns and decaying; injection only at constant-voltage nodes |
+| slewing | 8 | 5 | per-period steps are (1 - p) times the level change |
+| total | 28 (87 dB) | 21 (89.5 dB) | |
+
+The real-number model (`doc/model.md`) holds every term but the continuous noise: its SNDR (rows sndr, sndr_corners,
+sndr_typ) sets the sampled noise and the distortion terms against this table, and the noise rows the rest.
+
+## The real-number model and level_err
+
+`model/rv_model.sv` (doc/model.md) takes its parameters from block runs at the corner and seed that signoff sets
+(`py/model_bench.py`); the levels bench (`py/levels_bench.py`) compares its 15 levels with the stage's on the same
+codes at every corner (row level_err, 1 mV). Two terms the first model lacked came out of that comparison: the charge
+S_X leaves on X as it opens, which CH alone takes in phase 1 (about -25 fC at tt, +24 mV on every level there), and
+the switches' charge per transfer as a run of the core measures it (doc/failures.md).
 
 ## Simulation of the whole stage
 

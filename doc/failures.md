@@ -358,3 +358,43 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   (reltol 1e-3). It runs at the four corners and both VDDD (margins 11.21 to 17.06 ns, least 8.03 ns at ff_cold),
   and the planted no_latch fault fails it at tt (-5.79 and -6.61 ns); `signoff sim signoff/ramvox.toml hold`,
   2026-12-23. With gmin 1e-10 at reltol 1e-4 it ran at tt too. The crossings were not re-run with it.
+
+## The model's levels sat 20 mV from the stage's: S_X's charge on X counts twice
+- **What failed:** the model's first switch-charge parameter came from the units' mismatch bench form (X held at
+  VCMI by a 0 V meter, OUT held at VREFN, code 0): 11.6 fC a transfer, which moves every level by -5.4 mV. The
+  stage's levels at tt lie about +17.5 mV from the ideal (doc/levels_accuracy.md).
+- **Cause:** the charge that S_X leaves on X as it opens (-27.3 fC at tt) lands on CH alone in phase 1, where the
+  levels are sampled, so it moves OUT by -q_x/CH there, twice what it moves over the whole period through the units
+  (-q/SumC). A single charge per transfer cannot hold both.
+- **Fix:** the model carries q_x as well (OUT in phase 1 = OUT at the end of phase 2 - q_x/CH), and both come from
+  a run of the core with the op-amp closing the loop and every reference at VCMI: the phase-2 and phase-1 levels give
+  q_sw and q_x. level_err at tt then 0.38 mV (scratch runs, 2026-12-23).
+
+## The model's levels carried the model's own noise
+- **What failed:** the first levels bench with the model gave level_err 0.61 mV at tt, scattered from code to code.
+- **Cause:** the model ran with its sampled noise on (the sndr runs' setting); the levels are extrapolated from
+  three single periods, which the noise moves by tens of uV and the extrapolation magnifies.
+- **Fix:** the levels bench turns the model's noise off (the transistor run has none): 0.38 mV at tt, the rest a
+  smooth curve over the codes.
+
+## The op-amp step bench lost charge into a junction
+- **What failed:** the model's step bench drew the units' 2 V charge from X in 1 ns; OUT rose 1.237 V, not 1.333 V,
+  and the falling step's tail fit gave 1.8 ns.
+- **Cause:** X fell to -1.24 V, where S_RST's drain junction on X conducts and takes charge; the fast pulse also
+  rang.
+- **Fix:** the charge arrives in 5 ns (X dips to -0.64 V): the steps are 1.3327 and -1.3367 V. The settling constant is
+  the larger of the two steps' fits (6.35 ns at tt), since the falling step still rings through its 20 mV band.
+
+## Icarus counted $countones over a wider word
+- **What failed:** the model's select-edge test gave 8 edges a period for code 7, where there are 7.
+- **Cause:** Icarus 13 evaluates `$countones(~sel & sel_next)` with `~sel` wider than 14 bits (a test module gave
+  15 for 7 set bits).
+- **Fix:** the edges are formed in 14-bit variables first, then counted (model/rv_model.sv); the test passes.
+
+## The select edges' charge could not be measured apart from the selection
+- **What failed:** toggling all 14 select bits at once in the core run (every reference at VCMI) gave 0.0 fC a
+  rising bit and 8.5 fC a falling bit at ff_cold; with it, the model's levels would move by tens of mV, which the
+  stage's levels do not show.
+- **Cause:** the transfer that saw the falling edges also sampled every unit on BUSP (the bits had been latched
+  high the period before): the selection's own effect is in the figure, not the edges' alone.
+- **Not mended:** the core run keeps its data at 0 and the model's q_rise and q_fall are 0 (pending R7).
