@@ -29,7 +29,7 @@ KIT_KL := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 BSW_EXT := build/layout/rv_bsw_ext.spice
 KIT_LVS_BSW := build/layout/kit_lvs_bsw/rv_bsw_extracted.cir
 # the benches that `make run` simulates at tt (every row's bench but the ff_cold-only stress benches)
-RUN_BENCHES ?= settle ron pm noise idd levels tone hold startup clk ota rcf dwa
+RUN_BENCHES ?= settle ron pm noise idd levels model tone hold startup clk ota rcf dwa dwa_reset
 
 include mk/logic.mk
 include mk/gmid.mk
