@@ -127,7 +127,9 @@ caparray-png: build/layout/rv_caparray.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: tools all pytest dwa-bench dwa-reset caparray bsw
+# the checks before the sign-off share no files once `all` has built the logic and the stimuli: four at a time
+test: tools all
+	$(MAKE) --no-print-directory -j 4 --output-sync=target pytest dwa-bench dwa-reset caparray bsw
 	@echo "== pending (signoff/pending): what is not met or not built yet"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG) (its last line is the verdict; only SIGNOFF PASS is signed off)"

@@ -61,9 +61,14 @@ dwa-bench: logic-tools
 	verilator --cc --exe --build -Wall --top-module rv_dwa --Mdir $(DWA_BENCH_DIR)/obj \
 	  -o $(DWA_BENCH_DIR)/tb_rv_dwa $(DWA_BENCH_RTL) $(LOGIC_ROOT)/rtl/tb_rv_dwa.cpp \
 	  > $(DWA_BENCH_DIR)/build.log 2>&1 || { cat $(DWA_BENCH_DIR)/build.log >&2; echo "mk/logic.mk: bench build failed" >&2; exit 1; }
-	$(DWA_BENCH_DIR)/tb_rv_dwa $(DWA_BENCH_DIR)/vectors.txt
+	@# a bench that ran prints `failures = N` and exits 0 or 1 (N > 0): both are a figure for signoff, whose row judges
+	@# N; exit 2 (no vectors) or no such line is a bench that could not run, and fails here
+	rc=0; $(DWA_BENCH_DIR)/tb_rv_dwa $(DWA_BENCH_DIR)/vectors.txt > $(DWA_BENCH_DIR)/run.log 2>&1 || rc=$$?; \
+	  cat $(DWA_BENCH_DIR)/run.log; test $$(grep -Ec '^failures = [0-9]+$$' $(DWA_BENCH_DIR)/run.log) -eq 1 -a $$rc -le 1 \
+	  || { echo "mk/logic.mk: the DWA bench did not run (exit $$rc)" >&2; exit 1; }
 
-# vvp ends with $$fatal (exit 1) when N > 0; a run that prints no `failures =` line fails too
+# vvp ends with $$fatal (exit 1) when N > 0, a figure for signoff, whose row judges N; a run that prints no single
+# `failures =` line, or any other exit, could not run and fails
 dwa-reset:
 	@command -v $(IVERILOG) >/dev/null 2>&1 || { echo "mk/logic.mk: $(IVERILOG) (Icarus Verilog) not found on PATH" >&2; exit 1; }
 	@command -v $(VVP) >/dev/null 2>&1 || { echo "mk/logic.mk: $(VVP) (Icarus Verilog) not found on PATH" >&2; exit 1; }
@@ -71,8 +76,9 @@ dwa-reset:
 	mkdir -p $(DWA_RESET_DIR)
 	$(IVERILOG) -g2012 -o $(DWA_RESET_DIR)/tb_rv_dwa_reset.vvp $(DWA_BENCH_RTL) $(LOGIC_ROOT)/rtl/tb_rv_dwa_reset.sv \
 	  > $(DWA_RESET_DIR)/build.log 2>&1 || { cat $(DWA_RESET_DIR)/build.log >&2; echo "mk/logic.mk: reset test build failed" >&2; exit 1; }
-	set -o pipefail; $(VVP) -n $(DWA_RESET_DIR)/tb_rv_dwa_reset.vvp 2>&1 | tee $(DWA_RESET_DIR)/run.log
-	@grep -q '^failures = 0$$' $(DWA_RESET_DIR)/run.log || { echo "mk/logic.mk: the reset test printed no 'failures = 0'" >&2; exit 1; }
+	rc=0; $(VVP) -n $(DWA_RESET_DIR)/tb_rv_dwa_reset.vvp > $(DWA_RESET_DIR)/run.log 2>&1 || rc=$$?; \
+	  cat $(DWA_RESET_DIR)/run.log; test $$(grep -Ec '^failures = [0-9]+$$' $(DWA_RESET_DIR)/run.log) -eq 1 -a $$rc -le 1 \
+	  || { echo "mk/logic.mk: the reset test did not run (exit $$rc)" >&2; exit 1; }
 
 # flow/run_flow.sh checks its tools and reads the flow's reports; it fails when one is missing or unparsed
 flow:

@@ -224,7 +224,7 @@ def main(argv=None):
         fig.tight_layout()
         cap = (f"OUT in the held transfers after a full-scale code step, tt (settle bench, {sfile}; the band is "
                f"+-0.5 mV of the value held 2 us). " + (f"From the separate run {a.settle_run}, not from {a.run_dir}."
-                                                        if a.settle_run else f"Run {run_words}."))
+                                                        if a.settle_run else f"From the {run_words}."))
         _save(fig, out / "settle.png", _meta(a, f"{sfile} (benches/settle.sp)", cap))
         plt.close(fig)
     except (PlotError, mr.ParamError, mr.ModelError, ValueError, OSError) as e:

@@ -15,7 +15,7 @@ Run by signoff once per corner from the project root (SIGNOFF_DIR, SIGNOFF_HEADE
   3. err_mv: the largest |transistor level - model level| over the 15 codes, and err_code, the code where it is.
 
 Needs build/rv_dwa/rv_dwa.so, build/cases/tgrid.inc and build/cases/levels_stair.dsrc (make dwa stim cases).
-Any failed run or missing value fails the bench (exit 1). Known-answer tests: tests/test_levels_bench.py.
+Any failed run or missing value fails the bench (exit 1). Known-answer tests: tests/test_model_bench.py.
 """
 import sys
 from pathlib import Path

@@ -1,6 +1,7 @@
 """rv_dwa's logic benches catch planted bugs: the Icarus reset test (make dwa-reset) on a copy of the RTL whose reset
 leaves sel uncleared (tests/faults/dwa_reset_sel.patch), and the Verilator bench (make dwa-bench) on a copy whose
-pointer wraps at 15 (tests/faults/dwa_wrap15.patch); both print `failures = N` with N > 0 and exit non-zero. The
+pointer wraps at 15 (tests/faults/dwa_wrap15.patch); both print `failures = N` with N > 0 and exit 0, as a bench
+that ran (signoff's rows judge N). The
 unpatched RTL gives failures = 0, and a missing Icarus tool fails the reset test with a message."""
 import os
 import re
@@ -51,7 +52,7 @@ def test_reset_test_passes_on_the_rtl(tmp_path):
 def test_reset_test_catches_a_reset_bug(tmp_path):
     copy = patched_copy(tmp_path, "dwa_reset_sel.patch")
     r = make("dwa-reset", tmp_path, DWA_BENCH_RTL=copy, DWA_RESET_DIR=tmp_path / "run")
-    assert r.returncode != 0
+    assert r.returncode == 0, r.stdout + r.stderr
     assert failures(r.stdout) > 0
     assert "not cleared under reset" in r.stdout and "unknown (x or z)" in r.stdout
 
@@ -66,12 +67,12 @@ def test_reset_test_fails_without_icarus(tmp_path):
 def test_verilator_bench_catches_wrap15(tmp_path):
     copy = patched_copy(tmp_path, "dwa_wrap15.patch")
     r = make("dwa-bench", tmp_path, DWA_BENCH_RTL=copy, DWA_BENCH_DIR=tmp_path / "bench")
-    assert r.returncode != 0
+    assert r.returncode == 0, r.stdout + r.stderr
     assert failures(r.stdout) > 0
 
 
 def test_reset_test_sees_wrap15_after_release(tmp_path):
     copy = patched_copy(tmp_path, "dwa_wrap15.patch")
     r = make("dwa-reset", tmp_path, DWA_BENCH_RTL=copy, DWA_RESET_DIR=tmp_path / "run")
-    assert r.returncode != 0
+    assert r.returncode == 0, r.stdout + r.stderr
     assert failures(r.stdout) > 0
