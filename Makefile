@@ -12,7 +12,9 @@
 # judged by signoff/rv_caparray.toml; make test runs it) and caparray-png (its picture doc/rv_caparray.png); bsw
 # (the bootstrapped switch drawn, judged by the kit's KLayout DRC and LVS and by signoff/rv_bsw.toml; make test runs
 # it) and bsw-png (doc/rv_bsw.png); flow-png (doc/rv_dwa_layout.png, after make flow); levels-accuracy (the levels bench's simulator control against reltol 1e-5 on a
-# short deck at tt, review R14, signoff/levels_accuracy.toml, outside CI; record in doc/levels_accuracy.md).
+# short deck at tt, review R14, signoff/levels_accuracy.toml, outside CI; record in doc/levels_accuracy.md); tone-model
+# (the stage against the model on 400 codes of the -1 dBFS tone at tt, signoff/tone_model.toml, outside CI; record in
+# doc/tone_model.md).
 # make run and make test first build rv_bsw's extracted netlist, which every bench simulates.
 
 SHELL := /bin/bash
@@ -34,7 +36,7 @@ include mk/logic.mk
 include mk/gmid.mk
 include mk/model.mk
 
-.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy flow-png
+.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy flow-png tone-model
 
 all: dwa cases stim
 
@@ -60,6 +62,9 @@ crossings: tools all build/layout/rv_caparray.gds $(BSW_EXT)
 
 levels-accuracy: tools all build/layout/rv_caparray.gds $(BSW_EXT)
 	$(PYTHON) py/levels_accuracy.py record --corner tt
+
+tone-model: tools all build/layout/rv_caparray.gds $(BSW_EXT)
+	$(PYTHON) py/tone_model.py record --corner tt
 
 isonmos: tools
 	mkdir -p build/layout
