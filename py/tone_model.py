@@ -14,7 +14,9 @@ part's first code; p^12 = 2e-6 of the reset's offset is left), the same stream f
          included) with the sampled noise off (the transistor run has none); py/model_run.run_model on each
          part's stream, whose line n follows code n's transfer (its 4 reset periods are not written). The model
          also runs the whole stream in one piece (WARM + 400 codes): model_split_uv, the largest difference of
-         its parts from it over the window, says whether the warm-up stands for the long run (in the model).
+         its parts from it over the window, says whether the parts stand for the long run (in the model): the
+         reset's offset left after the warm-up, and rv_dwa's pointer, which starts at 0 in every part (with
+         unequal units it picks other units than the run in one piece would; stage and model start it alike).
 
 Figures, from d[n] = stage OUT - model OUT over the 400 codes of the window, in mV: diff_mean_mv (the common
 offset), diff_rms_mv and diff_max_mv (rms and largest |d|), ac_rms_mv and ac_max_mv (the same of d less its mean),
@@ -23,8 +25,10 @@ d), out_pp_v (the stage's swing over the window), model_split_uv, n_codes. A mis
 that are not numbers, or a stream that is not the window fails (exit 1).
 
     python3 py/tone_model.py bench                           signoff's command bench (signoff/tone_model.toml)
-    python3 py/tone_model.py figures DIR                     the figures again from a bench's folder (its
-                                                             part folders' tone_model.dat and model_out.npz)
+    python3 py/tone_model.py figures DIR [--shift K]         the figures again from a bench's folder (its
+                                                             part folders' tone_model.dat and model_out.npz);
+                                                             --shift K samples the stage K periods late (a check
+                                                             that the alignment is the one that fits)
     python3 py/tone_model.py record [--corner C] [--out F]   the bench through signoff, then the record
 """
 import argparse
@@ -89,9 +93,9 @@ def whole_stream(long_codes):
 
 
 # ---------------------------------------------------------------- samples
-def stage_samples(t, out, name="run"):
+def stage_samples(t, out, name="run", shift=0):
     """The stage's OUT after the transfers of codes WARM .. WARM + CODES - 1 of a part's stream: phase 1's middle of
-    periods FIRST + n."""
+    periods FIRST + n (shift periods later: a check of the alignment only)."""
     t, out = np.asarray(t, float), np.asarray(out, float)
     if t.ndim != 1 or t.shape != out.shape or len(t) < 2:
         raise ToneModelError(f"part {name}: time and OUT are not two columns of one length")
@@ -99,7 +103,7 @@ def stage_samples(t, out, name="run"):
         raise ToneModelError(f"part {name}: time or OUT is not a finite number")
     if not np.all(np.diff(t) > 0):
         raise ToneModelError(f"part {name}: time does not rise")
-    at = (FIRST + np.arange(WARM, WARM + CODES) + 0.25) * T
+    at = (FIRST + shift + np.arange(WARM, WARM + CODES) + 0.25) * T
     if t[-1] < at[-1]:
         raise ToneModelError(f"part {name} ends at {t[-1]:.5g} s, before its last sample at {at[-1]:.5g} s (a short "
                              "run)")
@@ -179,8 +183,9 @@ def _model_side(env, work, parts, long_codes):
     return arrays
 
 
-def folder_figures(work):
-    """The figures from a bench's folder: a/tone_model.dat .. d/tone_model.dat and model_out.npz."""
+def folder_figures(work, shift=0):
+    """The figures from a bench's folder: a/tone_model.dat .. d/tone_model.dat and model_out.npz (the stage's
+    samples shift periods later: a check of the alignment only)."""
     from wrdata import read_wrdata  # noqa: E402
     work = Path(work)
     stage, model = {}, {}
@@ -192,7 +197,7 @@ def folder_figures(work):
         d = read_wrdata(str(work / name / "tone_model.dat"))
         if "time" not in d or "v(out)" not in d:
             raise ToneModelError(f"part {name}: tone_model.dat has no time or v(out) column")
-        stage[name] = stage_samples(d["time"], d["v(out)"], name)
+        stage[name] = stage_samples(d["time"], d["v(out)"], name, shift)
         if name not in npz:
             raise ToneModelError(f"the model's output has no part {name}")
         model[name] = model_samples(npz[name], name)
@@ -268,7 +273,7 @@ def read_figures(text):
 
 
 ABOUT = {"n_codes": "codes compared", "diff_mean_mv": "mean of stage - model (the common offset), mV",
-         "diff_rms_mv": "rms of stage - model, mV", "diff_max_mv": "largest |stage - model|, mV",
+         "diff_rms_mv": "rms of stage - model, mV", "diff_max_mv": "largest absolute stage - model, mV",
          "ac_rms_mv": "rms after removing the mean, mV", "ac_max_mv": "largest after removing the mean, mV",
          "gain_err_pct": "slope of the difference against the model's OUT (less its mean), %",
          "out_pp_v": "the stage's OUT swing over the window, V",
@@ -310,8 +315,8 @@ def record(corner, out):
              f"The 400 codes of tests/cases/{SHORT.name} (codes {OFFSET}..{OFFSET + WINDOW - 1} of "
              f"tests/cases/{LONG.name}) in {len(PARTS)} parts of {CODES} codes, each from reset after {WARM} codes of "
              f"warm-up, {JOBS} ngspice processes at a time: benches/tone_model.sp (benches/tone.sp's control) against "
-             "model/rv_model.sv with its parameters from py/model_bench.py's five block runs at the same corner and its "
-             "sampled noise off. Compared: the stage's OUT in the middle of phase 1 after each code's transfer "
+             "model/rv_model.sv with its parameters from py/model_bench.py's five block runs at the same corner and "
+             "its sampled noise off. Compared: the stage's OUT in the middle of phase 1 after each code's transfer "
              "against the model's OUT after the same transfer.", "", f"**{verdict}**", ""]
     if figs:
         lines += ["| figure | value | meaning |", "|---|---|---|"]
@@ -332,6 +337,7 @@ def main(argv=None):
     sub.add_parser("bench")
     p = sub.add_parser("figures")
     p.add_argument("dir")
+    p.add_argument("--shift", type=int, default=0, help="sample the stage this many periods late (a check)")
     p = sub.add_parser("record")
     p.add_argument("--corner", default="tt")
     p.add_argument("--out", default=str(ROOT / RECORD))
@@ -343,7 +349,7 @@ def main(argv=None):
             bench()
             return 0
         if a.cmd == "figures":
-            print(report(folder_figures(a.dir)))
+            print(report(folder_figures(a.dir, a.shift)))
             return 0
         return record(a.corner, a.out)
     except (BenchError, ModelError, ValueError, OSError) as e:
