@@ -104,7 +104,8 @@ Two commands:
 `.ci/run` installs the Python packages and calls `make test`. Outside CI: `make crossings` (each block's shortest
 bench at five crossings of the ranges, record in `doc/crossings.md`), `make levels-accuracy` (the levels bench's
 simulator control against reltol 1e-5, record in `doc/levels_accuracy.md`), `make model-sweep PARAMS=FILE`
-(the real-number model's SNDR against amplitude and its dynamic range, `doc/model.md`).
+(the real-number model's SNDR against amplitude and its dynamic range, `doc/model.md`), `make tone-model` (the
+stage's OUT against the model's on 400 codes of the -1 dBFS tone at tt, record in `doc/tone_model.md`).
 
 The project needs these tools on the machine: **`signoff`**, the project's sign-off, whose last line is its
 verdict (**only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means that everything that fails is on the

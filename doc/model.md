@@ -154,3 +154,37 @@ other jobs (load about 6 on 8 cores):
 
   DR = SNDR(-60 dBFS) + 60 = 95.31 dB. At 0 dBFS the modulator overloads (quantizer input far past 7.5 LSB, the
   sweep flags it): its no-overload bound holds to -1 dBFS only (py/modulator.py).
+
+## The stage against the model on the tone (make tone-model)
+
+`make tone-model` (outside CI; `py/tone_model.py record`, `signoff/tone_model.toml`, generated record in
+`doc/tone_model.md`) runs the stage (`benches/tone_model.sp`: benches/tone.sp's control, `.save v(out)`) and the
+model on the same 400 codes of the -1 dBFS 990.53 Hz stream (tests/cases/tone_m1dbfs_1k_short.codes, codes
+100..499 of the long stream), in four parts of 100 codes, each from reset after the 12 codes of the long stream
+before it, two ngspice processes at a time. The model's parameters come from its five block runs at the same corner
+in the same command (`model_bench.block_runs`, core included), noise off. The stage's OUT after code n's transfer
+is read in the middle of phase 1 of period 6 + n (as benches/levels_post.py); the model's line n follows code n.
+Known-answer tests: tests/test_tone_model.py.
+
+One run at tt, commit 5a23752, 2026-12-23 21:54 to 23:13 UTC: `signoff sim signoff/tone_model.toml tone_model
+--corner tt -j 2` exited 0; 4779 s wall, 9408 s of CPU (each part about 2310 s of ngspice CPU for 118 periods,
+about 20 s a period on a machine shared with other jobs; the block runs and the model about a minute).
+
+| figure | tt |
+|---|---|
+| mean of stage - model (common offset) | -0.210 mV |
+| rms / largest of stage - model | 0.232 / 0.378 mV |
+| rms / largest after removing the mean | 0.099 / 0.168 mV |
+| slope of the difference against the model's OUT | +0.052 % (part means -0.344, -0.250, -0.133, -0.110 mV at mean OUT 1.95, 2.13, 2.28, 2.41 V) |
+| the model's four parts against its run in one piece | 6.5 uV |
+
+Every difference is within the 1 mV that level_err allows, and close to the levels bench's 0.38 mV at tt. What is
+left after the common offset is mostly a level-dependent part (about 0.5 mV/V of OUT), not a period-to-period
+error: the dynamic terms the model carries (phase-2 residue, q_x) do not add a visible error at this tone. The
+alignment was checked on the same data: the stage read one period early (`py/tone_model.py figures DIR --shift -1`)
+gives 64.9 mV rms; one period late cannot be read (the run ends a quarter period after its last sample). In the
+warm-up of parts a and b, the stage and the model differ by about 103 mV after the first transfer (their reset
+levels differ; the model's reset is the follower's OUT = Xdc(OUT)), decaying by p = 1/3 a period to under 0.01 mV
+by the 12th, so the window holds none of it. Not run: any other corner; a join check between the stage's parts
+(the model's 6.5 uV says the split stands for the long run in the model only). doc/tone_model.md's table shows
+the largest difference's meaning cut short (a `|` in its text, from the generator of that commit, since fixed).
