@@ -9,10 +9,10 @@ VRST RST 0 PWL(0 {vddd} {4*T} {vddd} {4*T+1n} 0)
 acode [C3 C2 C1 C0] rv_dwa_code
 .model rv_dwa_code d_source(input_file="tone_codes.dsrc")
 .include $ROOT/benches/stage.inc
-* 1 TOhm shunts and the default gmin as levels, but reltol 1e-4: the row's 1 % is 6 mV. At tt, amp_err_pct -0.039 and
-* joins within 14.6 uV, as at reltol 5e-5 (-0.039 in the CI run of 36dcb59); 3699 s of CPU for the four parts,
-* two at a time (2026-12-23)
-.option method=trap reltol=1e-4 rshunt=1e12 klu
+* 1 TOhm shunts and the default gmin as levels, but reltol 1e-3: the row's 1 % is 6 mV. At tt, amp_err_pct -0.041 and
+* joins within 26.9 uV (-0.039 and 14.6 uV at reltol 1e-4); 1674 s of CPU for the four parts at once, alone on the
+* machine (3699 s at 1e-4, two at a time on a loaded machine; 2026-12-23)
+.option method=trap reltol=1e-3 rshunt=1e12 klu
 .save v(aout) v(out)
 * 12 codes of warm-up, 40 in the window, 2 shared with the next part
 .tran 2n {60*T}

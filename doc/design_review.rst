@@ -183,7 +183,7 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
        ff_cold against 252.9 uV before at tt (``signoff sim signoff/ramvox.toml settle --corner C``, 2026-12-23).
    * - R14 the levels carry a simulator error of 0.2 to 0.4 mV
      - B
-     - Levels at reltol 5e-5 with 1 TOhm shunts and default gmin (``doc/failures.md``); tone (1e-4) and idd (1e-3) with
+     - Levels at reltol 5e-5 with 1 TOhm shunts and default gmin (``doc/failures.md``); tone and idd (1e-3) with
        the same shunts and gmin, their rows needing less (``doc/runs.md``). The gear
        stop with ideal edges is characterised, not mended: no node whose change removes it was found (pending
        ``R14-gear``); the stage decks run trap with the time-step grid.

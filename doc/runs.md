@@ -69,7 +69,7 @@ minutes), and `python3 benches/tone_post.py` read their four tone.dat.
 | idd | reltol 1e-4 | 707 | idd 1.03045 mA |
 | idd | reltol 1e-3 (now) | 367 | idd 1.03124 mA (+0.08 %) |
 | tone | reltol 5e-5 (as it was) | not run again | converts -0.039 % (CI run of 36dcb59, the same deck and circuit) |
-| tone | reltol 1e-4 (now) | 992 + 980 + 863 + 864 = 3699 | converts -0.039 %, joins 14.6 uV, resid -28.84 dB, amplitude 0.89664 V |
+| tone | reltol 1e-4 | 992 + 980 + 863 + 864 = 3699 | converts -0.039 %, joins 14.6 uV, resid -28.84 dB, amplitude 0.89664 V |
 | settle | as it was (to the stimulus's end) | 190 | 59.547 ns, p2end_err 99.71 uV |
 | settle | ends T/2 after the last held phi2 (now) | 151 | the same; the points up to the end are the same |
 | settle | that, and steps up to 10 ns | 137 | 59.976 ns (+0.43), p2end_err 110.53 uV (+10.8): not taken |
@@ -92,3 +92,14 @@ other corners (its CPU alone not measured; about 22/24 of 209 s). With 10 ns ste
 so settle keeps the 2 ns default. hold was not cut: it needs its 16 periods (a 10-period run missed a crossing at
 ff_cold, `doc/failures.md`), already steps up to 10 ns and saves only the 16 latched bits and two phases it reads.
 The whole `.ci/run` was not run on these changes.
+
+The tone at reltol 1e-3 afterwards (`/usr/bin/time signoff sim signoff/ramvox.toml tone --corner tt`, a scratch copy
+with that control, nothing else on the machine, 2026-12-23 23:40 UTC): 1674 s of CPU for the four parts at once, 7:07
+wall; converts -0.041 % (-0.039 % at 1e-4), joins within 26.9 uV, resid -28.84 dB. The tone deck now runs at 1e-3.
+
+The clean-clone `.ci/run` of 1a4d9dc (empty HOME, 8 cores, 2026-12-23 22:27 to 23:17 UTC; one other job of two
+ngspice processes ran beside it throughout) took 49:56 wall and 16,975 s of user CPU (283 minutes): every spec row
+met (34 of 34 items), the planted no_latch and ch_small faults caught, dwa_wrap15 not judged (the Verilator bench
+exited 1 on its failures, so signoff took no value; mended: the logic's benches exit 0 once they have counted),
+`SIGNOFF FAIL`. Its sign-off phase ran 22:33 to 23:17; the model's 81 runs took the first 26 minutes of it beside
+the tone, which ran 33 minutes with its four parts over the eight jobs.
