@@ -6,7 +6,7 @@ The window is tests/cases/tone_m1dbfs_1k_short.codes, codes 100..499 of tests/ca
 in PARTS parts of CODES codes, each from reset after WARM codes of warm-up (the codes of the long stream before the
 part's first code; p^12 = 2e-6 of the reset's offset is left), the same stream for the stage and for the model:
 
-  stage  benches/tone_model.sp (benches/tone.sp's control, .save v(out)) with signoff's header and netlist, one
+  stage  benches/tone_model.sp (the levels bench's control, reltol 5e-5, .save v(out)) with signoff's header and netlist, one
          ngspice process a part, JOBS at a time, in SIGNOFF_DIR/a .. d. The code presented n periods after the
          4 reset periods is transferred in period 5 + n, so the stage's OUT after code n's transfer is OUT in the
          middle of phase 1 of period FIRST + n = 6 + n (benches/levels_post.py's FIRST), at (6 + n + 0.25) T.
@@ -314,7 +314,7 @@ def record(corner, out):
              "ngspice and Icarus together).", "",
              f"The 400 codes of tests/cases/{SHORT.name} (codes {OFFSET}..{OFFSET + WINDOW - 1} of "
              f"tests/cases/{LONG.name}) in {len(PARTS)} parts of {CODES} codes, each from reset after {WARM} codes of "
-             f"warm-up, {JOBS} ngspice processes at a time: benches/tone_model.sp (benches/tone.sp's control) against "
+             f"warm-up, {JOBS} ngspice processes at a time: benches/tone_model.sp (the levels bench's control, reltol 5e-5) against "
              "model/rv_model.sv with its parameters from py/model_bench.py's five block runs at the same corner and "
              "its sampled noise off. Compared: the stage's OUT in the middle of phase 1 after each code's transfer "
              "against the model's OUT after the same transfer.", "", f"**{verdict}**", ""]

@@ -100,8 +100,9 @@ def test_deck_runs_long_enough_and_saves_only_out():
     assert m and int(m.group(1)) == tm.RUN_PERIODS
     assert re.findall(r"^\.save\s+(.*)$", text, re.M) == ["v(out)"]
     assert 'input_file="tone_model_codes.dsrc"' in text
-    # benches/tone.sp's control
-    tone = (ROOT / "benches" / "tone.sp").read_text()
+    # the levels bench's control (benches/levels.sp), whose accuracy the model is held to; the tone row's own deck
+    # runs looser (reltol 1e-3)
+    tone = (ROOT / "benches" / "levels.sp").read_text()
     for pat in (r"^\.option\b.*$", r"^set xtrtol=\S+$", r"^\.include \$ROOT/build/cases/tgrid\.inc$"):
         assert re.search(pat, text, re.M).group(0) == re.search(pat, tone, re.M).group(0)
 

@@ -168,7 +168,7 @@ other jobs (load about 6 on 8 cores):
 ## The stage against the model on the tone (make tone-model)
 
 `make tone-model` (outside CI; `py/tone_model.py record`, `signoff/tone_model.toml`, generated record in
-`doc/tone_model.md`) runs the stage (`benches/tone_model.sp`: benches/tone.sp's control, `.save v(out)`) and the
+`doc/tone_model.md`) runs the stage (`benches/tone_model.sp`: the levels bench's control, reltol 5e-5 (benches/tone.sp's control when the record was made), `.save v(out)`) and the
 model on the same 400 codes of the -1 dBFS 990.53 Hz stream (tests/cases/tone_m1dbfs_1k_short.codes, codes
 100..499 of the long stream), in four parts of 100 codes, each from reset after the 12 codes of the long stream
 before it, two ngspice processes at a time. The model's parameters come from its five block runs at the same corner
