@@ -38,7 +38,7 @@ include mk/gmid.mk
 include mk/model.mk
 include mk/datasheet.mk
 
-.PHONY: all run test pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy flow-png tone-model
+.PHONY: all run test drawn-cells pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy flow-png tone-model
 
 all: dwa cases stim
 
@@ -132,9 +132,15 @@ caparray-png: build/layout/rv_caparray.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the checks before the sign-off share no files once `all` has built the logic and the stimuli: four at a time
+# the checks before the sign-off share no files once `all` has built the logic and the stimuli, so they run side by
+# side; the two drawn cells one after the other, since the kit's PCell library writes and removes one fixed file in
+# /tmp while it loads (two at once failed in CI, 2026-12-23)
 test: tools all
-	$(MAKE) --no-print-directory -j 4 --output-sync=target pytest dwa-bench dwa-reset caparray bsw
+	$(MAKE) --no-print-directory -j 4 --output-sync=target pytest dwa-bench dwa-reset drawn-cells
+
+drawn-cells:
+	$(MAKE) --no-print-directory caparray
+	$(MAKE) --no-print-directory bsw
 	@echo "== pending (signoff/pending): what is not met or not built yet"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG) (its last line is the verdict; only SIGNOFF PASS is signed off)"

@@ -398,3 +398,11 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
 - **Cause:** the transfer that saw the falling edges also sampled every unit on BUSP (the bits had been latched
   high the period before): the selection's own effect is in the figure, not the edges' alone.
 - **Not mended:** the core run keeps its data at 0 and the model's q_rise and q_fall are 0 (pending R7).
+
+## Two drawn cells made at once broke the kit's PCell library
+- **What failed:** with `make test`'s checks run side by side, the clean-clone CI run of c29dee7 stopped in `make
+  bsw`: the kit's sg13g2_pycell_lib, loading in the PCell maker of rv_bsw, could not remove /tmp/bondpad_code_pre.py.
+- **Cause:** the library writes and removes that one fixed file as it loads; rv_caparray's PCells were being made at
+  the same moment.
+- **Fix:** the two drawn cells are made one after the other (make drawn-cells), beside the tests and the logic's
+  benches.
