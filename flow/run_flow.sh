@@ -16,6 +16,9 @@ rm -rf "$WORK"
 mkdir -p "$WORK"
 export RAMVOX_ROOT="$ROOT"
 TIMEFORMAT='%R %U %S'
+# the flow's own make must not inherit an outer make's flags: with an inherited -j its finish and drc targets stop
+# ("No rule to make target ... 2_1_floorplan.sdc"; CI's run of 6198c0a)
+unset MAKEFLAGS MFLAGS MAKEOVERRIDES MAKELEVEL
 if ! { time make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" RAMVOX_ROOT="$ROOT" \
        NUM_CORES="${FLOW_CORES:-2}" finish drc > "$WORK/flow.log" 2>&1; } 2> "$WORK/time.txt"; then
   tail -n 25 "$WORK/flow.log" >&2

@@ -111,10 +111,10 @@ RUN=build/signoff/ramvox COMMIT=SHA DATE=DATE` (`doc/datasheet.md` and its plots
 
 The project needs these tools on the machine: **`signoff`**, the project's sign-off, whose last line is its
 verdict (**only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means that everything that fails is on the
-pending list `signoff/pending`); ngspice 45 with XSPICE d_cosim; Verilator; Icarus Verilog (the model); the IHP SG13G2 kit under
+pending list `signoff/pending`); ngspice 45 with XSPICE d_cosim; Verilator; the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`; Python 3.11 with numpy, pytest and gdstk, and matplotlib for `make datasheet` alone
 (`python3 -m pip install matplotlib`; CI does not install it, as no CI step draws); a Python with KLayout's module (`$PYTHON_EXE`)
-for the kit's PCells, DRC and LVS; make and a C++ compiler; Icarus Verilog (`iverilog`, `vvp`) for the logic's
+for the kit's PCells, DRC and LVS; make and a C++ compiler; Icarus Verilog (`iverilog`, `vvp`) for the real-number model and the logic's
 reset test; OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys for the logic's flow. All of these
 but the Python packages come with the machine image.
 
