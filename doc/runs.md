@@ -103,3 +103,8 @@ met (34 of 34 items), the planted no_latch and ch_small faults caught, dwa_wrap1
 exited 1 on its failures, so signoff took no value; mended: the logic's benches exit 0 once they have counted),
 `SIGNOFF FAIL`. Its sign-off phase ran 22:33 to 23:17; the model's 81 runs took the first 26 minutes of it beside
 the tone, which ran 33 minutes with its four parts over the eight jobs.
+
+The clean-clone `.ci/run` of 6198c0a (empty HOME, 8 cores, nothing else running, 2026-12-24 00:13 to 00:43 UTC) took
+29:41 wall and 13,224 s of user CPU (220 minutes): spec 31 of 34 items, the three flow rows without a value (the flow's
+make had inherited -j, doc/failures.md), the three planted faults caught, `SIGNOFF FAIL`. The pre-checks ran side by
+side and the sign-off began 1.5 minutes in. The run after the flow's repair is named in the README.
