@@ -43,56 +43,33 @@ extraction is Magic's netlist plus the schematic's isolated p-well (`make bsw`, 
 
 ## Results
 
-Every row of the specification (limits from `signoff/ramvox.limits.toml`) and the project's own rows
-(`signoff/ramvox.toml`), from one run: the clean-clone `.ci/run` of commit 36dcb59 (empty HOME, 8 cores, nothing
-else running, 2026-12-23 16:38 to 17:11 UTC; `signoff run signoff/ramvox.toml -j 8`, its `spec/values.csv`). The
-drawn cells, rv_caparray and both rv_bsw, are simulated from their extraction in every bench that holds them; the
-other blocks are the schematic with estimated wire loads, so signoff labels each figure "schematic". A range is
-the least and greatest over the runs of one corner (the two VDDD of the hold rows, the seeds of mc_unit_match; for the 3-sigma rows, the mean less and plus 3 sigma).
+Every row of the specification (limits from `signoff/ramvox.limits.toml`), from one run: the clean-clone `.ci/run`
+of commit 6198c0a (empty HOME, 8 cores, nothing else running, 2026-12-24; 29:41 wall, 220 CPU-minutes), whose
+last line was `SIGNOFF FAIL ramvox (not signed off): 2 passed; failed: spec`. The drawn cells, rv_caparray and both rv_bsw, are simulated from their extraction in every
+bench that holds them; the other blocks are the schematic with estimated wire loads. sndr is the real-number model's,
+with its parameters from block runs at the corner and seed (`doc/model.md`). The datasheet, `doc/datasheet.md`, made
+from the same run (`make datasheet`), holds these rows with their sources, the project's own rows, the noise and
+SNDR budgets against the results, the open items and the plots.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | netlist |
-|---|---|---|---|---|---|---|
-| settle (ns) | <= 150 | 59.547 | 74.241 | 57.269 | 50.858 | schematic |
-| ron_var (%) | <= 30 | 5.3052 | 6.5247 | 5.2379 | 4.6143 | schematic |
-| phase_margin (deg) | >= 60 | 81.581 | 80.421 | 90.161 | 79.026 | schematic |
-| noise (uV rms) | <= 40 | - | 29.081 | - | - | schematic |
-| idd (mA) | <= 1.2 | 1.0304 | - | - | - | schematic |
-| converts (%) | >= -1 and <= 1 | -0.039 | - | - | - | schematic |
-| span (mV) | >= -5 and <= 5 | 0.0818 | -0.0464 | 0.0643 | 0.3876 | schematic |
-| startup (periods) | <= 16 | 8.0 | 8.0 | 8.0 | 8.0 | schematic |
-| dwa_bench (failures) | <= 0 | 0.0 | - | - | - | configured |
-| noise_typ (uV rms) | <= 25 | 24.39 | - | - | - | schematic |
-| latch_hold (ns) | >= 0 | 11.208 to 11.815 (*) | - | - | - | schematic |
-| latch_hold_corners (ns) | >= 0 | - | 16.258 to 17.056 (*) | 12.007 to 12.666 (*) | 8.028 to 8.473 (*) | schematic |
-| clk_gap (ns) | >= 2 | 4.341 | 5.585 | 5.088 | 3.445 | schematic |
-| clk_early_late (ns) | >= 1 | 2.972 | 3.81 | 3.517 | 2.358 | schematic |
-| clk_p2_width (ns) | >= 160 | 169.7 | 167.2 | 168.6 | 171.4 | schematic |
-| boost_stress (V) | <= 3.3 | - | 2.6372 | - | 3.0144 | schematic |
-| bus_stress (V) | <= 3.3 | - | 2.6372 | - | 3.0144 | schematic |
-| bus_low (V) | >= 0 | 0.1844 | 0.267 | 0.252 | 0.0863 | schematic |
-| opamp_headroom (V) | >= 0.1 | 0.133852 | 0.123353 | 0.120111 | 0.124283 | schematic |
-| opamp_gain (dB) | >= 80 | 95.3493 | 86.9217 | 95.1531 | 96.6804 | schematic |
-| opamp_gain_tt (dB) | >= 90 | 95.3493 | - | - | - | schematic |
-| p2end_err (uV) | <= 250 | 99.71 | 117.53 | 74.56 | 90.53 | schematic |
-| rc_pole (kHz) | >= 400 and <= 630 | 502.03 | 411.34 | 423.941 | 616.96 | schematic |
-| rppd_noise (ratio) | >= 0.8 and <= 1.25 | 0.9989 | 0.9184 | 0.9189 | 1.0946 | schematic |
-| mc_unit_match (%) | <= 5 | 0.11865 to 0.24342 | - | - | - | schematic |
-| mc_opamp_offset (mV) | >= -10 and <= 10 | -3.19465 to 2.98457 | - | - | - | schematic |
-| mc_clk_gap (ns) | >= 2 | 4.28782 to 4.38911 | - | - | - | schematic |
-| mc_latch_hold (ns) | >= 0 | 11.2596 to 11.4326 | - | - | - | schematic |
-
-(*) That run stopped the hold bench at tt with VDDD 1.08 V in the power-up (42.9 ns, in BS_P's isolbox diode)
-and ended `SIGNOFF FAIL`, so latch_hold had no value and the planted no_latch fault could not be judged. The hold
-deck now runs with the settle bench's control (1 TOhm shunts, default gmin); the figures marked (*) are from
-`signoff sim signoff/ramvox.toml hold --corner C --at vddd=1.08,1.32` on that deck at the four corners (2026-12-23,
-the tree of commit 36dcb59 with that deck), where the planted no_latch fault gave -5.79 and -6.61 ns at tt (caught).
-The whole `.ci/run` was not run again on the final commit. The logic's rows added since, from `signoff sim
-signoff/ramvox.toml dwa dwa_reset flow --corner tt` (commit f2b175b, 2026-12-23): dwa_reset 0 failures (the Icarus
-reset test); flow_setup_slack 9.158 ns, flow_hold_slack 0.129 ns, flow_violations 0 (rv_dwa through the kit's
-OpenROAD flow, worst of the slow and fast corners; doc/design.md, "The logic's flow"). What is not met or not built
-yet (sndr and level_err among them) is listed with its reason in `signoff/pending`, which `make test` prints. Areas:
-rv_caparray 76.2 x 76.2 um (5806 um2, SIGNOFF PASS of `signoff/rv_caparray.toml`, the planted layout fault
-lead_track caught), rv_bsw 32.78 x 17.30 um (567 um2).
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| settle | <= 150 ns | 59.547 | 74.241 | 57.269 | 50.858 | met (signoff: pass) |
+| ron_var | <= 30 % | 5.3052 | 6.5247 | 5.2379 | 4.6143 | met (signoff: pass) |
+| phase_margin | >= 60 deg | 81.581 | 80.421 | 90.161 | 79.026 | met (signoff: pass) |
+| noise | <= 40 uV rms | - | 29.081 | - | - | met (signoff: pass) |
+| sndr | >= 80 dB | worst 93.542; 93.542 to 94.583 (20 samples) | - | - | - | met (signoff: pass) |
+| idd | <= 1.2 mA | 1.0312 | - | - | - | met (signoff: pass) |
+| level_err | <= 1 mV | 0.1821 | 0.0877 | 0.1283 | 0.486 | met (signoff: pass) |
+| converts | >= -1 and <= 1 % | -0.041 | - | - | - | met (signoff: pass) |
+| span | >= -5 and <= 5 mV | 0.0818 | -0.0464 | 0.0643 | 0.3876 | met (signoff: pass) |
+| startup | <= 16 periods | 8 | 8 | 8 | 8 | met (signoff: pass) |
+| dwa_bench | <= 0 | 0 | - | - | - | met (signoff: pass) |
+| dwa_reset | <= 0 | 0 | - | - | - | met (signoff: pass) |
+| flow_setup_slack | >= 0 ns | not measured | - | - | - | not measured |
+| flow_hold_slack | >= 0 ns | not measured | - | - | - | not measured |
+| flow_violations | <= 0 | not measured | - | - | - | not measured |
+| sndr_typ (stretch) | >= 88 dB | 94.397 | - | - | - | met (signoff: met on the schematic) |
+| noise_typ (stretch) | <= 25 uV rms | 24.39 | - | - | - | met (signoff: met on the schematic) |
 
 ## Set-up on a fresh machine
 
