@@ -49,7 +49,9 @@ last line was `SIGNOFF FAIL ramvox (not signed off): 2 passed; failed: spec`. Th
 bench that holds them; the other blocks are the schematic with estimated wire loads. sndr is the real-number model's,
 with its parameters from block runs at the corner and seed (`doc/model.md`). The datasheet, `doc/datasheet.md`, made
 from the same run (`make datasheet`), holds these rows with their sources, the project's own rows, the noise and
-SNDR budgets against the results, the open items and the plots.
+SNDR budgets against the results, the open items and the plots. In that run the flow rows had no value: the flow's
+make had inherited -j from `make test` (doc/failures.md); mended in 4e1391d, after which `MAKEFLAGS=-j4
+flow/run_flow.sh` gave setup slack 9.158 ns, hold slack 0.129 ns and 0 violations (2026-12-24). Every other row met.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 | --- | --- | --- | --- | --- | --- | --- |
