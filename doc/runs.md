@@ -108,3 +108,8 @@ The clean-clone `.ci/run` of 6198c0a (empty HOME, 8 cores, nothing else running,
 29:41 wall and 13,224 s of user CPU (220 minutes): spec 31 of 34 items, the three flow rows without a value (the flow's
 make had inherited -j, doc/failures.md), the three planted faults caught, `SIGNOFF FAIL`. The pre-checks ran side by
 side and the sign-off began 1.5 minutes in. The run after the flow's repair is named in the README.
+
+The clean-clone `.ci/run` of 4e1391d (empty HOME, 8 cores, 2026-12-24 00:56 to 01:29 UTC; a 4-minute flow check ran
+beside it at its start) took 32:43 wall and 14,186 s of user CPU (236 minutes): spec 34 of 34 items, the three planted
+faults caught, `SIGNOFF PASS ramvox`. The datasheet and the README still name the run of 6198c0a, whose figures are the
+same circuits' but whose flow rows had no value.
