@@ -137,14 +137,14 @@ pytest:
 # /tmp while it loads (two at once failed in CI, 2026-12-23)
 test: tools all
 	$(MAKE) --no-print-directory -j 4 --output-sync=target pytest dwa-bench dwa-reset drawn-cells
-
-drawn-cells:
-	$(MAKE) --no-print-directory caparray
-	$(MAKE) --no-print-directory bsw
 	@echo "== pending (signoff/pending): what is not met or not built yet"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG) (its last line is the verdict; only SIGNOFF PASS is signed off)"
 	set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.log
+
+drawn-cells:
+	$(MAKE) --no-print-directory caparray
+	$(MAKE) --no-print-directory bsw
 
 clean:
 	rm -rf build

@@ -410,7 +410,9 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
 ## The OpenROAD flow stopped under an inherited -j
 - **What failed:** in the clean-clone CI run of 6198c0a the flow bench stopped at once ("No rule to make target
   .../2_1_floorplan.sdc"), so the three flow rows had no value (`SIGNOFF FAIL`, every other row met).
-- **Cause:** the flow's make ran with a -j that it inherited through MAKEFLAGS from the make above it (since make
-  test runs its pre-checks with -j 4); the stock flow's finish and drc targets are not safe under it. `MAKEFLAGS=-j4
-  flow/run_flow.sh` gave the same stop.
-- **Fix:** flow/run_flow.sh unsets the make variables before it calls the flow.
+- **Cause:** the flow's make ran with a -j that it inherited through MAKEFLAGS: the Makefile's new drawn-cells
+  target had been put between test's recipe lines, so the sign-off itself ran as part of drawn-cells, inside the
+  -j 4 sub-make, beside the tests. The stock flow's finish and drc targets are not safe under -j:
+  `MAKEFLAGS=-j4 flow/run_flow.sh` gave the same stop.
+- **Fix:** flow/run_flow.sh unsets the make variables before it calls the flow (4e1391d, whose CI passed with the
+  sign-off still inside the sub-make); then the sign-off lines went back into test's recipe, after the pre-checks.
