@@ -98,6 +98,15 @@ module tb_rv_model;
         end
     endtask
 
+    // one clock period with code c: the DWA's word after the rising edge
+    task automatic clock_code(input int c, output logic [13:0] s);
+        code = c[3:0];
+        #(half) clk = 1'b1;
+        #1;
+        s = sel;
+        #(half - 1.0) clk = 1'b0;
+    endtask
+
     initial begin
         if (!$value$plusargs("params=%s", params_path)) $fatal(1, "rv_model: no +params=FILE");
         if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "rv_model: no +codes=FILE");
@@ -121,25 +130,12 @@ module tb_rv_model;
         n = 0;
         // one code ahead: the DWA's next word is known when a period's transfer is computed
         next_code(got_code, k);
-        if (got_code) begin
-            code = k[3:0];
-            #(half) clk = 1'b1;
-            #1;
-            sel_cur = sel;
-            #(half - 1.0) clk = 1'b0;
-        end
+        if (got_code) clock_code(k, sel_cur);
         while (got_code) begin
             k_cur = k;
             next_code(got_code, k);
-            if (got_code) begin
-                code = k[3:0];
-                #(half) clk = 1'b1;
-                #1;
-                sel_next = sel;
-                #(half - 1.0) clk = 1'b0;
-            end else begin
-                sel_next = sel_cur;
-            end
+            if (got_code) clock_code(k, sel_next);
+            else          sel_next = sel_cur;
             u_model.step(sel_cur, sel_next);
             $fwrite(fo, "%0d %0d %.9e %.9e\n", n, k_cur, u_model.out, u_model.aout);
             n++;

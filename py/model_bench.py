@@ -55,7 +55,7 @@ TONE_CYCLES = 23
 I_TEST = 50e-6
 TAIL_HI, TAIL_LO = 20e-3, 0.3e-3
 RON_AT = 2 * T + 278e-9                        # mid-P2 of the second period with phases
-SWQ_SETTLE = SWQ_TRANSFERS = 3                 # transfers 1, 2, 3 of the core run (benches/model_swq.sp)
+SWQ_TRANSFERS = 3                              # transfers 1, 2, 3 of the core run (benches/model_swq.sp)
 
 
 def _subckt(text, name):
@@ -160,16 +160,15 @@ def ron_figures(d, at=RON_AT):
 
 def swq_levels(t, out, p2e, vdd):
     """From the core run: OUT at the end of phase 2 (3 ns before P2E falls) and in the
-    middle of phase 1 after transfers 1 .. 3. Returns (v2, v1, p, y2): the settled phase-2 and phase-1 levels,
-    each extrapolated by the DCT recursion (py/stair.py, as the levels bench does), its pole p, and the phase-2
-    levels."""
+    middle of phase 1 after transfers 1 .. 3. Returns (v2, v1, p): the settled phase-2 and phase-1 levels, each
+    extrapolated by the DCT recursion (py/stair.py, as the levels bench does), and its pole p."""
     t, out, p2e = (np.asarray(a, float) for a in (t, out, p2e))
     hi = p2e > vdd / 2
     falls = t[1:][hi[:-1] & ~hi[1:]]
     falls = falls[falls > 1.5 * T]
     if len(falls) < SWQ_TRANSFERS:
         raise BenchError(f"P2E falls {len(falls)} times after the first transfer, not {SWQ_TRANSFERS}")
-    p1 = [(k + 1.25) * T for k in range(1, SWQ_SETTLE + 1)]
+    p1 = [(k + 1.25) * T for k in range(1, SWQ_TRANSFERS + 1)]
     if t[-1] < p1[-1]:
         raise BenchError(f"the core's run ends at {t[-1]:g} s, before its last sample at {p1[-1]:g} s")
     y2 = np.interp(falls[:SWQ_TRANSFERS] - 3e-9, t, out)
@@ -177,13 +176,13 @@ def swq_levels(t, out, p2e, vdd):
     if np.ptp(out[t > 0.5 * T]) < 1e-4 or np.any(np.abs(y1 - VCMI) > 0.1):
         raise BenchError(f"OUT in the core run: {y1} V at the phase-1 samples, not near VCMI {VCMI} V")
     try:
-        v2, p = end_level(*y2[:SWQ_SETTLE])
+        v2, p = end_level(*y2)
         v1 = end_level(*y1)[0]
     except ValueError as e:
         raise BenchError(f"the core run: {e}") from None
     if p is None:
         raise BenchError("the core run: OUT did not move in transfers 1 to 3, so the recursion's pole is not seen")
-    return v2, v1, p, y2
+    return v2, v1, p
 
 
 def params_from(caps, xdc, step, ron, q_sw, q_x, env, seed):
@@ -249,9 +248,9 @@ def block_runs(env, folder, seed, core=True):
     q_sw = q_x = 0.0
     if core:
         d = read_wrdata(str(folder / "model_swq.dat"))
-        v2, v1, pole, y2 = swq_levels(d["time"], d["v(out)"], d["v(p2e)"], env["vdd"])
+        v2, v1, _ = swq_levels(d["time"], d["v(out)"], d["v(p2e)"], env["vdd"])
         # every level at VCMI: phase 2 ends at VCMI - q_sw / SumC + (Xdc - VCMI), phase 1 lies -q_x / CH from it
-        cin = sum(caps[f"cu_f_{k}"] for k in range(UNITS))
+        cin = logs["cin"]
         vos = float(np.interp(v2, *xdc)) - VCMI
         q_sw = -(v2 - VCMI - vos) * cin
         q_x = -(v1 - v2) * caps["ch_f"]

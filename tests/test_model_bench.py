@@ -111,7 +111,7 @@ def swq_wave(v2=1.095, v1=1.12, p=1 / 3, vdd=3.3):
 
 def test_swq_levels_known():
     t, out, p2e = swq_wave()
-    v2, v1, p, _ = mb.swq_levels(t, out, p2e, 3.3)
+    v2, v1, p = mb.swq_levels(t, out, p2e, 3.3)
     assert p == pytest.approx(1 / 3, rel=1e-6)
     assert v2 == pytest.approx(1.095, abs=1e-9) and v1 == pytest.approx(1.12, abs=1e-9)
 
