@@ -76,7 +76,9 @@ def test_sim_folder(tmp_path):
                                                      "not measured", "not measured"]
     assert row_cells(text, "total (root-sum-square)")[3] == "24.9"
     assert row_cells(text, "noise")[3] == "24.9" and row_cells(text, "noise")[6] == "met"
-    assert "| datasheet |" in text
+    # the open items: every key of signoff/pending
+    keys = [ln.split()[0] for ln in (ROOT / "signoff" / "pending").read_text().splitlines() if ln.strip() and not ln.startswith("#")]
+    assert keys and all(f"| {k} |" in text for k in keys)
 
 
 def test_run_folder_with_report(tmp_path):
