@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""rv_caparray: rv_array's 14 unit capacitors in a common-centroid core with a full ring of dummies (issue 6, 5).
+"""rv_caparray: rv_array's 14 unit capacitors in a common-centroid core with a full ring of dummies.
 
 The netlist it draws is spice/rv_caparray.sp: 14 cap_cmim 10 x 10 um units, top plates (TopMetal1) on B, bottom
 plates (Metal5) each on its own port U0..U13; 22 dummies of the same size with both plates on VSS.
