@@ -12,7 +12,11 @@ Run by signoff once per corner from the project root (SIGNOFF_DIR, SIGNOFF_HEADE
      none) on the same code stream after one period of code 0
      (so that code 0 too has a level before its first transfer), its levels taken the same way from OUT after
      each code's transfer (the model's OUT is its phase-1 value, where the stage's is sampled);
-  3. err_mv: the largest |transistor level - model level| over the 15 codes, and err_code, the code where it is.
+  3. err_mv: the largest |transistor level - model level| over the 15 codes, and err_code, the code where it is;
+  4. table_sndr_db: the SNDR that the stage's own 15 levels allow, as a table driven by the -1 dBFS stream of 2^16
+     codes (tests/cases/tone_m1dbfs_1k.codes, py/level_table.py through py/sndr.py), with bend_uv, their largest
+     distance from their least-squares straight line (bend_min_uv, bend_max_uv its two ends); the same of the
+     model's levels as model_table_sndr_db and model_bend_uv.
 
 Needs build/rv_dwa/rv_dwa.so, build/cases/tgrid.inc and build/cases/levels_stair.dsrc (make dwa stim cases).
 Any failed run or missing value fails the bench (exit 1). Known-answer tests: tests/test_model_bench.py.
@@ -20,9 +24,12 @@ Any failed run or missing value fails the bench (exit 1). Known-answer tests: te
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "py"))
 sys.path.insert(0, str(ROOT / "benches"))
+import level_table  # noqa: E402
 import levels_post  # noqa: E402
 import model_bench  # noqa: E402
 from cmdbench import BenchError, deck_text, read_env, run_ngspice, spiceinit, stdcells  # noqa: E402
@@ -31,6 +38,7 @@ from wrdata import read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "levels.sp"
 CASE = ROOT / "tests" / "cases" / "levels_stair.codes"
+TONE = ROOT / "tests" / "cases" / "tone_m1dbfs_1k.codes"
 NEEDS = (ROOT / "build" / "rv_dwa" / "rv_dwa.so", ROOT / "build" / "cases" / "tgrid.inc",
          ROOT / "build" / "cases" / "levels_stair.dsrc")
 
@@ -53,6 +61,15 @@ def compare(trans, model):
     return abs(trans[code] - model[code]) * 1e3, code
 
 
+def table_figures(levels, tone, prefix=""):
+    """`name = value` lines: the SNDR of the table of levels ({code: V}) driven by the tone's codes, and its bend."""
+    lev = [levels[k] for k in range(level_table.N_CODES)]
+    b = level_table.bend(lev) * 1e6
+    return "\n".join([f"{prefix}table_sndr_db = {level_table.table_sndr(lev, tone):.4f}",
+                      f"{prefix}bend_uv = {np.max(np.abs(b)):.3f}",
+                      f"{prefix}bend_min_uv = {b.min():.3f}", f"{prefix}bend_max_uv = {b.max():.3f}"])
+
+
 def main():
     env = read_env()
     for f in NEEDS:
@@ -64,23 +81,26 @@ def main():
     (stage / "levels.dat").unlink(missing_ok=True)
     (stage / ".spiceinit").write_text(spiceinit())
     (stage / "levels.sp").write_text(deck_text(env, DECK, f"* levels ({env['SIGNOFF_CORNER']})", includes=[stdcells()]))
+    try:
+        tone = np.array(read_codes(str(TONE)), dtype=np.int64)
+        codes = read_codes(str(CASE))
+    except CodeError as e:
+        raise BenchError(str(e))
     run_ngspice(stage, "levels.sp", "levels.log")
     d = read_wrdata(str(stage / "levels.dat"))
     trans, pmax = levels_post.transistor_levels(d["time"], d["v(out)"])
     print(levels_post.report(trans, pmax))
+    print(table_figures(trans, tone))
 
     p, _ = model_bench.block_runs(env, work / "blocks", "0", core=True)
     # the transistor run has no noise: the model's sampled noise off
     p["noise"] = 0
-    try:
-        codes = read_codes(str(CASE))
-    except CodeError as e:
-        raise BenchError(str(e))
     import model_run  # noqa: E402
     _, out, _ = model_run.run_model(p, [0] + list(codes), work / "model")
     model, _ = model_levels(out)
     for k, v in model.items():
         print(f"model_level_{k}_v = {v:.6f}")
+    print(table_figures(model, tone, "model_"))
     err, code = compare(trans, model)
     print(f"err_mv = {err:.4f}")
     print(f"err_code = {code}")
