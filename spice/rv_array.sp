@@ -103,8 +103,10 @@ XIL LEB LE VDD VSS rv_array_inv wn=4u wp=8u
 * ---- switches ----
 * S_CM: B to VCMI (1.1 V) in P1E. Vgs = 2.2 V; W/L = 6.7, ~600 Ohm: 1.3 ns with Cin, far inside phi1
 XSCM B P1E VCMI VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
-* S_X: B to X in P2E. In the transfer loop: W/L = 17, ~250 Ohm against the op-amp's 8.7 ns
-XSX B P2E X VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
+* S_X: B to X in P2E. The share of its channel charge that stays on X as it opens varies with OUT (the B side
+* reaches OUT through MP, MN and the bootstrapped switches) and bends the levels: W/L = 4.2 keeps that charge small,
+* ~1 kOhm in the transfer loop (2 ns with Cin, against the op-amp's 6 ns)
+XSX B P2E X VSS sg13_hv_nmos w=2.5u l=0.6u ng=1 m=1
 * S_P: VREFP to BUSP in P1 (gate P1B). Charges up to 14 units (2.4 pF): W/L = 40, ~400 Ohm, 1 ns
 XSP BUSP P1B VREFP VDD sg13_hv_pmos w=20u l=0.5u ng=4 m=1
 * S_N: VREFN to BUSN in P1. Same duty on the other bus: W/L = 17, ~300 Ohm
