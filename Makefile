@@ -14,7 +14,8 @@
 # it) and bsw-png (doc/rv_bsw.png); flow-png (doc/rv_dwa_layout.png, after make flow); levels-accuracy (the levels bench's simulator control against reltol 1e-5 on a
 # short deck at tt, review R14, signoff/levels_accuracy.toml, outside CI; record in doc/levels_accuracy.md); tone-model
 # (the stage against the model on 400 codes of the -1 dBFS tone at tt, signoff/tone_model.toml, outside CI; record in
-# doc/tone_model.md); datasheet (doc/datasheet.md and its plots from a sign-off run, mk/datasheet.mk, outside CI: needs
+# doc/tone_model.md); model-char (the real-number model's characterisation at the four corners, model/char/, through
+# signoff/model_char.toml, outside CI); datasheet (doc/datasheet.md and its plots from a sign-off run, mk/datasheet.mk, outside CI: needs
 # matplotlib).
 # make run and make test first build rv_bsw's extracted netlist, which every bench simulates.
 
@@ -38,7 +39,7 @@ include mk/gmid.mk
 include mk/model.mk
 include mk/datasheet.mk
 
-.PHONY: all run test drawn-cells pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy flow-png tone-model
+.PHONY: all run test drawn-cells pytest stim signoff pending clean tools crossings isonmos caparray caparray-png bsw bsw-png levels-accuracy flow-png tone-model model-char
 
 all: dwa cases stim
 
@@ -67,6 +68,11 @@ levels-accuracy: tools all build/layout/rv_caparray.gds $(BSW_EXT)
 
 tone-model: tools all build/layout/rv_caparray.gds $(BSW_EXT)
 	$(PYTHON) py/tone_model.py record --corner tt
+
+# the real-number model's characterisation at the four corners (model/char/CORNER.json; row model_char holds it to a
+# fresh run): after any change to the core's circuit
+model-char: tools all build/layout/rv_caparray.gds $(BSW_EXT)
+	$(PYTHON) py/model_char.py record
 
 isonmos: tools
 	mkdir -p build/layout

@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Every finding of the first design review (F1 to F11), the two cases of its second review, the findings
-of the review of the first cut (R1 to R13) and of the review of the corners work (R14 to R22): the failing case, its severity (B: a specification row fails or
+of the review of the first cut (R1 to R13) and of the review of the corners work (R14 to R22), and R23 of the review of the signed-off stage: the failing case, its severity (B: a specification row fails or
 cannot be measured; M: margin or a rule of the benches; L: documents and records), the fix or the reason for
 none, and the test or run that covers it. Results name their run; "stage runs of 2026-12-22" are
 ``signoff sim signoff/ramvox.toml BENCHES --corner C`` at the commit that adds this file, schematic with
@@ -267,3 +267,7 @@ estimated wire loads. CI's own figures are in its ``signoff run`` log.
        KLayout and read in; the two PNGs name their generator in tEXt chunks.
      - A KLayout XOR of each cell's GDS against the former script's found no difference (2026-12-23);
        ``make caparray`` SIGNOFF PASS with lead_track caught; ``make bsw``; ``git grep`` for issue numbers.
+   * - R23 the levels bent; the model was straight
+     - B
+     - S_X narrowed to W/L 4.2; the model takes S_X's charge against OUT and the continuous noise.
+     - Rows ``level_sndr``, ``model_char``, ``level_err``, ``sndr`` at every corner (README).

@@ -8,14 +8,16 @@ module rv_model;
     // parameters (load)
     real temp_c, fs_hz, vrefp, vrefn, vcmi;
     real cu_f [0:NU-1];
-    real ch_f, cb_f, q_sw_c, q_x_c, q_rise_c, q_fall_c;
-    int  n_xdc, n_ron;
+    real ch_f, cb_f, q_sw_c, q_rise_c, q_fall_c;
+    int  n_xdc, n_ron, n_qx;
     real xdc_out_v [0:NT-1];
     real xdc_x_v   [0:NT-1];
     real gbw_hz, beta, sr_pos_v_s, sr_neg_v_s;
     real ron_out_v [0:NT-1];
     real ron_ohm   [0:NT-1];
-    real c_ron_f, t_settle_s, cc_f, rcf_r_ohm, rcf_c_f, cload_f;
+    real qx_out_v  [0:NT-1];
+    real qx_c      [0:NT-1];
+    real c_ron_f, t_settle_s, v2_ch_opamp, rcf_r_ohm, rcf_c_f, cload_f;
     int  noise;
     logic [63:0] noise_seed;
 
@@ -29,17 +31,18 @@ module rv_model;
     real tau_amp;                       // 1/(2 pi beta GBW)
 
     // state
-    real s_ch;                          // X - OUT held by CH: its charge is CH * s_ch
+    real s_ch;                          // X - OUT held by CH in phase 1: its charge is CH * s_ch
     real out_set;                       // OUT settled at the charge balance (the target)
     real out2;                          // OUT at the end of phase 2 (target less the settling residue)
-    real out;                           // OUT in phase 1: S_X's charge on X as it opens moves it by -q_x/CH
+    real out;                           // OUT in phase 1: S_X's charge on X as it opens moves it by -q_x(OUT)/CH
     real aout;                          // RC filter output
+    real aout_n;                        // AOUT with the continuous noise
     real x_node;                        // X at the end of phase 2
     real e_noise;                       // this period's sampled noise (V, referred to the level)
     real residue;                       // this period's settling residue (V)
     integer rng;                        // $random seed
 
-    // tables: piecewise linear in OUT; Xdc extends its end segments, Ron holds its end values
+    // tables: piecewise linear in OUT; Xdc extends its end segments, Ron and q_x hold their end values
     function real xdc(input real v);
         int j;
         j = 0;
@@ -54,6 +57,15 @@ module rv_model;
         j = 0;
         while (v > ron_out_v[j + 1]) j++;
         return ron_ohm[j] + (ron_ohm[j + 1] - ron_ohm[j]) * (v - ron_out_v[j]) / (ron_out_v[j + 1] - ron_out_v[j]);
+    endfunction
+
+    function real qx(input real v);
+        int j;
+        if (v <= qx_out_v[0]) return qx_c[0];
+        if (v >= qx_out_v[n_qx - 1]) return qx_c[n_qx - 1];
+        j = 0;
+        while (v > qx_out_v[j + 1]) j++;
+        return qx_c[j] + (qx_c[j + 1] - qx_c[j]) * (v - qx_out_v[j]) / (qx_out_v[j + 1] - qx_out_v[j]);
     endfunction
 
     // OUT from the charge on the node: (SumC + CH)(Xdc(OUT) - OUT) = (SumC + CH) s, by fixed-point iteration
@@ -104,10 +116,10 @@ module rv_model;
         ctot = sumc + ch_f;
         t_per = 1.0 / fs_hz;
         kt = K_B * (temp_c + 273.15);
-        // phi1 sampling + phi2 switches frozen on CH + phi2 op-amp noise frozen on CH
+        // phi1 sampling + phi2 switches frozen on CH + phi2 op-amp noise across CH, frozen
         sigma_v = $sqrt(kt * (sumc + cb_f) / (sumc * sumc)
                         + kt * (1.0 / sumc + 1.0 / ch_f)
-                        + 1.6 * kt / cc_f * (1.0 + ch_f / sumc) * (1.0 + ch_f / sumc));
+                        + v2_ch_opamp * (1.0 + ch_f / sumc) * (1.0 + ch_f / sumc));
         k_rc = 1.0 - $exp(-t_per / (rcf_r_ohm * (rcf_c_f + cload_f)));
         tau_amp = 1.0 / (2.0 * PI * beta * gbw_hz);
         rng = noise_seed[31:0] ^ noise_seed[63:32];
@@ -121,6 +133,7 @@ module rv_model;
         out = out_set;
         x_node = out_set;
         aout = out_set;
+        aout_n = aout;
         e_noise = 0.0;
         residue = 0.0;
     endtask
@@ -134,8 +147,9 @@ module rv_model;
     `undef RV_CA
 
     // one period with the units selected by sel; sel_next is the DWA's next word, whose edges (rv_dwa updates
-    // at CLK's rise, just before the sampling instant) add their charge to this period's sample
-    task step(input logic [13:0] sel, input logic [13:0] sel_next);
+    // at CLK's rise, just before the sampling instant) add their charge to this period's sample; cn is this
+    // period's continuous noise at AOUT
+    task step(input logic [13:0] sel, input logic [13:0] sel_next, input real cn);
         real q, s_new, out_new;
         logic [13:0] rises, falls;
         int n_rise, n_fall;
@@ -155,11 +169,13 @@ module rv_model;
         // op-amp: from the settled OUT of the period before to the target, residue left at t_settle
         residue = settle_residue(out_new - out_set, tau_amp + ron(out_new) * c_ron_f);
         out2 = out_new - residue;
-        out = out2 - q_x_c / ch_f;
+        // phase 1: S_X opens and leaves q_x(OUT) on X, which CH holds into the next transfer
+        out = out2 - qx(out2) / ch_f;
         x_node = out_new + s_new;
-        s_ch = s_new;
+        s_ch = s_new + qx(out2) / ch_f;
         out_set = out_new;
         // RC filter
         aout = aout + (out - aout) * k_rc;
+        aout_n = aout + cn;
     endtask
 endmodule

@@ -1,4 +1,4 @@
-// tb_rv_model: drives rv_model through rv_dwa from a code file; +params=FILE +codes=FILE +out=FILE.
+// tb_rv_model: drives rv_model through rv_dwa from a code file; +params=FILE +codes=FILE +cnoise=FILE +out=FILE.
 `timescale 1ns / 1ps
 module tb_rv_model;
     localparam int RESET_PERIODS = 4;
@@ -11,8 +11,9 @@ module tb_rv_model;
     rv_dwa u_dwa (.clk(clk), .rst(rst), .code(code), .sel(sel));
     rv_model u_model ();
 
-    string params_path, codes_path, out_path;
-    integer fp, fc, fo, r, n, k, k_cur, lineno, got_code;
+    string params_path, codes_path, cnoise_path, out_path;
+    integer fp, fc, fn, fo, r, n, k, k_cur, lineno, got_code;
+    real cn;
     string line;
     real half;
 
@@ -47,7 +48,6 @@ module tb_rv_model;
         get_real("ch_f", u_model.ch_f);
         get_real("cb_f", u_model.cb_f);
         get_real("q_sw_c", u_model.q_sw_c);
-        get_real("q_x_c", u_model.q_x_c);
         get_real("q_rise_c", u_model.q_rise_c);
         get_real("q_fall_c", u_model.q_fall_c);
         get_int("n_xdc", iv);
@@ -64,9 +64,14 @@ module tb_rv_model;
         if (u_model.n_ron < 1 || u_model.n_ron > u_model.NT) $fatal(1, "rv_model: n_ron %0d out of 1..%0d", u_model.n_ron, u_model.NT);
         for (int i = 0; i < u_model.n_ron; i++) begin get_real("ron_out_v", rv); u_model.ron_out_v[i] = rv; end
         for (int i = 0; i < u_model.n_ron; i++) begin get_real("ron_ohm", rv); u_model.ron_ohm[i] = rv; end
+        get_int("n_qx", iv);
+        u_model.n_qx = iv;
+        if (u_model.n_qx < 1 || u_model.n_qx > u_model.NT) $fatal(1, "rv_model: n_qx %0d out of 1..%0d", u_model.n_qx, u_model.NT);
+        for (int i = 0; i < u_model.n_qx; i++) begin get_real("qx_out_v", rv); u_model.qx_out_v[i] = rv; end
+        for (int i = 0; i < u_model.n_qx; i++) begin get_real("qx_c", rv); u_model.qx_c[i] = rv; end
         get_real("c_ron_f", u_model.c_ron_f);
         get_real("t_settle_s", u_model.t_settle_s);
-        get_real("cc_f", u_model.cc_f);
+        get_real("v2_ch_opamp", u_model.v2_ch_opamp);
         get_real("rcf_r_ohm", u_model.rcf_r_ohm);
         get_real("rcf_c_f", u_model.rcf_c_f);
         get_real("cload_f", u_model.cload_f);
@@ -110,6 +115,7 @@ module tb_rv_model;
     initial begin
         if (!$value$plusargs("params=%s", params_path)) $fatal(1, "rv_model: no +params=FILE");
         if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "rv_model: no +codes=FILE");
+        if (!$value$plusargs("cnoise=%s", cnoise_path)) $fatal(1, "rv_model: no +cnoise=FILE");
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "rv_model: no +out=FILE");
         fo = $fopen(out_path, "w");
         if (fo == 0) $fatal(1, "rv_model: cannot write %s", out_path);
@@ -118,6 +124,8 @@ module tb_rv_model;
         u_model.derive();
         fc = $fopen(codes_path, "r");
         if (fc == 0) $fatal(1, "rv_model: cannot open %s", codes_path);
+        fn = $fopen(cnoise_path, "r");
+        if (fn == 0) $fatal(1, "rv_model: cannot open %s", cnoise_path);
         lineno = 0;
         half = 0.5e9 / u_model.fs_hz;
         // reset: 4 rising edges with rst high clear the pointer; phases low, S_RST joins X to OUT
@@ -136,8 +144,10 @@ module tb_rv_model;
             next_code(got_code, k);
             if (got_code) clock_code(k, sel_next);
             else          sel_next = sel_cur;
-            u_model.step(sel_cur, sel_next);
-            $fwrite(fo, "%0d %0d %.9e %.9e\n", n, k_cur, u_model.out, u_model.aout);
+            // the continuous noise at AOUT: one value a period
+            if ($fscanf(fn, "%f\n", cn) != 1) $fatal(1, "rv_model: %s: no value for period %0d", cnoise_path, n);
+            u_model.step(sel_cur, sel_next, cn);
+            $fwrite(fo, "%0d %0d %.9e %.9e\n", n, k_cur, u_model.out, u_model.aout_n);
             n++;
             sel_cur = sel_next;
         end
@@ -145,6 +155,7 @@ module tb_rv_model;
         $fwrite(fo, "# done %0d periods\n", n);
         $fclose(fo);
         $fclose(fc);
+        $fclose(fn);
         $finish;
     end
 endmodule

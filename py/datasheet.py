@@ -677,7 +677,10 @@ def build(args, conf, runs):
             rows.append([name, f"{limit_text(row)} {unit}".strip(), *[cells[c] for c in corners], status, src, btext])
         out += [table(["row", "limit", *corners, "status", "from", "bench"], rows), ""]
     out += ["'from': *model* is the real-number model (`doc/model.md`) with its parameters from block runs at the "
-            "corner; *extracted ...* names the drawn cells that the bench simulates from their extraction, every "
+            "corner and seed and from the corner's characterisation (`model/char/`: S_X's charge on X against OUT, "
+            "which bends the levels, and the continuous noise from the noise bench's .noise; row model_char holds it "
+            "to a fresh run); row level_sndr judges the stage's own 15 levels as a table under the same tone; "
+            "*extracted ...* names the drawn cells that the bench simulates from their extraction, every "
             f"other cell being its schematic (drawn cells: {', '.join(conf.drawn)}); signoff labels such runs "
             "'schematic' because the other cells have no layout.", ""]
 
@@ -708,7 +711,9 @@ def build(args, conf, runs):
         ["unit mismatch (DWA-shaped)", "10 uV of the 63: units within 5 %", worst_text(conf, "mc_unit_match", values)],
         ["op-amp DC gain (review F9)", ">= 90 dB at tt, >= 80 dB every corner", worst_text(conf, "opamp_gain_tt", values) + "; " + worst_text(conf, "opamp_gain", values)],
         ["transfer tail at the end of phase 2", "<= 250 uV, a quarter of level_err's 1 mV", worst_text(conf, "p2end_err", values)],
+        ["the stage's own levels as a table (their bend)", ">= 80 dB, as the sndr row", worst_text(conf, "level_sndr", values)],
         ["model against transistors", "<= 1 mV over the 15 levels", worst_text(conf, "level_err", values)],
+        ["the model's characterisation against a fresh run", "<= 1 uV", worst_text(conf, "model_char", values)],
         ["level span", "+-5 mV of 2 V", worst_text(conf, "span", values)],
         ["op-amp offset (3 sigma)", "+-10 mV, a tenth of the 0.1 V headroom margin", worst_text(conf, "mc_opamp_offset", values)],
     ]

@@ -44,12 +44,14 @@ SWEEP_DBFS = (-90, -80, -70, -60, -50, -40, -30, -20, -10, -1, 0)
 PARAM_KEYS = {
     "corner": "str", "seed": "int",
     "temp_c": "real", "fs_hz": "pos", "vrefp": "real", "vrefn": "real", "vcmi": "real",
-    "cu_f": "units", "ch_f": "pos", "cb_f": "nonneg", "q_sw_c": "real", "q_x_c": "real", "q_rise_c": "real", "q_fall_c": "real",
+    "cu_f": "units", "ch_f": "pos", "cb_f": "nonneg", "q_sw_c": "real", "q_rise_c": "real", "q_fall_c": "real",
     "xdc_out_v": "table", "xdc_x_v": "table",
     "gbw_hz": "pos", "beta": "pos", "sr_pos_v_s": "pos", "sr_neg_v_s": "pos",
-    "ron_out_v": "table", "ron_ohm": "table", "c_ron_f": "nonneg", "t_settle_s": "pos",
-    "cc_f": "pos", "rcf_r_ohm": "pos", "rcf_c_f": "nonneg", "cload_f": "nonneg",
+    "ron_out_v": "table", "ron_ohm": "table", "qx_out_v": "table", "qx_c": "table", "c_ron_f": "nonneg",
+    "t_settle_s": "pos", "v2_ch_opamp": "nonneg", "rcf_r_ohm": "pos", "rcf_c_f": "nonneg", "cload_f": "nonneg",
     "noise": "flag", "noise_seed": "int",
+    # the runner's own: the continuous noise at AOUT, one-sided density against frequency (not sent to the bench)
+    "cn_f_hz": "runner", "cn_psd_v2_hz": "runner",
 }
 
 
@@ -102,7 +104,7 @@ def check_params(p, where="parameters"):
             if isinstance(v, bool) or v not in (0, 1):
                 raise ParamError(f"{where}: parameter {k}: expected 0 or 1, got {v!r}")
             out[k] = int(v)
-        elif kind in ("units", "table"):
+        elif kind in ("units", "table", "runner"):
             if not isinstance(v, list):
                 raise ParamError(f"{where}: parameter {k}: expected a list, got {v!r}")
             out[k] = [_real(f"{k}[{i}]", x) for i, x in enumerate(v)]
@@ -115,16 +117,20 @@ def check_params(p, where="parameters"):
             out[k] = x
     if len(out["cu_f"]) != N_UNITS or not all(c > 0 for c in out["cu_f"]):
         raise ParamError(f"{where}: parameter cu_f: expected {N_UNITS} capacitances > 0, got {p['cu_f']!r}")
-    for xk, yk, lo in (("xdc_out_v", "xdc_x_v", 2), ("ron_out_v", "ron_ohm", 1)):
+    for xk, yk, lo in (("xdc_out_v", "xdc_x_v", 2), ("ron_out_v", "ron_ohm", 1), ("qx_out_v", "qx_c", 1),
+                       ("cn_f_hz", "cn_psd_v2_hz", 2)):
         xs, ys = out[xk], out[yk]
-        if not lo <= len(xs) <= MAX_TABLE:
-            raise ParamError(f"{where}: parameter {xk}: needs {lo}..{MAX_TABLE} points, got {len(xs)}")
+        top = MAX_TABLE if PARAM_KEYS[xk] == "table" else 100000
+        if not lo <= len(xs) <= top:
+            raise ParamError(f"{where}: parameter {xk}: needs {lo}..{top} points, got {len(xs)}")
         if len(ys) != len(xs):
             raise ParamError(f"{where}: parameters {xk} and {yk}: lengths differ ({len(xs)} and {len(ys)})")
         if any(b <= a for a, b in zip(xs, xs[1:])):
             raise ParamError(f"{where}: parameter {xk}: must be strictly increasing")
     if any(r < 0 for r in out["ron_ohm"]):
         raise ParamError(f"{where}: parameter ron_ohm: resistances must be >= 0")
+    if not out["cn_f_hz"][0] > 0 or any(s < 0 for s in out["cn_psd_v2_hz"]):
+        raise ParamError(f"{where}: parameters cn_f_hz, cn_psd_v2_hz: frequencies must be > 0 and densities >= 0")
     if not out["vrefp"] > out["vrefn"]:
         raise ParamError(f"{where}: vrefp must be above vrefn")
     if not out["temp_c"] > -273.15:
@@ -167,12 +173,14 @@ def param_lines(p):
         lines.append((k, f"{v:.17e}"))
 
     for k, kind in PARAM_KEYS.items():
-        if kind in ("str",) or k == "seed":
+        if kind in ("str", "runner") or k == "seed":
             continue
         if k == "xdc_out_v":
             lines.append(("n_xdc", str(len(p[k]))))
         if k == "ron_out_v":
             lines.append(("n_ron", str(len(p[k]))))
+        if k == "qx_out_v":
+            lines.append(("n_qx", str(len(p[k]))))
         if kind in ("units", "table"):
             for v in p[k]:
                 real(k, v)
@@ -283,6 +291,24 @@ def parse_output(path, codes, sent):
     return arr[:, 1].astype(np.int64), arr[:, 2], arr[:, 3]
 
 
+def continuous_noise(p, n):
+    """The continuous noise at AOUT for n periods: Gaussian, seeded from noise_seed, shaped so that its one-sided
+    density is cn_psd_v2_hz at cn_f_hz (log-log between the points, nothing outside them); zeros with noise = 0.
+    With X[k] the record's DFT, E|X[k]|^2 = n fs S(f_k) / 2 for 0 < k < n/2."""
+    if not p["noise"]:
+        return np.zeros(n)
+    fs = p["fs_hz"]
+    f = np.arange(n // 2 + 1) * fs / n
+    fx, sx = np.log(p["cn_f_hz"]), np.asarray(p["cn_psd_v2_hz"])
+    s = np.zeros_like(f)
+    inside = (f >= p["cn_f_hz"][0]) & (f <= p["cn_f_hz"][-1])
+    s[inside] = np.exp(np.interp(np.log(f[inside]), fx, np.log(np.maximum(sx, 1e-300))))
+    rng = np.random.default_rng(p["noise_seed"] + 1)
+    g = (rng.standard_normal(len(f)) + 1j * rng.standard_normal(len(f))) / math.sqrt(2)
+    x = np.fft.irfft(g * np.sqrt(n * fs * s / 2), n)
+    return x
+
+
 def run_model(params, codes, workdir, keep=False):
     """Run the model on a code sequence. params: a dict or a JSON path. Returns (code, out, aout) arrays,
     one entry a period (the 4 reset periods before the first code are not written)."""
@@ -293,13 +319,17 @@ def run_model(params, codes, workdir, keep=False):
     ppath = os.path.join(run_dir, "params.txt")
     cpath = os.path.join(run_dir, "codes.txt")
     opath = os.path.join(run_dir, "out.txt")
+    npath = os.path.join(run_dir, "cnoise.txt")
     sent = param_lines(p)
     with open(ppath, "w") as fh:
         fh.write("".join(f"{k} {v}\n" for k, v in sent))
     with open(cpath, "w") as fh:
         fh.write("# py/model_run.py\n" + "\n".join(str(int(k)) for k in codes) + "\n")
+    with open(npath, "w") as fh:
+        fh.write("".join(f"{v:.9e}\n" for v in continuous_noise(p, len(codes))))
     try:
-        r = subprocess.run(["vvp", "-n", vvp, f"+params={ppath}", f"+codes={cpath}", f"+out={opath}"],
+        r = subprocess.run(["vvp", "-n", vvp, f"+params={ppath}", f"+codes={cpath}", f"+cnoise={npath}",
+                            f"+out={opath}"],
                            capture_output=True, text=True)
     except FileNotFoundError:
         raise ModelError("vvp not found on PATH (Icarus Verilog is needed for the model)") from None
@@ -307,7 +337,7 @@ def run_model(params, codes, workdir, keep=False):
         raise ModelError(f"vvp failed (exit {r.returncode}), run folder {run_dir}:\n{(r.stdout + r.stderr).strip()}")
     res = parse_output(opath, codes, sent)
     if not keep:
-        for f in (ppath, cpath, opath):
+        for f in (ppath, cpath, npath, opath):
             os.remove(f)
         os.rmdir(run_dir)
     return res

@@ -462,9 +462,9 @@ def check_near(name, got, nominal, tol):
                          f"{tol * 100:.0f} % apart: a parse or unit error)")
 
 
-def main():
-    env = read_env()
-    folder = Path(env["SIGNOFF_DIR"])
+def measure(env, folder):
+    """Steps 1 to 3 in FOLDER: returns the figures (in their printed units, in order) and the two states' spectra at
+    AOUT ({'phi1': (f, onoise), 'phi2': ...}) and the op-amp's all-frequency noise across CH (V rms)."""
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
     cells = parse_netlist(netlist)
     caps = find_capacitors(cells)
@@ -587,30 +587,27 @@ def main():
         print(f"noise_bench: {key} by block (uV rms, {f1:g}..{f2:g} Hz): "
               + ", ".join(f"{b} {v * 1e6:.2f}" for v, b in parts if v > 0), file=sys.stderr)
 
-    print(f"boost_v = {boost:.4f}")
-    print(f"ron_tran_ohm = {ron_tran:.2f}")
-    print(f"ron_dc_ohm = {ron_dc:.2f}")
+    figs = [("boost_v", f"{boost:.4f}"), ("ron_tran_ohm", f"{ron_tran:.2f}"), ("ron_dc_ohm", f"{ron_dc:.2f}")]
     for c in ("1", "2"):
-        print(f"op_x{c}_v = {nv['vx' + c]:.5f}")
-        print(f"op_out{c}_v = {nv['vout' + c]:.5f}")
-    print(f"cin_pf = {cin * 1e12:.5f}")
-    print(f"cin_wire_ff = {caps['cin_wire_f'] * 1e15:.3f}")
-    print(f"ch_pf = {ch * 1e12:.5f}")
-    print(f"cc_pf = {cc * 1e12:.5f}")
-    print(f"cb_ff = {cb * 1e15:.3f}")
-    print(f"r_rcf_kohm = {r_rcf * 1e-3:.4f}")
-    print(f"rppd_noise_ratio = {min(rppd_ratio.values()):.4f}")
-    print(f"v_ch_total_10g_uv = {v_ch_total_10g * 1e6:.3f}")
-    print(f"v_ch_switch_allfreq_uv = {share_v['switch'] * 1e6:.3f}")
-    print(f"v_ch_cap_esr_allfreq_uv = {share_v['cap_esr'] * 1e6:.3f}")
-    print(f"vn_cont_phi1_uv = {r['vn_cont_phi1'] * 1e6:.3f}")
-    print(f"vn_cont_phi2_uv = {r['vn_cont_phi2'] * 1e6:.3f}")
-    print(f"vn_cont_uv = {r['vn_cont'] * 1e6:.3f}")
-    print(f"v_ch_allfreq_uv = {r['v_ch_allfreq'] * 1e6:.3f}")
-    print(f"vn_phi1_sampling_uv = {r['vn_phi1_sampling'] * 1e6:.3f}")
-    print(f"vn_phi2_switch_uv = {r['vn_phi2_switch'] * 1e6:.3f}")
-    print(f"vn_phi2_opamp_uv = {r['vn_phi2_opamp'] * 1e6:.3f}")
-    print(f"vn_uv = {r['vn'] * 1e6:.3f}")
+        figs += [(f"op_x{c}_v", f"{nv['vx' + c]:.5f}"), (f"op_out{c}_v", f"{nv['vout' + c]:.5f}")]
+    figs += [("cin_pf", f"{cin * 1e12:.5f}"), ("cin_wire_ff", f"{caps['cin_wire_f'] * 1e15:.3f}"),
+             ("ch_pf", f"{ch * 1e12:.5f}"), ("cc_pf", f"{cc * 1e12:.5f}"), ("cb_ff", f"{cb * 1e15:.3f}"),
+             ("r_rcf_kohm", f"{r_rcf * 1e-3:.4f}"), ("rppd_noise_ratio", f"{min(rppd_ratio.values()):.4f}"),
+             ("v_ch_total_10g_uv", f"{v_ch_total_10g * 1e6:.3f}"),
+             ("v_ch_switch_allfreq_uv", f"{share_v['switch'] * 1e6:.3f}"),
+             ("v_ch_cap_esr_allfreq_uv", f"{share_v['cap_esr'] * 1e6:.3f}")]
+    for k in ("vn_cont_phi1", "vn_cont_phi2", "vn_cont", "v_ch_allfreq", "vn_phi1_sampling", "vn_phi2_switch",
+              "vn_phi2_opamp", "vn"):
+        figs.append((f"{k}_uv", f"{r[k] * 1e6:.3f}"))
+    spectra = {k: (spec[k]["frequency"], spec[k]["onoise_spectrum"]) for k in ("phi1", "phi2")}
+    return figs, spectra, r
+
+
+def main():
+    env = read_env()
+    figs, _, _ = measure(env, Path(env["SIGNOFF_DIR"]))
+    for name, text in figs:
+        print(f"{name} = {text}")
 
 
 if __name__ == "__main__":

@@ -10,8 +10,8 @@ part's first code; p^12 = 2e-6 of the reset's offset is left), the same stream f
          ngspice process a part, JOBS at a time, in SIGNOFF_DIR/a .. d. The code presented n periods after the
          4 reset periods is transferred in period 5 + n, so the stage's OUT after code n's transfer is OUT in the
          middle of phase 1 of period FIRST + n = 6 + n (benches/levels_post.py's FIRST), at (6 + n + 0.25) T.
-  model  its parameters from py/model_bench.block_runs at the same corner (all five, the core's switch charge
-         included) with the sampled noise off (the transistor run has none); py/model_run.run_model on each
+  model  its parameters from py/model_bench.block_runs at the same corner (its four block runs and the corner's
+         characterisation model/char/CORNER.json) with the noise off (the transistor run has none); py/model_run.run_model on each
          part's stream, whose line n follows code n's transfer (its 4 reset periods are not written). The model
          also runs the whole stream in one piece (WARM + 400 codes): model_split_uv, the largest difference of
          its parts from it over the window, says whether the parts stand for the long run (in the model): the
@@ -169,8 +169,8 @@ def _model_side(env, work, parts, long_codes):
     import model_bench  # noqa: E402
     import model_run  # noqa: E402
     import json
-    p, _ = model_bench.block_runs(env, work / "blocks", "0", core=True)
-    # the transistor run has no noise: the model's sampled noise off
+    p, _, _ = model_bench.block_runs(env, work / "blocks", "0")
+    # the transistor run has no noise: the model's noise off
     p["noise"] = 0
     (work / "model_params.json").write_text(json.dumps(p, indent=1) + "\n")
     arrays = {}
@@ -315,8 +315,8 @@ def record(corner, out):
              f"The 400 codes of tests/cases/{SHORT.name} (codes {OFFSET}..{OFFSET + WINDOW - 1} of "
              f"tests/cases/{LONG.name}) in {len(PARTS)} parts of {CODES} codes, each from reset after {WARM} codes of "
              f"warm-up, {JOBS} ngspice processes at a time: benches/tone_model.sp (the levels bench's control, reltol 5e-5) against "
-             "model/rv_model.sv with its parameters from py/model_bench.py's five block runs at the same corner and "
-             "its sampled noise off. Compared: the stage's OUT in the middle of phase 1 after each code's transfer "
+             "model/rv_model.sv with its parameters from py/model_bench.py's four block runs at the same corner and "
+             "model/char/CORNER.json, its noise off. Compared: the stage's OUT in the middle of phase 1 after each code's transfer "
              "against the model's OUT after the same transfer.", "", f"**{verdict}**", ""]
     if figs:
         lines += ["| figure | value | meaning |", "|---|---|---|"]

@@ -36,7 +36,8 @@ def ideal(**over):
     """Equal units, no offset, q_sw 0, noise off, GBW and slew too large to leave a residue."""
     p = nominal()
     p.update(cu_f=[153e-15] * 14, q_sw_c=0.0, xdc_out_v=[0.0, 3.3], xdc_x_v=[p["vcmi"]] * 2,
-             gbw_hz=1e15, sr_pos_v_s=1e15, sr_neg_v_s=1e15, c_ron_f=0.0, noise=0)
+             gbw_hz=1e15, sr_pos_v_s=1e15, sr_neg_v_s=1e15, c_ron_f=0.0, qx_out_v=[1.65], qx_c=[0.0], noise=0,
+             cn_psd_v2_hz=[0.0] * len(p["cn_f_hz"]))
     p.update(over)
     return p
 
@@ -90,12 +91,31 @@ def test_q_sw_shift(wd):
 
 
 def test_q_x_shift(wd):
-    # S_X's charge on X as it opens moves OUT in phase 1 by -q_x/CH on top of -q_sw/SumC
+    # S_X's charge on X as it opens moves OUT in phase 1 by -q_x/CH; CH carries it into the next transfer, so a
+    # static code settles -(q_sw + q_x)/SumC off its level in phase 2
     q, qx = 10e-15, -25e-15
-    p = ideal(q_sw_c=q, q_x_c=qx)
+    p = ideal(q_sw_c=q, qx_c=[qx])
     lev = mr.model_levels(p, wd)
     shift = lev - mr.ideal_levels(p)
-    assert np.max(np.abs(shift - (-q / sum(p["cu_f"]) - qx / p["ch_f"]))) < 1e-6
+    assert np.max(np.abs(shift - (-(q + qx) / sum(p["cu_f"]) - qx / p["ch_f"]))) < 1e-6
+
+
+def test_q_x_table_bends_the_levels(wd):
+    # q_x against OUT, linear between its points and held beyond them: each level moves by -q_x(OUT2) (1/CH + 1/SumC),
+    # OUT2 the end of phase 2, which itself lies -q_x(OUT2)/SumC off the level (solved here by iteration)
+    pts = [0.65, 1.15, 1.65, 2.15, 2.65]
+    qs = [-20e-15, -20.1e-15, -19.95e-15, -20.1e-15, -20e-15]
+    p = ideal(qx_out_v=pts[1:], qx_c=qs[1:])
+    lev = mr.model_levels(p, wd)
+    ideal_lev = mr.ideal_levels(p)
+    k = 1 / p["ch_f"] + 1 / sum(p["cu_f"])
+    o2 = ideal_lev.copy()
+    for _ in range(20):
+        o2 = ideal_lev - np.interp(o2, pts[1:], qs[1:]) / sum(p["cu_f"])
+    want = -np.interp(o2, pts[1:], qs[1:]) * k
+    assert np.max(np.abs(lev - ideal_lev - want)) < 1e-7
+    # held beyond the table: codes 0..3 all take q_x(1.15 V)
+    assert np.allclose((lev - ideal_lev)[:4], 20.1e-15 * k, atol=1e-9)
 
 
 def test_select_edge_charge(wd):
@@ -197,11 +217,28 @@ def test_noise_budget(wd):
     _, _, aout = mr.run_model(p, [7] * (n + skip), wd)
     meas = sndr.inband_noise_rms(aout[skip:], p["fs_hz"])
     kt = K_B * (p["temp_c"] + 273.15)
-    sumc, ch, cb, cc = sum(p["cu_f"]), p["ch_f"], p["cb_f"], p["cc_f"]
-    var = kt * (sumc + cb) / sumc ** 2 + kt * (1 / sumc + 1 / ch) + 1.6 * kt / cc * (1 + ch / sumc) ** 2
+    sumc, ch, cb, v2 = sum(p["cu_f"]), p["ch_f"], p["cb_f"], p["v2_ch_opamp"]
+    var = kt * (sumc + cb) / sumc ** 2 + kt * (1 / sumc + 1 / ch) + v2 * (1 + ch / sumc) ** 2
     budget = math.sqrt(var * 40e3 / p["fs_hz"])
     print(f"in-band noise {meas * 1e6:.2f} uV rms, budget {budget * 1e6:.2f} uV rms")
     assert meas == pytest.approx(budget, rel=0.2)
+
+
+def test_continuous_noise_density(wd):
+    # the continuous noise alone (the sampled terms at 0.01 K): AOUT's in-band noise is the density's integral from
+    # 400 Hz, where the density starts (above the 4 bins that the measurement leaves out, so that none of it leaks
+    # from there), to 20 kHz; white, then 1/f
+    n, skip = 1 << 15, 64
+    fs = 2.8224e6
+    for psd, want2 in (([1e-14, 1e-14], 1e-14 * (20e3 - 400)), ([4e-11 / 400, 4e-11 / 1e5], 4e-11 * math.log(20e3 / 400))):
+        p = ideal(noise=1, noise_seed=7, temp_c=-273.14, cn_f_hz=[400.0, 1e5], cn_psd_v2_hz=psd)
+        _, _, aout = mr.run_model(p, [7] * (n + skip), wd)
+        meas = sndr.inband_noise_rms(aout[skip:], fs)
+        assert meas == pytest.approx(math.sqrt(want2), rel=0.1)
+    # the sequence itself: seeded, repeatable, zero with noise off
+    p = ideal(noise=1, noise_seed=7, cn_psd_v2_hz=[1e-14] * len(nominal()["cn_f_hz"]))
+    assert np.array_equal(mr.continuous_noise(p, 1000), mr.continuous_noise(p, 1000))
+    assert not np.any(mr.continuous_noise(ideal(), 1000))
 
 
 # ---- the -1 dBFS stream ------------------------------------------------------------------------------
@@ -290,7 +327,7 @@ def test_truncated_or_spoiled_output(wd, tmp_path):
         (re.sub(r"# param vcmi \S+", "# param vcmi 1.2", good), "parameter vcmi sent"),
         (re.sub(r"# param vrefp \S+", "# param vrefp 2.6500000000000004", good), "parameter vrefp sent"),
         (good.replace("# param ", "# param x", 1), "parameter temp_c sent"),
-        (head.split("\n", 1)[1] + good[len(head):], "echoed 52 parameters"),
+        (head.split("\n", 1)[1] + good[len(head):], f"echoed {len(sent) - 1} parameters"),
     ]:
         f.write_text(spoiled)
         with pytest.raises(mr.ModelError, match=msg):
@@ -307,12 +344,16 @@ def test_bench_refuses_bad_files(wd, tmp_path):
     pf.write_text("".join(f"{k} {v}\n" for k, v in [sent[1], sent[0]] + sent[2:]))
     cf = tmp_path / "c.txt"
     cf.write_text("# codes\n7\n7\n")
-    r = subprocess.run(["vvp", "-n", vvp, f"+params={pf}", f"+codes={cf}", f"+out={tmp_path / 'o.txt'}"],
+    nf = tmp_path / "n.txt"
+    nf.write_text("0\n0\n")
+    r = subprocess.run(["vvp", "-n", vvp, f"+params={pf}", f"+codes={cf}", f"+cnoise={nf}",
+                        f"+out={tmp_path / 'o.txt'}"],
                        capture_output=True, text=True)
     assert r.returncode != 0 and "expected temp_c" in r.stdout + r.stderr
     pf.write_text("".join(f"{k} {v}\n" for k, v in sent))
     cf.write_text("# codes\n7\nseven\n")
-    r = subprocess.run(["vvp", "-n", vvp, f"+params={pf}", f"+codes={cf}", f"+out={tmp_path / 'o.txt'}"],
+    r = subprocess.run(["vvp", "-n", vvp, f"+params={pf}", f"+codes={cf}", f"+cnoise={nf}",
+                        f"+out={tmp_path / 'o.txt'}"],
                        capture_output=True, text=True)
     assert r.returncode != 0 and "not a code" in r.stdout + r.stderr
 

@@ -182,3 +182,147 @@ def test_model_levels_short_and_codes_differ():
     with pytest.raises(ValueError, match="codes differ"):
         levels_bench.compare(want, {k: v for k, v in want.items() if k != 5})
     assert math.isfinite(levels_bench.compare(want, want)[0])
+
+
+# ---- the corner's characterisation ------------------------------------------------------------------------
+def qx_wave(qx=lambda v: -6e-15 - 1e-15 * (v - 1.65) ** 2, ch=1.06e-12, cwx=50e-15, resid=20e-6, vdd=3.3):
+    """OUT and X of the core run: transfers 1 .. 3 at VCMI, then one a code of SWQ_CODES by the recursion. At the end
+    of phase 2 X lies resid above VCMI (the op-amp not quite settled); in phase 1 X is back at VCMI and OUT has moved
+    so that X's node gained qx(OUT2): CH ((X1 - OUT1) - (X2 - OUT2)) + CWX (X1 - X2) = qx."""
+    n = mb.SWQ_TRANSFERS + len(mb.SWQ_CODES)
+    t = np.arange(0, (n + 1.3) * T, 0.5e-9)
+    p2e = np.zeros_like(t)
+    out = np.full_like(t, mb.VCMI)
+    x = np.full_like(t, mb.VCMI)
+    y = mb.VCMI
+    want = []
+    for k in range(1, n + 1):
+        code = mb.SWQ_CODES[k - mb.SWQ_TRANSFERS - 1] if k > mb.SWQ_TRANSFERS else None
+        lev = mb.VCMI if code is None else mb.VREFN + code / 14 * (mb.VREFP - mb.VREFN)
+        rise, fall = k * T + 190e-9, (k + 1) * T + 5e-9
+        p2e[(t >= rise) & (t < fall)] = vdd
+        y = y / 3 + 2 / 3 * lev
+        m2 = (t >= rise + 10e-9) & (t < fall)
+        out[m2], x[m2] = y, mb.VCMI + resid
+        q = qx(y)
+        # phase 1: X at VCMI, (X - OUT) changed by (q - CWX (X1 - X2)) / CH
+        o1 = mb.VCMI - ((mb.VCMI + resid - y) + (q + cwx * resid) / ch)
+        m1 = t >= fall
+        out[m1], x[m1] = o1, mb.VCMI
+        if code is not None:
+            want.append((y, q))
+    return t, out, x, p2e, sorted(want)
+
+
+def test_qx_table_known():
+    t, out, x, p2e, want = qx_wave()
+    o2, q = mb.qx_table(t, out, x, p2e, 3.3, 1.06e-12, 50e-15)
+    assert o2 == pytest.approx([w[0] for w in want], abs=1e-9)
+    assert q == pytest.approx([w[1] for w in want], abs=1e-20)
+    assert o2[0] < 0.7 and o2[-1] > 2.6
+    assert all(b > a for a, b in zip(o2, o2[1:]))
+
+
+def test_qx_table_bad():
+    t, out, x, p2e, _ = qx_wave()
+    with pytest.raises(BenchError, match="P2E falls"):
+        mb.qx_table(t, out, x, np.where(t < 8 * T, p2e, 0.0), 3.3, 1.06e-12, 50e-15)
+    with pytest.raises(BenchError, match="ends at"):
+        m = t < t[-1] - 0.2 * T
+        mb.qx_table(t[m], out[m], x[m], p2e[m], 3.3, 1.06e-12, 50e-15)
+    # a dead stage: OUT flat
+    with pytest.raises(BenchError, match="does not cover"):
+        mb.qx_table(t, np.full_like(out, 1.1), x, p2e, 3.3, 1.06e-12, 50e-15)
+    # X off VCMI: the op-amp does not hold its input
+    with pytest.raises(BenchError, match="does not cover|X does not sit"):
+        mb.qx_table(t, out, x + 0.2, p2e, 3.3, 1.06e-12, 50e-15)
+
+
+def test_swq_stim():
+    s = mb.swq_stim()
+    assert "VRP vrefp 0 PWL(0 0 20n 1.1" in s and s.count("VDS") == 14
+    # unit 13 is selected only by code 14, unit 0 from code 3 on (SWQ_CODES starts 0, 0, 0, 3)
+    line0 = next(ln for ln in s.splitlines() if ln.startswith("VDS0 "))
+    line13 = next(ln for ln in s.splitlines() if ln.startswith("VDS13 "))
+    at0 = float(line0.split()[5])
+    assert at0 == pytest.approx((mb.SWQ_TRANSFERS + 3 + 0.5) * T + 1e-9, rel=1e-6)
+    assert float(line13.split()[5]) == pytest.approx((mb.SWQ_TRANSFERS + mb.SWQ_CODES.index(14) + 0.5) * T + 1e-9,
+                                                     rel=1e-6)
+    assert ".csparam tstop=" in s
+
+
+def good_char():
+    return {"corner": "tt", "q_sw_c": 13e-15, "qx_out_v": [0.66, 1.1, 1.65, 2.2, 2.62],
+            "qx_c": [-6e-15, -6.1e-15, -6.05e-15, -6.1e-15, -6e-15], "v2_ch_opamp": 3.6e-9,
+            "cn_f_hz": [10.0, 100.0, 1e3, 1e4, 4e4], "cn_psd_v2_hz": [4e-12, 4e-13, 4e-14, 1e-14, 1e-14]}
+
+
+def test_check_char_and_dev():
+    c = good_char()
+    assert mb.check_char(dict(c), "x") == c
+    for change, msg in ((lambda d: d.pop("qx_c"), "missing qx_c"),
+                        (lambda d: d.update(qx_c=d["qx_c"][:-1]), "equal length"),
+                        (lambda d: d.update(qx_out_v=d["qx_out_v"][::-1]), "strictly increasing"),
+                        (lambda d: d.update(qx_out_v=[1.0, 1.1, 1.2, 1.3, 1.4]), "not the swing"),
+                        (lambda d: d.update(cn_psd_v2_hz=[1e-14, float("nan"), 1e-14, 1e-14, 1e-14]), "finite"),
+                        (lambda d: d.update(q_sw_c="13f"), "q_sw_c")):
+        d = dict(c)
+        change(d)
+        with pytest.raises(BenchError, match=msg):
+            mb.check_char(d, "x")
+    # the same characterisation: no difference; q_x 1 fC higher everywhere: 1 fC / CH
+    assert mb.char_dev_uv(c, c, 2.14e-12, 1.06e-12) == 0.0
+    d = dict(c, qx_c=[q + 1e-15 for q in c["qx_c"]])
+    assert mb.char_dev_uv(d, c, 2.14e-12, 1.06e-12) == pytest.approx(1e-15 / 1.06e-12 * 1e6, rel=1e-9)
+    # the continuous noise's density 4 times: its in-band rms doubles
+    import rvmeas
+    vn = rvmeas.integrate_noise(np.array(c["cn_f_hz"]), np.sqrt(c["cn_psd_v2_hz"]), 20.0, 20e3)
+    d = dict(c, cn_psd_v2_hz=[4 * s for s in c["cn_psd_v2_hz"]])
+    assert mb.char_dev_uv(d, c, 2.14e-12, 1.06e-12) == pytest.approx(vn * 1e6, rel=1e-9)
+
+
+def test_load_char(tmp_path, monkeypatch):
+    monkeypatch.setattr(mb, "CHAR_DIR", tmp_path)
+    monkeypatch.setattr(mb, "ROOT", tmp_path.parent)
+    with pytest.raises(BenchError, match="missing"):
+        mb.load_char("tt")
+    (tmp_path / "tt.json").write_text("{not json")
+    with pytest.raises(BenchError, match="not valid JSON"):
+        mb.load_char("tt")
+    import json
+    (tmp_path / "tt.json").write_text(json.dumps(dict(good_char(), corner="ff_cold")))
+    with pytest.raises(BenchError, match="not tt"):
+        mb.load_char("tt")
+    (tmp_path / "tt.json").write_text(json.dumps(good_char()))
+    assert mb.load_char("tt")["q_sw_c"] == 13e-15
+
+
+def test_band_sndr_counts_the_whole_band():
+    # a tone and the continuous noise alone: the SNDR over 20 Hz..20 kHz is the tone's power over the density's
+    # integral there, although py/sndr.py's own figure leaves out the bins below 172 Hz and around the tone
+    import model_run
+    n = 1 << 16
+    amp = 0.89
+    f_sig = 23 * mb.FS / n
+    x = amp * np.sin(2 * np.pi * 23 * np.arange(n) / n)
+    # (the noise power averaged over 8 seeds: one record's in-band estimate scatters by about 10 %)
+    # (the 1/f density at 50 points a decade, as the noise bench's .noise gives it: the integral is linear between
+    # points, the generator log-log)
+    fg = list(np.logspace(1, math.log10(4e4), 181))
+    for psd, want_v2 in (([1e-14] * 181, 1e-14 * (20e3 - 20)), ([4e-11 / f for f in fg], 4e-11 * math.log(1e3))):
+        got, gaps = [], []
+        for seed in range(8):
+            p = {"noise": 1, "noise_seed": seed, "fs_hz": mb.FS, "cn_f_hz": fg, "cn_psd_v2_hz": psd}
+            rec = x + model_run.continuous_noise(p, n)
+            s, s_fft, excl = mb.band_sndr(rec, p, f_sig)
+            assert s <= s_fft and excl > 0
+            got.append(10 ** (-s / 10))
+            gaps.append(s_fft - s)
+        s = -10 * math.log10(np.mean(got))
+        assert s == pytest.approx(10 * math.log10(amp ** 2 / 2 / want_v2), abs=0.3)
+    # 1/f: the FFT figure leaves out the flicker below bin 4 (ln(172/20) of ln(1000) of its power)
+    assert min(gaps) > 1.0
+    # noise off: nothing added back
+    p["noise"] = 0
+    s, s_fft, excl = mb.band_sndr(x + 1e-6 * np.sin(2 * np.pi * 300 * np.arange(n) / n), p, f_sig)
+    assert s == s_fft and excl == 0

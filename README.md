@@ -84,7 +84,9 @@ Two commands:
 bench at five crossings of the ranges, record in `doc/crossings.md`), `make levels-accuracy` (the levels bench's
 simulator control against reltol 1e-5, record in `doc/levels_accuracy.md`), `make model-sweep PARAMS=FILE`
 (the real-number model's SNDR against amplitude and its dynamic range, `doc/model.md`), `make tone-model` (the
-stage's OUT against the model's on 400 codes of the -1 dBFS tone at tt, record in `doc/tone_model.md`), `make datasheet
+stage's OUT against the model's on 400 codes of the -1 dBFS tone at tt, record in `doc/tone_model.md`), `make
+model-char` (the real-number model's characterisation at the four corners, `model/char/`: after any change to the
+core's circuit, since row model_char holds the files to a fresh run), `make datasheet
 RUN=build/signoff/ramvox COMMIT=SHA DATE=DATE` (`doc/datasheet.md` and its plots from one sign-off run's folder:
 `py/datasheet.py` and `py/datasheet_plots.py`, `mk/datasheet.mk`; it needs matplotlib).
 

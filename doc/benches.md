@@ -36,7 +36,7 @@ idd: mean supply current (VDD plus VDDD) while the stage converts the -1 dBFS 1 
 
 levels: the transistor half of the level_err row, and the full-scale span of review F1..
 
-The stage converts the static codes 0..14 in turn (tests/cases/levels_stair.codes, py/stair.py --settle 0 --samples 2: each code held 2 periods). OUT is sampled in the middle of every phi1 (the level after each transfer); benches/levels_post.py takes each code's settled level from the level before its first transfer and its own two levels through the charge-transfer recursion y[n] = p y[n-1] + (1 - p) v, and prints level_K_v, p_max, span_v (code 14 minus code 0) and span_err_mv (span minus 2 V). The deck runs from py/levels_bench.py (the bench `levels`, a command bench), which then takes the model's levels at the same corner on the same codes (doc/model.md) and prints err_mv, the largest difference over the 15 codes (row level_err).
+The stage converts the static codes 0..14 in turn (tests/cases/levels_stair.codes, py/stair.py --settle 0 --samples 2: each code held 2 periods). OUT is sampled in the middle of every phi1 (the level after each transfer); benches/levels_post.py takes each code's settled level from the level before its first transfer and its own two levels through the charge-transfer recursion y[n] = p y[n-1] + (1 - p) v, and prints level_K_v, p_max, span_v (code 14 minus code 0) and span_err_mv (span minus 2 V). The deck runs from py/levels_bench.py (the bench `levels`, a command bench), which then takes the model's levels at the same corner on the same codes (doc/model.md) and prints err_mv, the largest difference over the 15 codes (row level_err). It also drives a table of the stage's 15 levels with the -1 dBFS stream of 2^16 codes and prints its SNDR, table_sndr_db (py/level_table.py through py/sndr.py; row level_sndr, 80 dB), and the levels' largest distance from their least-squares line, bend_uv (with bend_min_uv and bend_max_uv), and the same of the model's levels (model_table_sndr_db, model_bend_uv); and, since it makes the model's characterisation afresh for its model levels, char_dev_uv against model/char/CORNER.json (row model_char).
 
 ## benches/mc_offset.sp
 
@@ -100,4 +100,4 @@ The real-number model's block runs, run by py/model_bench.py (bench `model`) and
 - model_opamp: DC, rv_ota with its rv_bias, OUT fed back to X through a level shift swept so that OUT = 0.65 to 2.65 V in 0.25 V steps (as mc_offset); reltol 1e-6.
 - model_step: transient, rv_ota with its rv_bias, CH and Cin (cap_cmim) from X to OUT, X's, B's and the buses' wire estimates, rv_rcf with 1 pF. A reset switch (as S_RST, its gate from an inverter) joins X to OUT until 300 ns. Then an ideal current pulse draws Cin's charge for a 2 V plate step from X in 5 ns (OUT rises 1.33 V) and gives it back at 800 ns: a stand-in for the units' charge, which in the stage arrives through the switches (signoff/pending R8). X dips to about -0.6 V in the first step, where S_RST's junction starts to conduct.
 - model_ron: transient, BS_P with S_P and BS_N with S_N (rv_bsw from its extraction), one pair at each of OUT = 0.65, 1.65, 2.65 V held by sources, 50 uA through each switch into OUT from the first phase on; phases from inverters sized as rv_clkgen's last stages, driven by sources with 0.5 ns edges at rv_clkgen's tt crossings (as mc_units). Ron at mid-P2 of the second period.
-- model_swq: transient, the core (rv_array with its drawn units, both rv_bsw with the bus wire estimates, rv_ota with rv_bias, rv_rcf with 1 pF, X's wire estimate) with VREFP, VREFN and VCMI all at 1.1 V and every data bit 0 through the kit's buffers, the phases from rv_clkgen (CLK and RST through the kit's buffers as in benches/stage.inc, RST for the first period). OUT then moves only by the switches' charge; trap, reltol 5e-5, 1 TOhm shunts (the levels bench's control).
+- model_swq: transient, the core (rv_array with its drawn units, both rv_bsw with the bus wire estimates, rv_ota with rv_bias, rv_rcf with 1 pF, X's wire estimate), the phases from rv_clkgen (CLK and RST through the kit's buffers as in benches/stage.inc, RST for the first period). VREFP, VREFN and VCMI all at 1.1 V and every data bit 0 for transfers 1 to 3 (OUT then moves only by the switches' charge), then VREFP 2.65 V, VREFN 0.65 V and eleven thermometer codes one a transfer, each data bit from a source through the kit's buffer 1 ns after CLK rises (model_swq_stim.inc, written by py/model_bench.py). Saves OUT, X and P2E; trap, reltol 5e-5, 1 TOhm shunts (the levels bench's control). Run for the corner's characterisation (py/model_bench.py's char_runs: make model-char and the levels bench), not in the sndr rows' model runs.

@@ -34,7 +34,7 @@ to R13 are those of the review table, `doc/design_review.rst`.
 | 5 | P2E rises | S_X: B = X | B and X both at VCMI |
 | 6 | P2 rises | BS_P, BS_N; each unit's switch to the bus it sampled from | units join CH across the op-amp |
 | 6a | P2D (2.5 ns after P2) | each unit's other switch; the unit latches open | a unit on the far bus would drag the bus past OUT (second review, case 2); the data bit may change only now (F2) |
-| 7 | P2E falls | S_X opens | the charge on X is frozen at a constant-voltage node |
+| 7 | P2E falls | S_X opens | the charge on X is frozen at a constant-voltage node; the share of S_X's own channel charge that lands on X varies with the level (B's side reaches OUT through MP, MN and the bootstrapped switches, whose resistance changes with OUT), so S_X is kept narrow |
 | 8 | P2 falls | BS_P, BS_N, MP, MN open | their injection lands on a[i] and the buses, which step 2 resets |
 
 The charge at X gives `V[n] = p V[n-1] + (1 - p) Vlev(k[n])`, `p = CH / (CH + Cin)`,
@@ -80,6 +80,8 @@ ramvox_core: everything but the clock generator, with the op-amp's output pin (A
 rv_array: the 14-unit direct-charge-transfer capacitor array with its switches and unit logic (doc/design.md, "Signal path" and "One period"; design review F1, F2, F6; second review case 2).
 
 Plates: every unit's top plate (MIM) is the common plate B; its bottom plate (Metal5) is a[i] (node A in the unit). phi1: S_CM holds B at VCMI, S_P/S_N drive the buses to VREFP/VREFN and each unit's plate follows its data bit through MP[i] (to BUSP) or MN[i] (to BUSN). phi2: S_X joins B to X; BS_P/BS_N (rv_bsw, outside this block) join the buses to OUT. At P2 each unit first stays on the bus it sampled from; P2D, 2.5 ns after P2, turns its other switch on as well (second review, case 2: a unit on the far bus would drag the bus past OUT and over-drive the bootstrapped gate) and opens the data latch (review F2: the data bit may change only then). RSTH opens the latch too, so the units start from the DWA's cleared state (review F6).
+
+S_X is narrow, W/L = 4.2 (about 1 kOhm in the transfer loop): the share of its channel charge that stays on X as it opens changes with OUT, and at W/L = 17 it bent the levels by up to half a millivolt at ff_cold, which the -1 dBFS tone turns into distortion under 80 dB (doc/failures.md; row level_sndr).
 
 The unit capacitors are the drawn cell rv_caparray, on B and A0..A13 in the top cell. The estimated wire load on B (doc/design.md, "Blocks and ports") stands until the core is drawn; X and the buses carry theirs there.
 
@@ -240,20 +242,24 @@ At -1 dBFS (0.631 V rms) the sndr row's 80 dB leaves 63 uV rms in band for noise
 | shaped quantization | 2 | 2 | third-order CRFB, 15 levels: SQNR >= 110 dB |
 | unit mismatch after DWA | 2 | 2 | sigma(Cu) = 0.10 %, first-order shaped |
 | op-amp gain nonlinearity | 15 | 6 | level error (V - 1.65)/(A beta) with A >= 80 / 90 dB over the swing |
-| settling and injection residue | 8 | 5 | <= 0.5 mV at 150 ns and decaying; injection only at constant-voltage nodes |
+| settling and injection residue | 8 | 5 | <= 0.5 mV at 150 ns and decaying; injection at constant-voltage nodes, but S_X's share on X varies with the level and bends the levels (row level_sndr) |
 | slewing | 8 | 5 | per-period steps are (1 - p) times the level change |
 | total | 28 (87 dB) | 21 (89.5 dB) | |
 
-The real-number model (`doc/model.md`) holds every term but the continuous noise: its SNDR (rows sndr, sndr_corners,
-sndr_typ) sets the sampled noise and the distortion terms against this table, and the noise rows the rest.
+The real-number model (`doc/model.md`) holds every term of this table: the sampled noise, the continuous noise as the
+noise bench's .noise gives it at the corner, and the distortion terms, the levels' bend among them (S_X's charge on
+X against OUT from a run of the core at the corner). Its SNDR (rows sndr, sndr_corners, sndr_typ) sets them against
+this table. Row level_sndr holds the stage's own 15 levels, as a table under the same tone, to the same 80 dB.
 
 ## The real-number model and level_err
 
 `model/rv_model.sv` (doc/model.md) takes its parameters from block runs at the corner and seed that signoff sets
-(`py/model_bench.py`); the levels bench (`py/levels_bench.py`) compares its 15 levels with the stage's on the same
-codes at every corner (row level_err, 1 mV). Two terms the first model lacked came out of that comparison: the charge
-S_X leaves on X as it opens, which CH alone takes in phase 1 (about -25 fC at tt, +24 mV on every level there), and
-the switches' charge per transfer as a run of the core measures it (doc/failures.md).
+(`py/model_bench.py`) and from the corner's characterisation (`model/char/`); the levels bench (`py/levels_bench.py`)
+compares its 15 levels with the stage's on the same codes at every corner (row level_err, 1 mV) and makes the
+characterisation afresh (row model_char). The charge S_X leaves on X as it opens is a table against OUT: CH holds it
+into the next transfer, so a change of it with OUT bends the levels by (1/CH + 1/SumC) times that change. With S_X
+at W/L = 4.2 that charge is about -7 fC at tt and -8.6 fC at ff_cold, and changes by 0.008 fC and 0.027 fC over the
+swing (`model/char/*.json`, `make model-char`, 2026-12-24; each file names its command).
 
 ## Simulation of the whole stage
 

@@ -416,3 +416,31 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   `MAKEFLAGS=-j4 flow/run_flow.sh` gave the same stop.
 - **Fix:** flow/run_flow.sh unsets the make variables before it calls the flow (4e1391d, whose CI passed with the
   sign-off still inside the sub-make); then the sign-off lines went back into test's recipe, after the pre-checks.
+
+## The stage's levels bent, and the model that judged the SNDR rows was straight
+- **What failed:** the stage's own 15 settled levels, as a table under the -1 dBFS stream of 2^16 codes
+  (py/level_table.py), allowed 78.39 dB at tt and 70.79 dB at ff_cold, against the sndr row's 80 dB; they lay
+  -138..+126 uV and -303..+497 uV off their least-squares line, W-shaped (`signoff sim signoff/ramvox.toml levels
+  --corner tt` and `--corner ff_cold` on commit a6cfb73, 2026-12-24). The sndr rows passed at 92.5 to 95.1 dB on a
+  model whose levels were straight by construction (S_X's charge one constant) and that held no continuous noise.
+- **Cause:** S_X (W/L = 17) leaves part of its channel charge on X as it opens and the rest on B; B's side reaches
+  OUT through the units' MP and MN and the bootstrapped switches, whose resistance changes with OUT, so the share on
+  X changes with the level. CH carries that charge into the next transfer, so the levels move by (1/CH + 1/SumC)
+  times its change. A core run of the model's characterisation with eleven levels showed it: S_X's charge on X
+  -25.10 to -25.30 fC over the swing at tt.
+- **Fix:** S_X at W/L = 4.2 (2.5 um, one finger): the table SNDR 101.20 dB at tt and 97.49 dB at ff_cold, bend
+  -8.8..+13.8 and -17.9..+21.1 uV (scratch copy, same commands); at W/L 2.5 (1.5 um) 103.99 and 102.92 dB, not taken,
+  as settle at ss_hot rose to 86.3 ns against 77.6 ns. With W/L = 4.2 phase_margin is 77.8 to 88.8 deg (79.0 to
+  90.2 before) and settle at ss_hot 77.6 ns, p2end_err 121 uV (74.2 ns, 117.7 uV before). The model now takes S_X's
+  charge as a table against OUT that CH carries on, and the continuous noise from the noise bench (doc/model.md);
+  on the old circuit's tt data it gave a table SNDR of 78.83 dB against the stage's 78.39. Row level_sndr keeps the
+  stage's own levels at 80 dB at every corner.
+
+## The model's SNDR counted less than the band's flicker noise
+- **What failed:** with the continuous noise in the model, its SNDR at tt read 89.8 dB (nominal), above the 88.2 dB
+  that the noise row's own 24.39 uV allow at -1 dBFS (`signoff sim signoff/ramvox.toml model --corner tt`, this
+  change before the fix, 2026-12-24).
+- **Cause:** py/sndr.py leaves out the bins below bin 4 (172 Hz at 2^16 points: the window's DC leakage) and the
+  tone's +-4 bins, where the op-amp's flicker noise is strongest; the noise row integrates 20 Hz to 20 kHz.
+- **Fix:** the model bench adds the continuous noise's power in those bins back, from its density
+  (model_bench.band_sndr; py/sndr.py's own figure is printed beside it as sndr_fft_db).
