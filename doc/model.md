@@ -169,8 +169,8 @@ between this period's selection and the next (`q_rise_c`, `q_fall_c`, counted on
 runs do not measure it yet and set both to 0: a first try, toggling all 14 bits at once in the core run with every
 reference at VCMI, gave 0.0 fC a rising bit and 8.5 fC a falling bit at ff_cold (2026-12-23), but the falling
 transfer also had every unit on BUSP, so the figure holds the selection's own effect as well, and the levels bench
-shows nothing of that size (its levels, which change selection every period, lie within 0.89 mV of the model's at
-ff_cold). `signoff/pending` R7 keeps it open.
+shows nothing of that size (its levels, which change selection every period, lie within 0.021 mV of the model's at
+ff_cold, `signoff sim signoff/ramvox.toml levels --corner ff_cold`, 2026-12-24). `signoff/pending` R7 keeps it open.
 
 ## Runner
 
