@@ -72,7 +72,8 @@ XBD10 d10 d10i vddd vss sg13g2_buf_2
 XBD11 d11 d11i vddd vss sg13g2_buf_2
 XBD12 d12 d12i vddd vss sg13g2_buf_2
 XBD13 d13 d13i vddd vss sg13g2_buf_2
-.option method=trap reltol=1e-3 klu
+* 1 TOhm node shunts: with S_X at W/L 4.2, seed 5 at tt stopped in the power-up (14.8 ns, in BS_N's isolbox diode)
+.option method=trap reltol=1e-3 klu rshunt=1e12
 .control
 set num_threads=1
 save i(vqx) v(p2e)

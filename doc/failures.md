@@ -444,3 +444,12 @@ Each entry: what failed, its cause, its fix. Newest last. Figures name the run t
   tone's +-4 bins, where the op-amp's flicker noise is strongest; the noise row integrates 20 Hz to 20 kHz.
 - **Fix:** the model bench adds the continuous noise's power in those bins back, from its density
   (model_bench.band_sndr; py/sndr.py's own figure is printed beside it as sndr_fft_db).
+
+## The unit-charge mismatch bench stopped in its power-up on one seed
+- **What failed:** in the clean-clone CI run of 0363e8b (2026-12-24) mc_units' seed 5 at tt stopped at 14.8 ns,
+  "timestep too small", in BS_N's isolbox diode, so mc_unit_match had 19 of 20 values (SIGNOFF FAIL).
+- **Cause:** the deck ran without node shunts; with S_X at W/L 4.2 the nodes that only capacitors reach in the
+  power-up (B, the buses and the unit plates while every switch is open) met the isolbox diode's weak spot that
+  pending R14-gear names.
+- **Fix:** 1 TOhm node shunts (rshunt=1e12), as the levels and settle decks: seed 5 runs through; seed 1's
+  q_dev_max_pct 0.20751 % against 0.20728 % without them (the CI run's deck, scratch, 2026-12-24).
