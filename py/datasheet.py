@@ -33,6 +33,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold")
+TONE_RMS = 10 ** (-1 / 20) / math.sqrt(2)      # the -1 dBFS tone at 2 Vpp full scale, V rms
 PLOTS = ("model_spectrum.png", "model_sndr_amplitude.png", "settle.png")
 LAYOUT_PNGS = (("rv_caparray.png", "rv_caparray, the 14 unit capacitors and 22 dummies"),
                ("rv_bsw.png", "rv_bsw, the bootstrapped switch"),
@@ -379,6 +380,14 @@ class Run:
 
 # ---------------------------------------------------------------- judging and formatting
 
+def noise_cap_text(name, values, corner):
+    """The SNDR at -1 dBFS (0.631 V rms) that the noise row's figure alone allows at a corner."""
+    vals = [v for w, v in values.get(name, []) if w["corner"] == corner and not w["sample"]]
+    if not vals:
+        return f"not measured at {corner}"
+    return f"{20 * math.log10(TONE_RMS / (vals[0] * 1e-6)):.2f} dB at {corner} ({fmt(vals[0])} uV, row {name})"
+
+
 def fmt(v):
     return f"{v:.5g}"
 
@@ -707,6 +716,8 @@ def build(args, conf, runs):
     brows = [
         ["SNDR at -1 dBFS, every corner, 20 seeds", ">= 80 dB (63 uV rms in band)", worst_text(conf, "sndr", values) + "; " + worst_text(conf, "sndr_corners", values)],
         ["SNDR at tt (stretch)", ">= 88 dB", worst_text(conf, "sndr_typ", values)],
+        ["SNDR that the in-band noise alone allows at -1 dBFS", "the model's SNDR is at or under it, but for one "
+         "record's scatter", noise_cap_text("noise_typ", values, "tt") + "; " + noise_cap_text("noise", values, "ss_hot")],
         ["in-band noise", "40 uV rms of the 63 (ss_hot)", worst_text(conf, "noise", values)],
         ["unit mismatch (DWA-shaped)", "10 uV of the 63: units within 5 %", worst_text(conf, "mc_unit_match", values)],
         ["op-amp DC gain (review F9)", ">= 90 dB at tt, >= 80 dB every corner", worst_text(conf, "opamp_gain_tt", values) + "; " + worst_text(conf, "opamp_gain", values)],

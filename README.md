@@ -43,35 +43,50 @@ extraction is Magic's netlist plus the schematic's isolated p-well (`make bsw`, 
 
 ## Results
 
-Every row of the specification (limits from `signoff/ramvox.limits.toml`), from one run: the clean-clone `.ci/run`
-of commit 6198c0a (empty HOME, 8 cores, nothing else running, 2026-12-24; 29:41 wall, 220 CPU-minutes), whose
-last line was `SIGNOFF FAIL ramvox (not signed off): 2 passed; failed: spec`. The drawn cells, rv_caparray and both rv_bsw, are simulated from their extraction in every
-bench that holds them; the other blocks are the schematic with estimated wire loads. sndr is the real-number model's,
-with its parameters from block runs at the corner and seed (`doc/model.md`). The datasheet, `doc/datasheet.md`, made
-from the same run (`make datasheet`), holds these rows with their sources, the project's own rows, the noise and
-SNDR budgets against the results, the open items and the plots. In that run the flow rows had no value: the flow's
-make had inherited -j from `make test` (doc/failures.md); mended in 4e1391d, after which `MAKEFLAGS=-j4
-flow/run_flow.sh` gave setup slack 9.158 ns, hold slack 0.129 ns and 0 violations (2026-12-24). Every other row met.
+Every row of the specification (limits from `signoff/ramvox.limits.toml`) and the project's rows on the levels and
+the model, from one run: the clean-clone `.ci/run` of commit fe68953 (empty HOME, 8 cores, nothing else running,
+2026-12-24 23:04 to 2026-12-25 00:19 UTC; 75:20 wall, 555 CPU-minutes), whose last line was `SIGNOFF PASS ramvox: 3
+passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 36 of 36 items, the three planted
+faults caught). The drawn cells, rv_caparray and both rv_bsw, are simulated from their extraction in every bench that
+holds them; the other blocks are the schematic with estimated wire loads. The datasheet, `doc/datasheet.md`, made
+from the same run (`make datasheet`), holds these rows with their sources, the project's other rows, the noise and
+SNDR budgets against the results, the open items and the plots. Later commits change documents and the datasheet's
+generator only.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| settle | <= 150 ns | 59.547 | 74.241 | 57.269 | 50.858 | met (signoff: pass) |
+| settle | <= 150 ns | 59.628 | 77.605 | 57.32 | 50.99 | met (signoff: pass) |
 | ron_var | <= 30 % | 5.3052 | 6.5247 | 5.2379 | 4.6143 | met (signoff: pass) |
-| phase_margin | >= 60 deg | 81.581 | 80.421 | 90.161 | 79.026 | met (signoff: pass) |
-| noise | <= 40 uV rms | - | 29.081 | - | - | met (signoff: pass) |
-| sndr | >= 80 dB | worst 93.542; 93.542 to 94.583 (20 samples) | - | - | - | met (signoff: pass) |
-| idd | <= 1.2 mA | 1.0312 | - | - | - | met (signoff: pass) |
-| level_err | <= 1 mV | 0.1821 | 0.0877 | 0.1283 | 0.486 | met (signoff: pass) |
-| converts | >= -1 and <= 1 % | -0.041 | - | - | - | met (signoff: pass) |
-| span | >= -5 and <= 5 mV | 0.0818 | -0.0464 | 0.0643 | 0.3876 | met (signoff: pass) |
+| phase_margin | >= 60 deg | 80.165 | 78.936 | 88.787 | 77.8 | met (signoff: pass) |
+| noise | <= 40 uV rms | - | 28.465 | - | - | met (signoff: pass) |
+| sndr | >= 80 dB | worst 87.415; 87.415 to 88.869 (20 samples) | - | - | - | met (signoff: pass) |
+| sndr_corners | >= 80 dB | - | worst 86.402; 86.402 to 87.712 (20 samples) | worst 89.049; 89.049 to 90.334 (20 samples) | worst 87.517; 87.517 to 88.531 (20 samples) | met (signoff: pass) |
+| idd | <= 1.2 mA | 1.0311 | - | - | - | met (signoff: pass) |
+| level_err | <= 1 mV | 0.0116 | 0.0056 | 0.0049 | 0.021 | met (signoff: pass) |
+| level_sndr | >= 80 dB | 101.2 | 104.94 | 104.96 | 97.492 | met (signoff: pass) |
+| model_char | <= 1 uV | 0 | 0 | 0 | 0 | met (signoff: pass) |
+| converts | >= -1 and <= 1 % | -0.061 | - | - | - | met (signoff: pass) |
+| span | >= -5 and <= 5 mV | -0.0217 | -0.0336 | -0.0171 | -0.0206 | met (signoff: pass) |
 | startup | <= 16 periods | 8 | 8 | 8 | 8 | met (signoff: pass) |
 | dwa_bench | <= 0 | 0 | - | - | - | met (signoff: pass) |
 | dwa_reset | <= 0 | 0 | - | - | - | met (signoff: pass) |
-| flow_setup_slack | >= 0 ns | not measured | - | - | - | not measured |
-| flow_hold_slack | >= 0 ns | not measured | - | - | - | not measured |
-| flow_violations | <= 0 | not measured | - | - | - | not measured |
-| sndr_typ (stretch) | >= 88 dB | 94.397 | - | - | - | met (signoff: met on the schematic) |
-| noise_typ (stretch) | <= 25 uV rms | 24.39 | - | - | - | met (signoff: met on the schematic) |
+| flow_setup_slack | >= 0 ns | 9.1577 | - | - | - | met (signoff: pass) |
+| flow_hold_slack | >= 0 ns | 0.1288 | - | - | - | met (signoff: pass) |
+| flow_violations | <= 0 | 0 | - | - | - | met (signoff: pass) |
+| sndr_typ (stretch) | >= 88 dB | 88.536 | - | - | - | met on one noise seed (signoff: met); at its limit, see below |
+| noise_typ (stretch) | <= 25 uV rms | 24.738 | - | - | - | met (signoff: met) |
+
+sndr, sndr_corners and sndr_typ are the real-number model's (`doc/model.md`): its parameters come from block runs at
+the corner and seed and from the corner's characterisation (`model/char/`), so it carries the stage's level bend (S_X's
+charge on X against OUT) and the continuous noise from the noise bench's .noise, and its SNDR counts the whole band
+20 Hz to 20 kHz. level_sndr judges the stage's own 15 levels as a table under the same -1 dBFS tone (their largest
+distance from their least-squares line: 13.8 uV at tt, 21.1 uV at ff_cold; the model's levels as the same table give
+100.33 / 104.26 / 105.06 / 94.10 dB at tt / ss_hot / ss_cold / ff_cold against the stage's 101.20 / 104.94 / 104.96 /
+97.49 dB); level_err holds the model's levels to the
+stage's, and model_char the characterisation file to a fresh run. The SNDR is noise-limited: the noise rows' own
+figures allow 88.12 dB at tt (24.738 uV) and 86.90 dB at ss_hot (28.465 uV) at -1 dBFS; the model's 20 seeds at tt
+give 87.42 to 88.87 dB and its run without mismatch 88.54 dB, so the stretch row sndr_typ (88 dB) stands at its limit:
+its 88.54 dB is one noise record, whose in-band noise scatters by about 0.3 dB.
 
 ## Set-up on a fresh machine
 

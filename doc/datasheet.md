@@ -4,9 +4,9 @@
 
 ## The run
 
-Every figure below is from one `signoff run`: commit 6198c0a, 2026-12-24, `.ci/run (clean clone): signoff run signoff/ramvox.toml -j 8` (folder `/work/ci2/build/signoff/ramvox`).
+Every figure below is from one `signoff run`: commit fe68953, 2026-12-24, `.ci/run: signoff run signoff/ramvox.toml` (folder `build/signoff/ramvox`).
 
-Verdict (report.json): **SIGNOFF FAIL ramvox (not signed off)**; checks: lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec error, rebuilt n/a, goals n/a, faults pass.
+Verdict (report.json): **SIGNOFF PASS ramvox**; checks: lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass.
 
 ## What it is
 
@@ -57,23 +57,23 @@ The specification's rows, limits from the locked `signoff/ramvox.limits.toml`. A
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status | from | bench |
 |---|---|---|---|---|---|---|---|---|
-| settle | <= 150 ns | 59.547 | 74.241 | 57.269 | 50.858 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | settle (`benches/settle.sp`) |
+| settle | <= 150 ns | 59.628 | 77.605 | 57.32 | 50.99 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | settle (`benches/settle.sp`) |
 | ron_var | <= 30 % | 5.3052 | 6.5247 | 5.2379 | 4.6143 | met (signoff: pass) | extracted rv_bsw; schematic of the rest | ron (`benches/ron.sp`) |
-| phase_margin | >= 60 deg | 81.581 | 80.421 | 90.161 | 79.026 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | pm (`benches/pm.sp`) |
-| noise | <= 40 uV rms | - | 29.081 | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | noise (`python3 py/noise_bench.py`) |
-| sndr | >= 80 dB | worst 93.542; 93.542 to 94.583 (20 samples) | - | - | - | met (signoff: pass) | model (real-number, block runs at the corner) | model (`python3 py/model_bench.py`) |
-| idd | <= 1.2 mA | 1.0312 | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | idd (`benches/idd.sp`) |
-| level_err | <= 1 mV | 0.1821 | 0.0877 | 0.1283 | 0.486 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | levels (`python3 py/levels_bench.py`) |
-| converts | >= -1 and <= 1 % | -0.041 | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | tone (`python3 py/tone_bench.py`) |
-| span | >= -5 and <= 5 mV | 0.0818 | -0.0464 | 0.0643 | 0.3876 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | levels (`python3 py/levels_bench.py`) |
+| phase_margin | >= 60 deg | 80.165 | 78.936 | 88.787 | 77.8 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | pm (`benches/pm.sp`) |
+| noise | <= 40 uV rms | - | 28.465 | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | noise (`python3 py/noise_bench.py`) |
+| sndr | >= 80 dB | worst 87.415; 87.415 to 88.869 (20 samples) | - | - | - | met (signoff: pass) | model (real-number, block runs at the corner) | model (`python3 py/model_bench.py`) |
+| idd | <= 1.2 mA | 1.0311 | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | idd (`benches/idd.sp`) |
+| level_err | <= 1 mV | 0.0116 | 0.0056 | 0.0049 | 0.021 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | levels (`python3 py/levels_bench.py`) |
+| converts | >= -1 and <= 1 % | -0.061 | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | tone (`python3 py/tone_bench.py`) |
+| span | >= -5 and <= 5 mV | -0.0217 | -0.0336 | -0.0171 | -0.0206 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | levels (`python3 py/levels_bench.py`) |
 | startup | <= 16 periods | 8 | 8 | 8 | 8 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | startup (`benches/startup.sp`) |
 | dwa_bench | <= 0 | 0 | - | - | - | met (signoff: pass) | rv_dwa RTL | dwa (`make -s dwa-bench`) |
 | dwa_reset | <= 0 | 0 | - | - | - | met (signoff: pass) | rv_dwa RTL | dwa_reset (`make -s dwa-reset`) |
-| flow_setup_slack | >= 0 ns | not measured | - | - | - | not measured | rv_dwa routed (OpenROAD flow) | flow (`make -s flow`) |
-| flow_hold_slack | >= 0 ns | not measured | - | - | - | not measured | rv_dwa routed (OpenROAD flow) | flow (`make -s flow`) |
-| flow_violations | <= 0 | not measured | - | - | - | not measured | rv_dwa routed (OpenROAD flow) | flow (`make -s flow`) |
-| sndr_typ (stretch) | >= 88 dB | 94.397 | - | - | - | met (signoff: met on the schematic) | model (real-number, block runs at the corner) | model (`python3 py/model_bench.py`) |
-| noise_typ (stretch) | <= 25 uV rms | 24.39 | - | - | - | met (signoff: met on the schematic) | extracted rv_bsw, rv_caparray; schematic of the rest | noise (`python3 py/noise_bench.py`) |
+| flow_setup_slack | >= 0 ns | 9.1577 | - | - | - | met (signoff: pass) | rv_dwa routed (OpenROAD flow) | flow (`make -s flow`) |
+| flow_hold_slack | >= 0 ns | 0.1288 | - | - | - | met (signoff: pass) | rv_dwa routed (OpenROAD flow) | flow (`make -s flow`) |
+| flow_violations | <= 0 | 0 | - | - | - | met (signoff: pass) | rv_dwa routed (OpenROAD flow) | flow (`make -s flow`) |
+| sndr_typ (stretch) | >= 88 dB | 88.536 | - | - | - | met (signoff: met on the schematic) | model (real-number, block runs at the corner) | model (`python3 py/model_bench.py`) |
+| noise_typ (stretch) | <= 25 uV rms | 24.738 | - | - | - | met (signoff: met on the schematic) | extracted rv_bsw, rv_caparray; schematic of the rest | noise (`python3 py/noise_bench.py`) |
 
 ## Project rows
 
@@ -81,27 +81,29 @@ The project's own rows, from `signoff/ramvox.toml` (design-review findings and t
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status | from | bench |
 |---|---|---|---|---|---|---|---|---|
-| sndr_corners | >= 80 dB | - | worst 92.477; 92.477 to 93.744 (20 samples) | worst 95.052; 95.052 to 96.268 (20 samples) | worst 94.185; 94.185 to 95.267 (20 samples) | met (signoff: pass) | model (real-number, block runs at the corner) | model (`python3 py/model_bench.py`) |
-| latch_hold | >= 0 ns | 11.815 (vddd=1.08); 11.208 (vddd=1.32) | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | hold (`benches/hold.sp`) |
-| latch_hold_corners | >= 0 ns | - | 17.056 (vddd=1.08); 16.258 (vddd=1.32) | 12.666 (vddd=1.08); 12.007 (vddd=1.32) | 8.473 (vddd=1.08); 8.028 (vddd=1.32) | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | hold (`benches/hold.sp`) |
-| clk_gap | >= 2 ns | 4.341 | 5.585 | 5.088 | 3.445 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | clk (`benches/clk.sp`) |
+| sndr_corners | >= 80 dB | - | worst 86.402; 86.402 to 87.712 (20 samples) | worst 89.049; 89.049 to 90.334 (20 samples) | worst 87.517; 87.517 to 88.531 (20 samples) | met (signoff: pass) | model (real-number, block runs at the corner) | model (`python3 py/model_bench.py`) |
+| level_sndr | >= 80 dB | 101.2 | 104.94 | 104.96 | 97.492 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | levels (`python3 py/levels_bench.py`) |
+| model_char | <= 1 uV | 0 | 0 | 0 | 0 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | levels (`python3 py/levels_bench.py`) |
+| latch_hold | >= 0 ns | 11.866 (vddd=1.08); 11.207 (vddd=1.32) | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | hold (`benches/hold.sp`) |
+| latch_hold_corners | >= 0 ns | - | 17.05 (vddd=1.08); 16.244 (vddd=1.32) | 12.666 (vddd=1.08); 12.01 (vddd=1.32) | 8.483 (vddd=1.08); 8.015 (vddd=1.32) | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | hold (`benches/hold.sp`) |
+| clk_gap | >= 2 ns | 4.331 | 5.565 | 5.078 | 3.442 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | clk (`benches/clk.sp`) |
 | clk_early_late | >= 1 ns | 2.972 | 3.81 | 3.517 | 2.358 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | clk (`benches/clk.sp`) |
 | clk_p2_width | >= 160 ns | 169.7 | 167.2 | 168.6 | 171.4 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | clk (`benches/clk.sp`) |
-| boost_stress | <= 3.3 V | - | 2.6372 | - | 3.0144 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | stress (`benches/stress.sp`) |
-| bus_stress | <= 3.3 V | - | 2.6372 | - | 3.0144 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | stress_stage (`benches/stress_stage.sp`) |
-| bus_low | >= 0 V | 0.1844 | 0.267 | 0.252 | 0.0863 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | bus (`benches/bus.sp`) |
+| boost_stress | <= 3.3 V | - | 2.6301 | - | 2.986 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | stress (`benches/stress.sp`) |
+| bus_stress | <= 3.3 V | - | 2.6301 | - | 2.986 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | stress_stage (`benches/stress_stage.sp`) |
+| bus_low | >= 0 V | 0.1857 | 0.2626 | 0.2394 | 0.0946 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | bus (`benches/bus.sp`) |
 | opamp_headroom | >= 0.1 V | 0.13385 | 0.12335 | 0.12011 | 0.12428 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | ota (`benches/ota.sp`) |
 | opamp_gain | >= 80 dB | 95.349 | 86.922 | 95.153 | 96.68 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | ota (`benches/ota.sp`) |
 | opamp_gain_tt | >= 90 dB | 95.349 | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | ota (`benches/ota.sp`) |
-| p2end_err | <= 250 uV | 99.71 | 117.66 | 74.56 | 90.53 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | settle (`benches/settle.sp`) |
+| p2end_err | <= 250 uV | 98.21 | 120.98 | 70.74 | 89.11 | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | settle (`benches/settle.sp`) |
 | rc_pole | >= 400 and <= 630 kHz | 502.03 | 411.34 | 423.94 | 616.96 | met (signoff: pass) | schematic | rcf (`benches/rcf.sp`) |
 | rppd_noise | >= 0.8 and <= 1.25 | 0.9989 | 0.9184 | 0.9189 | 1.0946 | met (signoff: pass) | schematic | rcf (`benches/rcf.sp`) |
-| mc_unit_match | <= 5 % | worst 0.24342; 0.11865 to 0.24342 (20 samples) | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | mc_units (`benches/mc_units.sp`) |
+| mc_unit_match | <= 5 % | worst 0.24671; 0.10196 to 0.24671 (20 samples) | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | mc_units (`benches/mc_units.sp`) |
 | mc_opamp_offset | >= -10 and <= 10 mV | -3.1947 to 2.9846 (3sigma of 50 samples) | - | - | - | met (signoff: pass) | schematic | mc_offset (`benches/mc_offset.sp`) |
-| mc_clk_gap | >= 2 ns | 4.2878 to 4.3891 (3sigma of 6 samples) | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | mc_clk (`benches/mc_clk.sp`) |
-| mc_latch_hold | >= 0 ns | 11.26 to 11.433 (3sigma of 6 samples) | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | mc_clk (`benches/mc_clk.sp`) |
+| mc_clk_gap | >= 2 ns | 4.2825 to 4.3839 (3sigma of 6 samples) | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | mc_clk (`benches/mc_clk.sp`) |
+| mc_latch_hold | >= 0 ns | 11.263 to 11.427 (3sigma of 6 samples) | - | - | - | met (signoff: pass) | extracted rv_bsw, rv_caparray; schematic of the rest | mc_clk (`benches/mc_clk.sp`) |
 
-'from': *model* is the real-number model (`doc/model.md`) with its parameters from block runs at the corner; *extracted ...* names the drawn cells that the bench simulates from their extraction, every other cell being its schematic (drawn cells: rv_bsw, rv_caparray); signoff labels such runs 'schematic' because the other cells have no layout.
+'from': *model* is the real-number model (`doc/model.md`) with its parameters from block runs at the corner and seed and from the corner's characterisation (`model/char/`: S_X's charge on X against OUT, which bends the levels, and the continuous noise from the noise bench's .noise; row model_char holds it to a fresh run); row level_sndr judges the stage's own 15 levels as a table under the same tone; *extracted ...* names the drawn cells that the bench simulates from their extraction, every other cell being its schematic (drawn cells: rv_bsw, rv_caparray); signoff labels such runs 'schematic' because the other cells have no layout.
 
 ## Error budget against the results
 
@@ -111,11 +113,11 @@ In band, 20 Hz to 20 kHz. Each term as the noise bench (`py/noise_bench.py`) pri
 
 | source | basis | tt (uV rms) | ss_hot (uV rms) | ss_cold (uV rms) | ff_cold (uV rms) | figure |
 |---|---|---|---|---|---|---|
-| phi1 sampling | kT (Cin + C_B) / Cin^2 / OSR | 5.391 | 5.91 | not measured | not measured | noise.vn_phi1_sampling_uv |
+| phi1 sampling | kT (Cin + C_B) / Cin^2 / OSR | 5.388 | 5.907 | not measured | not measured | noise.vn_phi1_sampling_uv |
 | phi2 switches, frozen on CH | kT (1/Cin + 1/CH) / OSR | 9.107 | 10.003 | not measured | not measured | noise.vn_phi2_switch_uv |
-| phi2 op-amp noise, frozen on CH | 1.6 kT/Cc (1 + CH/Cin)^2 / OSR, Cc = 4 pF | 10.76 | 12.084 | not measured | not measured | noise.vn_phi2_opamp_uv |
-| continuous (op-amp flicker and thermal, the filter's resistor, bias) | .noise at AOUT in each phase's state | 19.16 | 23.763 | not measured | not measured | noise.vn_cont_uv |
-| total (root-sum-square) | rows noise, noise_typ | 24.39 | 29.081 | not measured | not measured | noise.vn_uv |
+| phi2 op-amp noise, frozen on CH | 1.6 kT/Cc (1 + CH/Cin)^2 / OSR, Cc = 4 pF | 11.595 | 12.653 | not measured | not measured | noise.vn_phi2_opamp_uv |
+| continuous (op-amp flicker and thermal, the filter's resistor, bias) | .noise at AOUT in each phase's state | 19.12 | 22.697 | not measured | not measured | noise.vn_cont_uv |
+| total (root-sum-square) | rows noise, noise_typ | 24.738 | 28.465 | not measured | not measured | noise.vn_uv |
 
 ### SNDR budget (doc/design.md)
 
@@ -128,12 +130,14 @@ At -1 dBFS (0.631 V rms) the sndr row's 80 dB leaves 63 uV rms in band for noise
 | shaped quantization | 2 | 2 | third-order CRFB, 15 levels: SQNR >= 110 dB |
 | unit mismatch after DWA | 2 | 2 | sigma(Cu) = 0.10 %, first-order shaped |
 | op-amp gain nonlinearity | 15 | 6 | level error (V - 1.65)/(A beta) with A >= 80 / 90 dB over the swing |
-| settling and injection residue | 8 | 5 | <= 0.5 mV at 150 ns and decaying; injection only at constant-voltage nodes |
+| settling and injection residue | 8 | 5 | <= 0.5 mV at 150 ns and decaying; injection at constant-voltage nodes, but S_X's share on X varies with the level and bends the levels (row level_sndr) |
 | slewing | 8 | 5 | per-period steps are (1 - p) times the level change |
 | total | 28 (87 dB) | 21 (89.5 dB) | |
 
-The real-number model (`doc/model.md`) holds every term but the continuous noise: its SNDR (rows sndr, sndr_corners,
-sndr_typ) sets the sampled noise and the distortion terms against this table, and the noise rows the rest.
+The real-number model (`doc/model.md`) holds every term of this table: the sampled noise, the continuous noise as the
+noise bench's .noise gives it at the corner, and the distortion terms, the levels' bend among them (S_X's charge on
+X against OUT from a run of the core at the corner). Its SNDR (rows sndr, sndr_corners, sndr_typ) sets them against
+this table. Row level_sndr holds the stage's own 15 levels, as a table under the same tone, to the same 80 dB.
 
 ### SNDR and accuracy against the results
 
@@ -141,14 +145,17 @@ The allowances the rows state (`signoff/ramvox.toml`, each row's `about`), each 
 
 | term | allowance | measured (worst, its row) |
 |---|---|---|
-| SNDR at -1 dBFS, every corner, 20 seeds | >= 80 dB (63 uV rms in band) | 93.542 dB at tt sample 4 (row sndr); 92.477 dB at ss_hot sample 15 (row sndr_corners) |
-| SNDR at tt (stretch) | >= 88 dB | 94.397 dB at tt (row sndr_typ) |
-| in-band noise | 40 uV rms of the 63 (ss_hot) | 29.081 uV rms at ss_hot (row noise) |
-| unit mismatch (DWA-shaped) | 10 uV of the 63: units within 5 % | 0.24342 % at tt sample 2 (row mc_unit_match) |
+| SNDR at -1 dBFS, every corner, 20 seeds | >= 80 dB (63 uV rms in band) | 87.415 dB at tt sample 10 (row sndr); 86.402 dB at ss_hot sample 14 (row sndr_corners) |
+| SNDR at tt (stretch) | >= 88 dB | 88.536 dB at tt (row sndr_typ) |
+| SNDR that the in-band noise alone allows at -1 dBFS | the model's SNDR is at or under it, but for one record's scatter | 88.12 dB at tt (24.738 uV, row noise_typ); 86.90 dB at ss_hot (28.465 uV, row noise) |
+| in-band noise | 40 uV rms of the 63 (ss_hot) | 28.465 uV rms at ss_hot (row noise) |
+| unit mismatch (DWA-shaped) | 10 uV of the 63: units within 5 % | 0.24671 % at tt sample 2 (row mc_unit_match) |
 | op-amp DC gain (review F9) | >= 90 dB at tt, >= 80 dB every corner | 95.349 dB at tt (row opamp_gain_tt); 86.922 dB at ss_hot (row opamp_gain) |
-| transfer tail at the end of phase 2 | <= 250 uV, a quarter of level_err's 1 mV | 117.66 uV at ss_hot (row p2end_err) |
-| model against transistors | <= 1 mV over the 15 levels | 0.486 mV at ff_cold (row level_err) |
-| level span | +-5 mV of 2 V | 0.3876 mV at ff_cold (row span) |
+| transfer tail at the end of phase 2 | <= 250 uV, a quarter of level_err's 1 mV | 120.98 uV at ss_hot (row p2end_err) |
+| the stage's own levels as a table (their bend) | >= 80 dB, as the sndr row | 97.492 dB at ff_cold (row level_sndr) |
+| model against transistors | <= 1 mV over the 15 levels | 0.021 mV at ff_cold (row level_err) |
+| the model's characterisation against a fresh run | <= 1 uV | 0 uV at tt (row model_char) |
+| level span | +-5 mV of 2 V | -0.0336 mV at ss_hot (row span) |
 | op-amp offset (3 sigma) | +-10 mV, a tenth of the 0.1 V headroom margin | -3.1947 mV at tt, 3sigma of 50 samples (row mc_opamp_offset) |
 
 ## Area and supply current
@@ -159,7 +166,7 @@ The allowances the rows state (`signoff/ramvox.toml`, each row's `about`), each 
 | rv_bsw | 32.78 x 17.30 um | 567 | `layout/rv_bsw.py`, as README.md states it |
 | rv_dwa | 145.7 x 145.7 um die | 21,243 | the OpenROAD flow's die, doc/design.md ('The logic's flow') |
 
-Supply current (VDD and VDDD, converting the -1 dBFS tone): 1.0312 mA at tt (row idd); limit <= 1.2 mA at tt.
+Supply current (VDD and VDDD, converting the -1 dBFS tone): 1.0311 mA at tt (row idd); limit <= 1.2 mA at tt.
 
 ## Open items
 
@@ -173,7 +180,7 @@ From `signoff/pending` (key and the first sentence of its reason).
 | R7 | review R7: rv_dwa's select edges reach B 3.6 ns before P1E falls at tt (1.9 ns at ff_cold); the mismatch bench of the units saw 5.3 fC (about 2.5 mV on that transfer) more in a period whose sampling saw only a falling select edge, with data 1 ns after CLK rises (2026-12-23, scratch run). |
 | R8 | review R8 and R21, the breaks left: the ron bench holds OUT with an ideal source (the op-amp's only path from OUT to X is CH, so it cannot hold OUT at a level against the 50 uA test current: OUT would ramp at 47 V/us), its rv_clkgen drives estimated capacitors (the clock's real load is judged in clk) and its S_P/S_N copies take P1/P1B, not rv_array's later S_N gate; the unit-charge mismatch bench holds X and OUT (the charge is measured into an ideal virtual ground: through the op-amp it would land on CH, whose mismatch and the op-amp's finite gain would enter every unit) and makes its phases with inverters from pulses, not rv_clkgen; the boost probes of pm and noise drive rv_bsw's EN/ENB and S_P's gate from ideal pulses (they hold a phase for an AC run); the model's block runs (benches/model_step.sp) stand in for the units' charge with an ideal current pulse into X, and model_ron.sp takes its phases from inverters driven by sources |
 | crossings | the record doc/crossings.md (make crossings, commit 5fe5218, 2026-12-23): at two crossings at 3.6 V and -40 C the hold run at VDDD 1.08 V stops in the power-up (x_ff_cold_wcs at 41.8 ns, 'timestep too small ... ibias'; x_ss_cold_3v6 at 46.9 ns, in BS_P's isolbox diode), so latch_hold is not measured there (the run at VDDD 1.32 V gives its figure); the power-up weak spot that R14-gear names in the isolbox diodes; every other bench met its rows at the five crossings (opamp_headroom at least 0.121 V; opamp_gain_tt, a tt row, is printed there only because --corner replaces its corner); the stress figures there are in stress-rating |
-| ci-time | the clean-clone .ci/run of 6198c0a (empty HOME, 8 cores, nothing else running, 2026-12-24) took 29:41 wall and 220 CPU-minutes (user): within the 45 minutes asked, over the about 200 CPU-minutes (a 2-core machine would need about 110 minutes of CI's 120); the run of 1a4d9dc before the cuts took 49:56 and 283 CPU-minutes with another job beside it (doc/runs.md). |
+| ci-time | the clean-clone .ci/run of fe68953 (empty HOME, 8 cores, nothing else running, 2026-12-24 23:04 to 2026-12-25 00:19 UTC) took 75:20 wall and 33,290 s of user CPU (555 minutes): over the 45 minutes and the about 200 CPU-minutes asked. |
 | R14-gear | review R14: a stage transient with 1 TOhm shunts, default gmin, ideal 1 ns CLK, RST and select edges under gear with ngspice's own step control (no time-step grid) stops at tt at 4T + 8.07 ns, as rv_clkgen's phase-1 late edge switches; the failed attempts' solutions are NaN (ibias and the isolbox diode are only the first NaN node and device named); single-node changes (1 GOhm shunts on X, the buses and the logic stacks, 50 fF on the delay and phase nodes, 5 pF more on IBIAS) only move the stop to a later late edge, and removing both isolboxes leaves it; gear runs through with itl4=500, with maxord=1, without xtrtol, or with the project's time-step grid (12 periods, scratch runs at tt, 2026-12-23); the node gear loses is not found, one recorded attempt (doc/failures.md); every stage deck carries the grid and trap |
 | stress-rating | review R17: devices past the 3.3 V rating in the whole-stage stress bench (signoff sim signoff/ramvox.toml stress --corner ss_hot,ff_cold, 2026-12-23): at ss_hot (3.0 V supply) rv_bsw's XM8 Vds 4.06 V for about 1.6 ns a run at P2's fall (XM9 pulls NPD down while G is still 5.15 V; scratch runs with XM8 12 um and XM9 0.7 um gave 3.31 V, not yet checked at the other corners, nor for Ron and bus_low), XM5/XM6 3.47 V at P2's rise (CBB and Q pulled below ground by CB's charge into G), BS_P's XMS gate-drain 3.36 V at code 0 (S_P's turn-off charge lifts BUSP to VDD + 0.36 V), rv_ls's keeper 3.33 V at CLK's fall (the kit buffer's 35 ps edge couples through XMN1 into N1, -0.35 V); at ff_cold (3.6 V supply) 132 of 138 checked devices see more than 3.3 V, up to 4.08 V. |
 
@@ -181,24 +188,24 @@ From `signoff/pending` (key and the first sentence of its reason).
 
 ![model_spectrum.png](model_spectrum.png)
 
-*The real-number model's AOUT spectrum at -1 dBFS (tone_m1dbfs_1k.codes, 2^16 periods, Blackman-Harris), parameters /work/ci2/build/signoff/ramvox/spec/model/tt/model_params.json (run /work/ci2/build/signoff/ramvox, commit 6198c0a, 2026-12-24); SNDR 94.40 dB.*
+*The real-number model's AOUT spectrum at -1 dBFS (tone_m1dbfs_1k.codes, 2^16 periods, Blackman-Harris), parameters build/signoff/ramvox/spec/model/tt/model_params.json (run build/signoff/ramvox, commit fe68953, 2026-12-24); SNDR 89.81 dB.*
 
 ![model_sndr_amplitude.png](model_sndr_amplitude.png)
 
-*The model's SNDR against amplitude (py/model_run.py sweep), parameters /work/ci2/build/signoff/ramvox/spec/model/tt/model_params.json (run /work/ci2/build/signoff/ramvox, commit 6198c0a, 2026-12-24); DR 95.16 dB.*
+*The model's SNDR against amplitude (py/model_run.py sweep), parameters build/signoff/ramvox/spec/model/tt/model_params.json (run build/signoff/ramvox, commit fe68953, 2026-12-24); DR 90.91 dB.*
 
 ![settle.png](settle.png)
 
-*OUT in the held transfers after a full-scale code step, tt (settle bench, /work/ci2/build/signoff/ramvox/spec/settle/tt/settle.dat; the band is +-0.5 mV of the value held 2 us). From the run /work/ci2/build/signoff/ramvox, commit 6198c0a, 2026-12-24.*
+*OUT in the held transfers after a full-scale code step, tt (settle bench, build/signoff/ramvox/spec/settle/tt/settle.dat; the band is +-0.5 mV of the value held 2 us). From the run build/signoff/ramvox, commit fe68953, 2026-12-24.*
 
 
-SNDR of the model's AOUT against amplitude (`py/model_run.py` sweep, the modulator's 990.53 Hz tone, 2^16 periods), parameters `/work/ci2/build/signoff/ramvox/spec/model/tt/model_params.json` (run /work/ci2/build/signoff/ramvox, commit 6198c0a, 2026-12-24):
+SNDR of the model's AOUT against amplitude (`py/model_run.py` sweep, the modulator's 990.53 Hz tone, 2^16 periods; py/sndr.py's figure, over the bins from 172 Hz to 20 kHz less the tone's: the sndr rows add back the continuous noise's power in the bins it leaves out, doc/model.md), parameters `build/signoff/ramvox/spec/model/tt/model_params.json` (run build/signoff/ramvox, commit fe68953, 2026-12-24):
 
 | dBFS | -90 | -80 | -70 | -60 | -50 | -40 | -30 | -20 | -10 | -1 | 0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | 5.38 | 15.50 | 25.25 | 35.16 | 45.34 | 55.43 | 65.46 | 75.46 | 85.33 | 94.40 | -38.22 (overload) |
+| SNDR (dB) | 1.53 | 11.08 | 20.86 | 30.91 | 40.90 | 50.91 | 60.93 | 70.93 | 80.81 | 89.81 | -38.22 (overload) |
 
-DR = SNDR(-60 dBFS) + 60 = 95.16 dB.
+DR = SNDR(-60 dBFS) + 60 = 90.91 dB.
 
 ### Layout
 

@@ -113,3 +113,17 @@ The clean-clone `.ci/run` of 4e1391d (empty HOME, 8 cores, 2026-12-24 00:56 to 0
 beside it at its start) took 32:43 wall and 14,186 s of user CPU (236 minutes): spec 34 of 34 items, the three planted
 faults caught, `SIGNOFF PASS ramvox`. The datasheet and the README still name the run of 6198c0a, whose figures are the
 same circuits' but whose flow rows had no value.
+
+## Runs of 2026-12-24, evening (the levels' bend)
+
+The clean-clone `.ci/run` of 0363e8b (empty HOME, 8 cores, nothing else running, 21:31 to 22:48 UTC) took 77:00 wall
+and 34,260 s of user CPU (571 minutes): spec 35 of 36 items, the three planted faults caught, `SIGNOFF FAIL`: the
+unit-charge mismatch bench's seed 5 at tt stopped in its power-up, so mc_unit_match had 19 of 20 values (mended in
+fe68953, doc/failures.md). Under the full load the levels bench took 37 to 39 minutes a corner, the tone 32, idd 24,
+startup 11 to 12 a corner and clk about 10 (the run folders' times).
+
+The clean-clone `.ci/run` of fe68953 (the same conditions, 2026-12-24 23:04 to 2026-12-25 00:19 UTC) took 75:20 wall
+and 33,290 s of user CPU (555 minutes), `SIGNOFF PASS ramvox` (spec 36 of 36, faults 3 of 3). The README's table and
+the datasheet are of this run. This machine ran the model's core run of a6cfb73 alone in 119 s of CPU, where
+the model's notes of a6cfb73 (doc/model.md) gave about 45 s for the same deck: the earlier records' times were taken
+on a faster machine.
