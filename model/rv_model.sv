@@ -150,7 +150,7 @@ module rv_model;
     // at CLK's rise, just before the sampling instant) add their charge to this period's sample; cn is this
     // period's continuous noise at AOUT
     task step(input logic [13:0] sel, input logic [13:0] sel_next, input real cn);
-        real q, s_new, out_new;
+        real q, s_new, out_new, q_x;
         logic [13:0] rises, falls;
         int n_rise, n_fall;
         // phase 1: plates a_i at VREFP or VREFN, B at VCMI; the sampled noise as an error of the level
@@ -170,9 +170,10 @@ module rv_model;
         residue = settle_residue(out_new - out_set, tau_amp + ron(out_new) * c_ron_f);
         out2 = out_new - residue;
         // phase 1: S_X opens and leaves q_x(OUT) on X, which CH holds into the next transfer
-        out = out2 - qx(out2) / ch_f;
+        q_x = qx(out2);
+        out = out2 - q_x / ch_f;
         x_node = out_new + s_new;
-        s_ch = s_new + qx(out2) / ch_f;
+        s_ch = s_new + q_x / ch_f;
         out_set = out_new;
         // RC filter
         aout = aout + (out - aout) * k_rc;
